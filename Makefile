@@ -1,0 +1,32 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/ninob.toml
+FAULT_CASES := one same opposite
+FAULT_COPIES := $(FAULT_CASES:%=build/faults/ninob_fault_%.spice)
+
+.PHONY: all build faults calibrate check test signoff clean
+
+all: build calibrate
+
+build: build/ninob_cal_cosim.so faults
+
+faults: $(FAULT_COPIES)
+
+$(FAULT_COPIES) &: scripts/write_faults.py netlist/ninob_amp.spice netlist/ninob.spice
+	$(PYTHON) scripts/write_faults.py
+
+calibrate: build
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+check: build test signoff
+
+clean:
+	rm -rf build
+
+include rtl/cal.mk

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Write the threshold-fault copies of the amplifier and the top into build/faults.
+
+Each copy renames ninob_amp and ninob, and points the chosen input devices at a
+renamed copy of the kit's nfet_01v8_lvt whose delvto carries 20 mV more, on top
+of the corner shift and the mismatch draw that the kit already puts there.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+SHIFT_VOLTS = 0.020
+KIT_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
+SHIFTED_DEVICE = "ninob_shifted_nfet_01v8_lvt"
+KIT_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
+
+# quad: xin_a_p and xin_b_p on inp, xin_a_m and xin_b_m on inm
+FAULTS = {
+    "one": ["xin_a_p"],
+    "same": ["xin_a_p", "xin_b_p"],
+    "opposite": ["xin_a_p", "xin_b_m"],
+}
+
+
+class FaultError(Exception):
+    pass
+
+
+def subcircuit(text, name, where):
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise FaultError(f"{where} has no subcircuit {name}")
+    return match[0]
+
+
+def shifted_device(pdk_root):
+    path = Path(pdk_root) / KIT_MODELS
+    if not path.is_file():
+        raise FaultError(f"PDK_ROOT={pdk_root} holds no sky130A models ({path} is missing)")
+    text = subcircuit(path.read_text(), KIT_DEVICE, path)
+    text, renamed = re.subn(rf"(?i)(^\.subckt\s+|^\.ends\s+){KIT_DEVICE}\b", rf"\g<1>{SHIFTED_DEVICE}", text, flags=re.M)
+    text, shifted = re.subn(r"(?im)^(\+\s*delvto\s*=\s*\{)", rf"\g<1>{SHIFT_VOLTS}+", text)
+    if renamed != 2 or shifted != 1:
+        raise FaultError(f"{path}: expected one .subckt/.ends pair and one delvto in {KIT_DEVICE}")
+    return text
+
+
+def faulted_amplifier(amplifier, case, devices):
+    text = subcircuit(amplifier, "ninob_amp", "netlist/ninob_amp.spice")
+    text = re.sub(r"(?im)^(\.subckt|\.ends)\s+ninob_amp\b", rf"\1 ninob_amp_fault_{case}", text)
+    lines = text.split("\n")
+    for device in devices:
+        found = [n for n, line in enumerate(lines) if line.split() and line.split()[0].lower() == device]
+        if len(found) != 1:
+            raise FaultError(f"netlist/ninob_amp.spice has {len(found)} instances named {device}, not one")
+        start = found[0]
+        end = start + 1
+        while end < len(lines) and lines[end].lstrip().startswith("+"):
+            end += 1
+        card = "\n".join(lines[start:end])
+        card, count = re.subn(rf"(?<!\S){KIT_DEVICE}(?!\S)", SHIFTED_DEVICE, card)
+        if count != 1:
+            raise FaultError(f"{device} in netlist/ninob_amp.spice is not a {KIT_DEVICE}")
+        lines[start:end] = card.split("\n")
+    return "\n".join(lines)
+
+
+def faulted_top(top, case):
+    text = subcircuit(top, "ninob", "netlist/ninob.spice")
+    text = re.sub(r"(?im)^(\.subckt|\.ends)\s+ninob\b", rf"\1 ninob_fault_{case}", text)
+    text, count = re.subn(r"(?im)^(x\S*\s.*\s)ninob_amp\s*$", rf"\1ninob_amp_fault_{case}", text)
+    if count != 1:
+        raise FaultError(f"netlist/ninob.spice instantiates ninob_amp {count} times, not once")
+    return text
+
+
+def main(argv):
+    root = Path(argv[1]) if len(argv) > 1 else Path(".")
+    out = root / "build" / "faults"
+    try:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise FaultError("PDK_ROOT is not set")
+        device = shifted_device(pdk_root)
+        amplifier = (root / "netlist" / "ninob_amp.spice").read_text()
+        top = (root / "netlist" / "ninob.spice").read_text()
+        out.mkdir(parents=True, exist_ok=True)
+        for case, devices in FAULTS.items():
+            text = "\n\n".join([
+                f"* written by scripts/write_faults.py: {SHIFT_VOLTS * 1e3:g} mV on {', '.join(devices)}",
+                device, faulted_amplifier(amplifier, case, devices), faulted_top(top, case)])
+            (out / f"ninob_fault_{case}.spice").write_text(text + "\n")
+    except (FaultError, OSError) as error:
+        print(f"write_faults: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
