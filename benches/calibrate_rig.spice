@@ -50,7 +50,7 @@ let code = 0
 let weight = 64
 foreach bit t6 t5 t4 t3 t2 t1 t0
   meas tran level find v($bit) at=$&after_end
-  let code = code + weight * (level > half)
+  let code = code + weight * (level gt half)
   let weight = weight / 2
 end
 

@@ -15,11 +15,11 @@ KIT_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 SHIFTED_DEVICE = "ninob_shifted_nfet_01v8_lvt"
 KIT_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 
-# quad: xin_a_p and xin_b_p on inp, xin_a_m and xin_b_m on inm
+# quad: xq1 (pair a) and xq3 (pair b) on inp, xq2 (pair a) and xq4 (pair b) on inm
 FAULTS = {
-    "one": ["xin_a_p"],
-    "same": ["xin_a_p", "xin_b_p"],
-    "opposite": ["xin_a_p", "xin_b_m"],
+    "one": ["xq1"],
+    "same": ["xq1", "xq3"],
+    "opposite": ["xq1", "xq4"],
 }
 
 

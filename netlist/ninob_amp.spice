@@ -1,0 +1,67 @@
+.subckt ninob_amp vdd vss inp inm out ccout trim_up trim_down nbias
+
+* input quad, pair a and pair b, each input side holds one device of each pair
+xq1 quad_up inp tail_a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 ua at the bias diode density
+xq2 quad_down inm tail_a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 ua at the bias diode density
+xq3 quad_up inp tail_b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 ua at the bias diode density
+xq4 quad_down inm tail_b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 ua at the bias diode density
+
+* tails, four 5 ua units per pair
+xta1 tail_a nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xta2 tail_a nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xta3 tail_a nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xta4 tail_a nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtb1 tail_b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtb2 tail_b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtb3 tail_b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtb4 tail_b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* quad cascodes
+* the quad alone gives only 38 db of first-stage gain, so its drains are cascoded
+xcas_up trim_up cascode_bias quad_up vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ short, weak inversion for a low vdsat
+xcas_down trim_down cascode_bias quad_down vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ short, weak inversion for a low vdsat
+
+* cascode gate bias
+* the gate sits one long-diode drop above the tails, so the quad keeps about 0.2 v of vds at every corner
+* each diode returns its current through a fifth tail unit, which leaves 20 ua in each pair
+xdiode_a cascode_bias cascode_bias tail_a vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 as=0.44 ad=0.44 ps=3.58 pd=3.58 $ strong inversion, vgs above the cascode's
+xdiode_b cascode_bias cascode_bias tail_b vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 as=0.44 ad=0.44 ps=3.58 pd=3.58 $ strong inversion, vgs above the cascode's
+xta5 tail_a nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtb5 tail_b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xref1 pmirror nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xref2 pmirror nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xpmirror pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 ua
+xpsource cascode_bias pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.5 l=2 as=4.21 ad=4.21 ps=29.58 pd=29.58 $ narrowed to match the fifth tail units at their lower vds
+
+* mirror load
+xload_down trim_down trim_down vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 as=18.56 ad=18.56 ps=128.58 pd=128.58 $ 128 um2 for offset, w/l near the driver's density
+xload_up trim_up trim_down vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 as=18.56 ad=18.56 ps=128.58 pd=128.58 $ 128 um2 for offset, w/l near the driver's density
+
+* second stage
+xdrive out trim_up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=264 l=0.85 nf=24 as=38.3 ad=38.3 ps=271 pd=271 $ gm2 near 2.5 ms at 250 ua
+xsink sink_drain nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=328 l=2 nf=41 as=47.6 ad=47.6 ps=340 pd=340 $ 41 fingers of the bias diode, 205 ua
+* the sink is cascoded because a bare sink leaves the total gain near 63 db at ff_hot
+xsink_cascode out sink_bias sink_drain vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=10 as=17.4 ad=17.4 ps=123 pd=123 $ weak inversion, low vdsat
+* a bias diode and a cascode-density diode in series hold the sink at the bias diode's own vds
+xsink_stack_top sink_bias sink_bias sink_stack vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 5 ua at the cascode density
+xsink_stack_bottom sink_stack sink_stack vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the bias diode
+xpsource_sink sink_bias pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 as=2.18 ad=2.18 ps=15.58 pd=15.58 $ 5 ua
+
+* miller compensation, the gate in the switch network closes it onto out
+xnull trim_up null vss sky130_fd_pr__res_high_po w=1.41 l=6 $ 1.7 kohm, about 2 kohm with the miller gate
+xmiller1 null ccout sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 $ bottom plate on ccout
+xmiller2 null ccout sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 $ two halves of 3 pf
+
+* estimated wire loads
+cw_tail_a tail_a vss 10f
+cw_tail_b tail_b vss 10f
+cw_quad_up quad_up vss 10f
+cw_quad_down quad_down vss 10f
+cw_up trim_up vss 15f
+cw_down trim_down vss 15f
+cw_nbias nbias vss 40f
+cw_sink sink_drain vss 10f
+cw_sink_bias sink_bias vss 5f
+cw_out out vss 25f
+
+.ends ninob_amp

@@ -1,0 +1,80 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).parent
+SCRIPT = HERE.parent / "scripts" / "write_faults.py"
+CASES = HERE / "cases" / "write_faults"
+MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
+
+
+def project(tmp_path, amplifier="ninob_amp.spice"):
+    root = tmp_path / "project"
+    (root / "netlist").mkdir(parents=True)
+    shutil.copy(CASES / amplifier, root / "netlist" / "ninob_amp.spice")
+    shutil.copy(CASES / "ninob.spice", root / "netlist" / "ninob.spice")
+    kit = tmp_path / "kit"
+    (kit / MODELS).parent.mkdir(parents=True)
+    shutil.copy(CASES / "models_fet.spice", kit / MODELS)
+    return root, kit
+
+
+def write(root, kit):
+    return subprocess.run([sys.executable, str(SCRIPT), str(root)], env={"PDK_ROOT": str(kit)},
+                          capture_output=True, text=True)
+
+
+def shifted_devices(text):
+    body = re.search(r"(?ms)^\.subckt ninob_amp_fault_\w+.*?^\.ends", text)[0]
+    cards = re.sub(r"\n\+", " ", body).split("\n")
+    return sorted(card.split()[0] for card in cards if "ninob_shifted_nfet_01v8_lvt" in card)
+
+
+def test_shift_adds_20_mV_to_the_kit_value(tmp_path):
+    root, kit = project(tmp_path)
+    assert write(root, kit).returncode == 0
+    text = (root / "build/faults/ninob_fault_one.spice").read_text()
+    shifted = re.search(r"(?ms)^\.subckt\s+ninob_shifted_nfet_01v8_lvt\b.*?^\.ends", text)[0]
+    expression = re.search(r"delvto\s*=\s*\{([^}]*)\}", shifted)[1]
+    assert eval(expression) == pytest.approx(0.030, abs=1e-9)
+    assert "nlowvt_model" in shifted
+
+
+@pytest.mark.parametrize("case, devices", [
+    ("one", ["xq1"]),
+    ("same", ["xq1", "xq3"]),
+    ("opposite", ["xq1", "xq4"]),
+])
+def test_only_the_named_devices_move(tmp_path, case, devices):
+    root, kit = project(tmp_path)
+    assert write(root, kit).returncode == 0
+    text = (root / f"build/faults/ninob_fault_{case}.spice").read_text()
+    assert shifted_devices(text) == devices
+    assert re.search(rf"(?m)^xamp .* ninob_amp_fault_{case}$", text)
+    assert re.search(rf"(?m)^\.subckt ninob_fault_{case} ", text)
+
+
+def test_nokit_fails_with_a_clear_message(tmp_path):
+    root, _ = project(tmp_path)
+    done = write(root, tmp_path / "nokit")
+    assert done.returncode != 0
+    assert "holds no sky130A models" in done.stderr
+
+
+def test_missing_device_fails(tmp_path):
+    root, kit = project(tmp_path)
+    amplifier = root / "netlist" / "ninob_amp.spice"
+    amplifier.write_text(amplifier.read_text().replace("xq4", "xq5"))
+    done = write(root, kit)
+    assert done.returncode != 0
+    assert "xq4" in done.stderr
+
+
+def test_missing_amplifier_fails(tmp_path):
+    root, kit = project(tmp_path)
+    (root / "netlist" / "ninob_amp.spice").unlink()
+    assert write(root, kit).returncode != 0
