@@ -1,0 +1,21 @@
+# Design notes
+
+Each entry is a failure met while building the first circuit, with its cause and the fix that was made. Figures are from schematic runs at the corner named.
+
+## Amplifier
+
+**First-stage gain of 38 dB without cascodes (tt).** Each quad device has a gds of about 1.3 µS at 10 µA and l = 2 µm, which holds the first stage below its 44 dB budget whatever the load. The quad drains are now cascoded by nfet_01v8_lvt devices whose gate sits one long-diode drop above each tail, which keeps about 0.2 V across the quad at every corner and gives A1 = 45 dB at tt.
+
+**First-stage gain of 33.7 dB at ff_hot with a W/L = 16 load.** The second-stage driver's source-gate voltage (0.39 V) set the mirror output device's source-drain voltage right at its knee (vdsat 0.29 V). The load was widened to W/L = 32, close to the driver's current density, which also cut the systematic first-stage imbalance to about 10 mV. Longer loads gained only about 1 dB and cost 4° of phase margin.
+
+**Total gain of 63.4 dB at ff_hot with a bare sink.** The second stage into 20 kΩ could not make up the first stage's loss hot. Cascoding the sink added about 1.7 dB.
+
+**Cascoded sink 8% short of its current (tt).** With only 0.2 V across it, the sink ran below the bias diode's 0.53 V and gm2 fell to 2.34 mS. The cascode gate is now biased by a copy of the bias diode in series with a diode at the cascode's density, so the sink sees the bias diode's own vds, and the driver was widened from 240 to 264 µm.
+
+**Latch drawing 67 µA in an operating point.** The latch's set-reset pair sits metastable when ngspice solves a plain .op, which falsifies the supply current of operating-point benches. The latch is left out of amp_offset and amp_psrr, and stays in amp_ac as a load on the output. Supply current is taken from the calibration transient.
+
+## Latch
+
+**Kickback offset.** With the input gates directly on the pins, vref (1 kΩ with 0.5 pF) dropped 11 mV at each strobe while the 5 pF output hardly moved, so a −2 mV input was decided wrongly. Each input now reaches its gate through 10 kΩ of res_high_po with 1 pF of cap_mim_m3_1 at the gate. The kick is common mode and ±0.6 mV on vref.
+
+**Threshold tied to the last decision.** The NAND latch loaded the regenerative nodes directly, and its state moved the threshold by ±1.8 mV. A pair of inverters on each side isolates it, and the remaining hysteresis is ±0.18 mV, within the 0.5 mV step of the test ramp.
