@@ -19,3 +19,7 @@ Each entry is a failure met while building the first circuit, with its cause and
 **Kickback offset.** With the input gates directly on the pins, vref (1 kΩ with 0.5 pF) dropped 11 mV at each strobe while the 5 pF output hardly moved, so a −2 mV input was decided wrongly. Each input now reaches its gate through 10 kΩ of res_high_po with 1 pF of cap_mim_m3_1 at the gate. The kick is common mode and ±0.6 mV on vref.
 
 **Threshold tied to the last decision.** The NAND latch loaded the regenerative nodes directly, and its state moved the threshold by ±1.8 mV. A pair of inverters on each side isolates it, and the remaining hysteresis is ±0.18 mV, within the 0.5 mV step of the test ramp.
+
+## Switch network
+
+**Miller-gate charge kick shifted each decision (every corner).** When cal rises, the Miller gate's nfet opens last and leaves its channel charge on the floating ccout plate (about −14 mV there). The 3 pF capacitor carries about 72% of that step onto the first-stage node, where it decays only with τ1 and added 40 to 140 mV of common excursion at the strobe. A remaining offset of −0.1 LSB was then decided with the wrong sign at tt and ss_cold (amp_modes, decision_down_mv +55.5 mV at tt). A shorted nfet_01v8_lvt dummy on ccout, a quarter of the Miller nfet's width and driven one inverter after calb, takes the charge back. amp_modes now gives decision_min_mv = 56.0 mV at tt and 41.7 mV at ff_hot, against the 40 mV budget.
