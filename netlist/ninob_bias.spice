@@ -26,7 +26,7 @@ xm5e stack4 pbias stack5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.14
 xm5f stack5 pbias stack6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xm5g stack6 pbias stack7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xm5h stack7 pbias nbias vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xm6 sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.6 ua, outpulls the stack once running
+xm6 sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.6 ua, holds sense high once running
 xm7 nbias sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ injects into nbias while sense is low, long for low leakage hot
 * holds sense low through a fast supply ramp, which the weak stack alone cannot do when cold
 xc1 sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

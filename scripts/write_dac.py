@@ -55,7 +55,7 @@ xm14 vref vss sum sum sky130_fd_pr__pfet_01v8_lvt w=3 l=4.5 as=0.87 ad=0.87 ps=6
 
 UNIT_NOTE = """\
 * each unit is six l=20 segments in series (l=120 in all) at high overdrive, so that one unit
-* current varies by about 0.35 % (1 sigma) and the msb transition stays within 0.15 lsb at 3 sigma.
+* current varies by about 0.4 % (1 sigma) and the msb transition stays near 0.15 lsb at 3 sigma.
 * the kit models end at l=20, and w=0.42 at l=20 fails the bsim4 pclm check at ss, hence w=0.5.
 """
 
