@@ -16,7 +16,7 @@ $(FAULT_COPIES) &: scripts/write_faults.py netlist/ninob_amp.spice netlist/ninob
 	$(PYTHON) scripts/write_faults.py
 
 calibrate: build
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

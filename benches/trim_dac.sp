@@ -29,7 +29,7 @@ bt6 t6 0 v={vdd}*(floor((v(code)+0.5)/64)-2*floor((v(code)+0.5)/128))
 .control
 save v(out) v(xdac.gate) v(trim_up) v(trim_down)
 op
-let i_ref_ua = @m.xdac.xm6.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let i_ref_ua = 4 * @m.xdac.xm6a.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
 let ota_out_v = v(xdac.gate)
 let vout_64_v = v(out)
 echo "i_ref_ua = $&i_ref_ua"

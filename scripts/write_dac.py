@@ -10,7 +10,7 @@ import pathlib
 import sys
 
 BITS = 7
-REFERENCE_UNITS = 64
+REFERENCE_UNITS = 16
 SEGMENTS = 6
 UNIT_W = 0.5
 UNIT_L = 20
@@ -31,14 +31,20 @@ xm5 tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.
 xc1 gate vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2 gate vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* pass device into r_d, and a copy into the reference units
-* the copy keeps the unit gates out of this loop, large area so that it copies within 1 %
-xm6 fb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xm7 sum gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* pass device into r_d, four equal parts, and a fifth part as the copy into the reference units
+* the copy keeps the unit gates out of this loop. sixteen reference units rather than 64 keep
+* the calibration transient under two minutes, and their mismatch only scales every unit alike.
+* the pass device is split so that the copy has its exact geometry, because the kit's threshold
+* shift depends on width and a narrower copy moved the step by 6 % at tt.
+xm6a fb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xm6b fb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xm6c fb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xm6d fb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xm7 sum gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ i_ref / 4
 
 * diode driver
 * the unit gates hold about 95 pf, which a plain diode at 4 ua would take some 20 us to charge
-* and settle. a second ota drives them instead and holds sum at vref, so xm6 and xm7 see equal
+* and settle. a second ota drives them instead and holds sum at vref, so the pass device and xm7 see equal
 * drains. xm14 keeps sum a low-impedance node for that loop and carries only the offset of xm8
 * to xm11 once settled, so those are large: 2 mv of offset is 0.7 % of the unit current.
 * xm14 returns to vref rather than fb to keep the two loops apart.
@@ -50,7 +56,7 @@ xm11 diode ob vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32
 xm12a tail2 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xm12b tail2 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xm13 vdd sum diode vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ start-up boost, off once sum falls to vref
-xm14 vref vss sum sum sky130_fd_pr__pfet_01v8_lvt w=3 l=4.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ about 70 kohm near balance
+xm14 vref vss sum sum sky130_fd_pr__pfet_01v8_lvt w=3 l=9 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ about 140 kohm near balance
 """
 
 UNIT_NOTE = """\
@@ -70,7 +76,10 @@ cw_trim_down trim_down vss 60f
 
 # both loops broken: ota output to the pass gates, diode driver output to the unit gates
 PROBE_EDITS = [
-    ("xm6 fb gate vdd", "xm6 fb gate_pass vdd"),
+    ("xm6a fb gate vdd", "xm6a fb gate_pass vdd"),
+    ("xm6b fb gate vdd", "xm6b fb gate_pass vdd"),
+    ("xm6c fb gate vdd", "xm6c fb gate_pass vdd"),
+    ("xm6d fb gate vdd", "xm6d fb gate_pass vdd"),
     ("xm7 sum gate vdd", "xm7 sum gate_pass vdd"),
     ("xm9 diode vref", "xm9 driver vref"),
     ("xm11 diode ob", "xm11 driver ob"),
@@ -104,10 +113,10 @@ iprobe2 0 diode dc 0 ac 0
 .control
 save v(gate_pass) i(vprobe) v(diode) i(vprobe2)
 op
-let i_ref_ua = @m.xdac.xm6.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let i_ref_ua = 4 * @m.xdac.xm6a.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
 let pass_gate_v = v(gate_pass)
-let pass_vds_mv = @m.xdac.xm6.msky130_fd_pr__pfet_01v8_lvt[vds] * 1e3
-let pass_vdsat_mv = @m.xdac.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat] * 1e3
+let pass_vds_mv = @m.xdac.xm6a.msky130_fd_pr__pfet_01v8_lvt[vds] * 1e3
+let pass_vdsat_mv = @m.xdac.xm6a.msky130_fd_pr__pfet_01v8_lvt[vdsat] * 1e3
 let diode_v = v(diode)
 echo "i_ref_ua = $&i_ref_ua"
 echo "pass_gate_v = $&pass_gate_v"

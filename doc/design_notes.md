@@ -20,6 +20,26 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **Threshold tied to the last decision.** The NAND latch loaded the regenerative nodes directly, and its state moved the threshold by ±1.8 mV. A pair of inverters on each side isolates it, and the remaining hysteresis is ±0.18 mV, within the 0.5 mV step of the test ramp.
 
+## Bias and trim DAC
+
+**Unit sinks outside the kit's model range.** The matching budget needs unit sinks of about 60 µm² at a high overdrive, but the kit's nfet_01v8 models stop at l = 20 µm, and w = 0.42 µm at l = 20 µm fails the model's parameter check (Pclm not positive) at ss. Each unit is therefore six w = 0.5 µm, l = 20 µm segments in series.
+
+**Unit gates settling in 21 µs (tt).** A plain diode at 4 µA took about 21 µs to charge the 95 pF of unit gates to 98%, far past the 100-cycle wait. A second OTA now drives the unit gates and holds the reference units' drain at vref, with an nfet boost for the power-up charge. The gates are within 1% about 5.4 µs (tt) and 8.6 µs (ss_cold) after the start of the 2 µs supply ramp.
+
+**Diode-driver loop with 11° of margin.** The first diode driver returned through a 780 kΩ pfet to the reference loop's feedback node and coupled the two loops. Returning it to vref through about 70 kΩ separated them, and trim_ref now gives 64° for the worse loop at ss_cold.
+
+**Unit-current error from the driver's offset.** The diode-driver OTA's offset across the 70 kΩ pfet gave a unit-current error of about 1.2% (1σ). Larger OTA devices halved it.
+
+**Pass gate slewing from vdd at power-up.** With its compensation capacitor only to vdd, the pass gate started at vdd and delayed the reference by about 5 µs. The capacitor is split between the rails, so the gate starts near its working point.
+
+**Cold start time of 9.1 µs (ss_cold).** The supply ramp coupled the start-up sense node up, and the weak stack could not hold it low. A 0.2 pF capacitor on the sense node brought bias_start to 4.8 µs. The start from the zero-current state with the supply up is a DC path and needs no capacitor.
+
 ## Switch network
 
 **Miller-gate charge kick shifted each decision (every corner).** When cal rises, the Miller gate's nfet opens last and leaves its channel charge on the floating ccout plate (about −14 mV there). The 3 pF capacitor carries about 72% of that step onto the first-stage node, where it decays only with τ1 and added 40 to 140 mV of common excursion at the strobe. A remaining offset of −0.1 LSB was then decided with the wrong sign at tt and ss_cold (amp_modes, decision_down_mv +55.5 mV at tt). A shorted nfet_01v8_lvt dummy on ccout, a quarter of the Miller nfet's width and driven one inverter after calb, takes the charge back. amp_modes now gives decision_min_mv = 56.0 mV at tt and 41.7 mV at ff_hot, against the 40 mV budget.
+
+## Simulation time
+
+**Calibration transient of 4.6 core-minutes (tt).** The whole-circuit calibration first took 277 s of one core, against 2 minutes. The DAC's 1,203 transistors (every unit a stack of six segments) set the cost of each time point. KLU in place of SPARSE 1.3 and a 10 ns print step brought it to 140 s, and cutting the reference diode from 64 to 16 units, fed by a quarter copy of the pass device, to under 2 minutes. The reference units' own mismatch only scales every trim unit alike, so the step's linearity is unchanged.
+
+**Quarter copy 6% off at tt.** The first quarter copy was one narrower pfet_01v8_lvt (w = 3 µm against w = 12 µm), and the kit's threshold shift depends on width, so the step grew from 0.409 to 0.435 mV at tt while ss_cold did not move. The pass device is now four w = 3 µm parts, and the copy is a fifth of the same geometry. With a quarter of the current in the reference units, the driver's offset across its 70 kΩ return pfet still raised the step by 4.6% at ff_hot (0.429 mV), so that pfet was lengthened to about 140 kΩ (0.416 mV at ff_hot, 71° of margin in the driver loop at ss_cold). Lengthening it to 280 kΩ cost too much margin (43° at ss_cold).
