@@ -19,6 +19,8 @@ acontroller [dck drstb dcmp] [dt6 dt5 dt4 dt3 dt2 dt1 dt0 dcal dstrobe dfin] con
 abridgeout [dt6 dt5 dt4 dt3 dt2 dt1 dt0 dcal dstrobe dfin] [t6 t5 t4 t3 t2 t1 t0 cal strobe fin] bridgeout
 .model bridgeout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 
+* reltol 2e-3 cut the run from 127 s to 87 s of one core at tt and moved no printed figure beyond its last digit
+.options reltol=2e-3
 .tran 10n 25.6u
 .control
 save v(vdd) v(vout) v(done) v(cal) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) i(vsup)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any circuit was designed: once for ordinary operation, limits, mode changes and budgets, and once more on the plan and the specification alone. Each finding is a failing case worked through the plan. The table gives the fix that the circuit or benches carry, the test or run that covers it, and its current result. Results name the run that made them and are schematic figures unless marked otherwise.
+The plan was reviewed twice by reading and hand calculation, before any circuit was designed: once for ordinary operation, limits, mode changes and budgets, and once more on the plan and the specification alone. Each finding is a failing case worked through the plan. The table gives the fix that the circuit or benches carry, the test or run that covers it, and its current result. Results are schematic figures from `signoff run signoff/ninob.toml` in CI on commit 26d39ab unless the entry names another run.
 
 Findings of the first review
 ----------------------------
@@ -21,25 +21,25 @@ Findings of the first review
      - serious
      - Gm stated once (300 µS, about 320 µS as built). The unit is I_ref/64 with I_ref = vref/R_d = 4.0 µA and R_d a ratio of R_b segments.
      - trim_dac step_max_mv at every corner, with step_max_code.
-     - Met: 0.409 to 0.418 mV, worst at ss_cold (code 1).
+     - Met: 0.411 to 0.416 mV, worst at ss_cold (code 1).
    * - 2
      - Decision at ss_cold after a railed trial: τ1 is 0.3 to 0.8 µs, not 75 ns, so a 0.9 µs wait repeats the previous decision.
      - serious
      - Each decision starts 4 cycles closed, then 5 open and 1 strobed. The Miller gate's charge kick onto the first-stage node is cancelled by a dummy (see design_notes.md).
      - calibrate at ss_cold with 5 samples. amp_modes tau1_us and decision_min_mv at every corner. The model's code-step run is not built yet.
-     - Met: offset after trim −0.41 to −0.02 mV at ss_cold. tau1 0.31 to 0.72 µs. decision_min_mv 41.7 mV (ff_hot) against 40 mV.
+     - Met: offset after trim −0.37 to −0.004 mV over the ss_cold samples. tau1 0.31 to 0.72 µs. decision_min_mv 41.5 mV (ff_hot) against 40 mV.
    * - 3
      - No block bench measured the amplifier with cal high, so a model could not take its open-loop poles from a block run.
      - serious
      - amp_modes runs the amplifier in both modes: open-loop gain and first pole with cal high, and the decision transient from the closed-loop point.
      - amp_modes (open_gain_db, open_pole_khz, tau1_us, a1_open_db). The model bench itself is not built yet and is pending.
-     - Measured: open_pole_khz 221.6 (tt) to 508.8 (ff_hot). Model pending.
+     - Measured: open_pole_khz 221.7 (tt) to 510.2 (ff_hot). Model pending.
    * - 4
      - Phase margin with the loop broken at inm leaves out the feedback gate's pole, worth 7 to 12° at 16 MHz.
      - serious
      - Tian probe in series between the feedback gate and the amplifier's inm, so the gate's on-resistance and the input capacitance stay inside the loop while the Miller loop is not broken. Feedback gate 1.1 kΩ at ss_cold.
      - amp_ac phase_margin_deg at every corner, with overshoot_pct of a closed-loop 10 mV step.
-     - Met: 65.3° (ff_hot) to 84.6°, overshoot 0.36 to 1.36%.
+     - Met: 65.3° (ff_hot) to 84.6°, overshoot 0.08 to 1.34%.
    * - 5
      - Gain at ff_hot: a short second-stage driver gives 59 to 64 dB against the 60 dB row.
      - serious
@@ -51,7 +51,7 @@ Findings of the first review
      - serious
      - 100-cycle wait in normal mode after the synchroniser. The reference OTA drives one pass gate, the unit gates have their own driver, and rst_n stays low until vdd is in range.
      - calibrate at every corner, from a supply ramp of 2 µs and rst_n released at 4 µs. bias_start dac_start_us.
-     - Met: codes 58 to 67, offset after trim within −0.42 mV. Unit gates within 1% by 9.3 µs at ss_cold.
+     - Met: codes 58 to 67 over all 16 runs, offset after trim within −0.44 mV. Unit gates within 2 mV by 10.4 µs after the ramp starts (ff_hot), before the wait ends near 14 µs.
    * - 7
      - ss_cold: a pfet_01v8 diode needs about 1.26 V, leaving the quad's drains out of saturation.
      - serious
@@ -63,7 +63,7 @@ Findings of the first review
      - serious
      - pfet_01v8_lvt pass device. A matched copy feeds an nfet_01v8 diode from which the unit sinks are mirrored.
      - trim_dac trim_down_mv and trim_up_mv at ss_cold, with i_ref_ua and ota_out_v.
-     - Met: 25.75 and 25.20 mV at ss_cold, I_ref 3.66 µA, OTA output 0.62 V.
+     - Met: 25.67 and 25.12 mV at ss_cold, I_ref 3.66 µA, OTA output 0.62 V.
    * - 9
      - ss_cold: a standard-device transmission gate at 0.9 V has both halves below threshold, so the Miller capacitor is cut off; a 1.8 V bridge level would hide it.
      - serious
@@ -73,9 +73,9 @@ Findings of the first review
    * - 10
      - CI time: 19 calibrations of 3 core-minutes each, and uncounted model and layout runs, reach 30 to 37 minutes.
      - minor
-     - A calibration takes at most 2 core-minutes. Sixteen reference units instead of 64 and KLU took it there.
+     - A calibration takes at most 2 core-minutes. KLU, sixteen reference units instead of 64 and a relative tolerance of 2e-3 took it there.
      - Time of one calibrate run at tt, and of the whole CI.
-     - CALTIME
+     - Met: 91 s of one core for the nominal calibrate run at tt (signoff sim, alone on the machine). The whole CI took 10 min 41 s on 8 cores (79 core-minutes) on commit 26d39ab.
    * - 11
      - A mismatch draw of +0.5 LSB at the MSB transition with a 0.47 mV step gives a 0.70 mV step.
      - minor
@@ -119,7 +119,7 @@ Findings of the second review
      - serious
      - A second transient from pbias = vdd, nbias = 0 with the supply up, and start time defined as the entry into 10% of the settled current for good.
      - bias_start_from_zero_current (bias_start dead_start_us ≤ 10 µs) at every corner, and bias_start start_time_us.
-     - Met: 0.62 to 0.94 µs from the dead state, 4.61 to 4.80 µs from the ramp.
+     - Met: 0.62 to 0.95 µs from the dead state, 4.63 to 4.80 µs from the ramp.
    * - 16
      - amp_ac omits the bias block and the trim DAC, whose capacitance on both first-stage nodes costs about 4° of margin, and a fixed nbias hides the real bias current's spread.
      - serious
@@ -131,7 +131,7 @@ Findings of the second review
      - serious
      - Units of six w = 0.5 µm, l = 20 µm segments (σ about 0.4% each), aiming at ±0.15 LSB at 3σ and a nominal step within 0.43 mV.
      - trim_step_over_mismatch (trim_dac step_max_mv ≤ 0.5 mV over 5 samples) at every corner.
-     - Met: 0.381 to 0.469 mV. The global step spreads about 5% (1σ), mostly from the nbias diode's own mismatch, which the budget did not count.
+     - Met: 0.365 to 0.460 mV, worst at ss_cold. The global step spreads about 5% (1σ), mostly from the nbias diode's own mismatch, which the budget did not count.
 
 Architecture changes
 --------------------

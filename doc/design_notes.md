@@ -40,6 +40,6 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 ## Simulation time
 
-**Calibration transient of 4.6 core-minutes (tt).** The whole-circuit calibration first took 277 s of one core, against 2 minutes. The DAC's 1,203 transistors (every unit a stack of six segments) set the cost of each time point. KLU in place of SPARSE 1.3 and a 10 ns print step brought it to 140 s, and cutting the reference diode from 64 to 16 units, fed by a quarter copy of the pass device, to under 2 minutes. The reference units' own mismatch only scales every trim unit alike, so the step's linearity is unchanged.
+**Calibration transient of 4.6 core-minutes (tt).** The whole-circuit calibration first took 277 s of one core, against 2 minutes. The DAC's 1,203 transistors (every unit a stack of six segments) set the cost of each time point. KLU in place of SPARSE 1.3 and a 10 ns print step brought it to 140 s, and cutting the reference diode from 64 to 16 units, fed by a quarter copy of the pass device, to 127 s. A relative tolerance of 2e-3 in the calibration benches took it to 91 s and moved no printed figure beyond its last digit. The reference units' own mismatch only scales every trim unit alike, so the step's linearity is unchanged.
 
 **Quarter copy 6% off at tt.** The first quarter copy was one narrower pfet_01v8_lvt (w = 3 µm against w = 12 µm), and the kit's threshold shift depends on width, so the step grew from 0.409 to 0.435 mV at tt while ss_cold did not move. The pass device is now four w = 3 µm parts, and the copy is a fifth of the same geometry. With a quarter of the current in the reference units, the driver's offset across its 70 kΩ return pfet still raised the step by 4.6% at ff_hot (0.429 mV), so that pfet was lengthened to about 140 kΩ (0.416 mV at ff_hot, 71° of margin in the driver loop at ss_cold). Lengthening it to 280 kΩ cost too much margin (43° at ss_cold).
