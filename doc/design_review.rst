@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any circuit was designed: once for ordinary operation, limits, mode changes and budgets, and once more on the plan and the specification alone. Each finding is a failing case worked through the plan. The table gives the fix that the circuit or benches carry, the test or run that covers it, and its current result. Results are schematic figures from `signoff run signoff/ninob.toml` in CI on commit 26d39ab unless the entry names another run.
+The plan was reviewed twice by reading and hand calculation, before any circuit was designed: once for ordinary operation, limits, mode changes and budgets, and once more on the plan and the specification alone. Each finding is a failing case worked through the plan. The table gives the fix that the circuit or benches carry, the test or run that covers it, and its current result. Results are schematic figures from `signoff run signoff/ninob.toml` in CI on commit b627557 unless the entry names another run.
 
 Findings of the first review
 ----------------------------
@@ -75,7 +75,7 @@ Findings of the first review
      - minor
      - A calibration takes at most 2 core-minutes. KLU, sixteen reference units instead of 64 and a relative tolerance of 2e-3 took it there.
      - Time of one calibrate run at tt, and of the whole CI.
-     - Met: 91 s of one core for the nominal calibrate run at tt (signoff sim, alone on the machine). The whole CI took 10 min 41 s on 8 cores (79 core-minutes) on commit 26d39ab.
+     - Met: 91 s of one core for the nominal calibrate run at tt (signoff sim, alone on the machine). The whole CI took 9 min 36 s on 8 cores (71 core-minutes) on commit b627557.
    * - 11
      - A mismatch draw of +0.5 LSB at the MSB transition with a 0.47 mV step gives a 0.70 mV step.
      - minor

@@ -56,30 +56,30 @@ The controller, rtl/ninob_cal.sv, is synthesisable SystemVerilog. In the benches
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ninob.toml` as `.ci/run` ran it on a clean clone of commit 26d39ab, on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is extracted, and the rows whose description says "extracted" are met on the schematic only. The model, logic and flow rows are not built yet. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The first group is the specification's, the last four rows are the project's own review rows.
+Every figure below comes from `signoff run signoff/ninob.toml` as `.ci/run` ran it on a clean clone of commit b627557, on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is extracted, and the rows whose description says "extracted" are met on the schematic only. The model, logic and flow rows are not built yet. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The first group is the specification's, the last four rows are the project's own review rows.
 
 | Row | Figure | Unit | Limit | Worst at | Source | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Open-loop DC gain into 5 pF and 20 kohm, extracted | 65.577 (65.577 to 73.32) | dB | at least 60 | ff_hot | schematic | met | CI 26d39ab |
-| Phase margin as a unity-gain buffer into the load, extracted | 65.327 (65.327 to 84.633) | deg | at least 55 | ff_hot | schematic | met | CI 26d39ab |
-| Unity-gain bandwidth into the load, extracted | 13.684 (13.684 to 17.723) | MHz | at least 10 | ss_cold | schematic | met (stretch) | CI 26d39ab |
-| Supply rejection of the buffer at 100 kHz, extracted | 42.332 (42.332 to 45.873) | dB | at least 40 | ss_cold | schematic | met (stretch) | CI 26d39ab |
-| Input-referred offset at the reset code, over mismatch | 3.819 (-2.3527 to 3.819) | mV | at least -15, at most 15 | ss_cold sample 6 | schematic | met | CI 26d39ab |
-| Trim range below the reset code, input-referred | 25.665 (25.665 to 26.269) | mV | at least 20 | ss_cold | schematic | met | CI 26d39ab |
-| Trim range above the reset code, input-referred | 25.118 (25.118 to 25.772) | mV | at least 20 | ss_cold | schematic | met | CI 26d39ab |
-| Largest trim step of the 127, input-referred | 0.416 (0.411 to 0.416) | mV | at most 0.5 | ss_cold | schematic | met | CI 26d39ab |
-| Phase margin of the trim reference loop | 70.337 (70.337 to 71.76) | deg | at least 55 | ff_hot | schematic | met | CI 26d39ab |
-| Bias start-up from a 5 us supply ramp | 4.803 (4.6287 to 4.803) | us | at most 10 | ss_cold | schematic | met | CI 26d39ab |
-| Offset after trim, nominal typical run | -0.1063 | mV | at least -1.5, at most 1.5 | tt | schematic | met | CI 26d39ab |
-| Offset after trim, over mismatch | -0.4384 (-0.4384 to -0.004) | mV | at least -1.5, at most 1.5 | ff_hot sample 4 | schematic | met | CI 26d39ab |
-| Calibration done after reset release | 19.202 (19.102 to 19.202) | us | at most 40 | tt sample 1 | schematic | met | CI 26d39ab |
-| Supply current including the load current | 348.1 | uA | at most 600 | tt | schematic | met | CI 26d39ab |
-| Offset after trim, 20 mV shift on one input device | -0.1166 | mV | at least -1.5, at most 1.5 | tt | schematic | met | CI 26d39ab |
-| Offset before trim, 20 mV shift on one input device | -9.7221 | mV | no limit | tt | schematic | measured (stretch) | CI 26d39ab |
-| Offset before trim, 20 mV shift on two devices of one branch | -19.846 | mV | no limit | tt | schematic | measured (stretch) | CI 26d39ab |
-| Offset after trim, 20 mV shift on two devices of one branch | -0.2087 | mV | no limit | tt | schematic | measured (stretch) | CI 26d39ab |
-| Offset before trim, 20 mV shift on two devices in opposite branches | 0.2918 | mV | no limit | tt | schematic | measured (stretch) | CI 26d39ab |
-| Offset after trim, 20 mV shift on two devices in opposite branches | -0.1093 | mV | no limit | tt | schematic | measured (stretch) | CI 26d39ab |
+| Open-loop DC gain into 5 pF and 20 kohm, extracted | 65.577 (65.577 to 73.32) | dB | at least 60 | ff_hot | schematic | met | CI b627557 |
+| Phase margin as a unity-gain buffer into the load, extracted | 65.327 (65.327 to 84.633) | deg | at least 55 | ff_hot | schematic | met | CI b627557 |
+| Unity-gain bandwidth into the load, extracted | 13.684 (13.684 to 17.723) | MHz | at least 10 | ss_cold | schematic | met (stretch) | CI b627557 |
+| Supply rejection of the buffer at 100 kHz, extracted | 42.332 (42.332 to 45.873) | dB | at least 40 | ss_cold | schematic | met (stretch) | CI b627557 |
+| Input-referred offset at the reset code, over mismatch | 3.819 (-2.3527 to 3.819) | mV | at least -15, at most 15 | ss_cold sample 6 | schematic | met | CI b627557 |
+| Trim range below the reset code, input-referred | 25.665 (25.665 to 26.269) | mV | at least 20 | ss_cold | schematic | met | CI b627557 |
+| Trim range above the reset code, input-referred | 25.118 (25.118 to 25.772) | mV | at least 20 | ss_cold | schematic | met | CI b627557 |
+| Largest trim step of the 127, input-referred | 0.416 (0.411 to 0.416) | mV | at most 0.5 | ss_cold | schematic | met | CI b627557 |
+| Phase margin of the trim reference loop | 70.337 (70.337 to 71.76) | deg | at least 55 | ff_hot | schematic | met | CI b627557 |
+| Bias start-up from a 5 us supply ramp | 4.803 (4.6287 to 4.803) | us | at most 10 | ss_cold | schematic | met | CI b627557 |
+| Offset after trim, nominal typical run | -0.1063 | mV | at least -1.5, at most 1.5 | tt | schematic | met | CI b627557 |
+| Offset after trim, over mismatch | -0.4384 (-0.4384 to -0.004) | mV | at least -1.5, at most 1.5 | ff_hot sample 4 | schematic | met | CI b627557 |
+| Calibration done after reset release | 19.102 | us | at most 40 | ss_cold sample 3 | schematic | met | CI b627557 |
+| Supply current including the load current | 348.11 | uA | at most 600 | tt | schematic | met | CI b627557 |
+| Offset after trim, 20 mV shift on one input device | -0.1166 | mV | at least -1.5, at most 1.5 | tt | schematic | met | CI b627557 |
+| Offset before trim, 20 mV shift on one input device | -9.7221 | mV | no limit | tt | schematic | measured (stretch) | CI b627557 |
+| Offset before trim, 20 mV shift on two devices of one branch | -19.846 | mV | no limit | tt | schematic | measured (stretch) | CI b627557 |
+| Offset after trim, 20 mV shift on two devices of one branch | -0.2087 | mV | no limit | tt | schematic | measured (stretch) | CI b627557 |
+| Offset before trim, 20 mV shift on two devices in opposite branches | 0.2918 | mV | no limit | tt | schematic | measured (stretch) | CI b627557 |
+| Offset after trim, 20 mV shift on two devices in opposite branches | -0.1093 | mV | no limit | tt | schematic | measured (stretch) | CI b627557 |
 | Searched code against the best of all 128, on the model | not built | codes | at most 1 | — | — | not measured | — |
 | Settled offset after trim, model less transistors | not built | mV | at least -0.6, at most 0.6 | — | — | not measured | — |
 | Failures of the self-checking controller bench | not built |  | at most 0 | — | — | not measured | — |
@@ -87,18 +87,41 @@ Every figure below comes from `signoff run signoff/ninob.toml` as `.ci/run` ran 
 | Worst setup slack of the routed controller, slow and fast | not built | ns | at least 0 | — | — | not measured | — |
 | Worst hold slack of the routed controller, slow and fast | not built | ns | at least 0 | — | — | not measured | — |
 | Routing and DRC violations of the controller | not built |  | at most 0 | — | — | not measured | — |
-| Second-stage gm, whose lvt sink tracks the tails over corners | 2.5328 (2.5328 to 2.6174) | mS | at least 1.6 | tt | schematic | met | CI 26d39ab |
-| Bias start-up from pbias at vdd and nbias at 0 with the supply up | 0.94511 (0.61558 to 0.94511) | us | at most 10 | ss_cold | schematic | met | CI 26d39ab |
-| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | 41.537 (41.537 to 68.415) | mV | at least 40 | ff_hot | schematic | met | CI 26d39ab |
-| Largest trim step of the 127 over mismatch samples | 0.46 (0.365 to 0.46) | mV | at most 0.5 | ss_cold sample 2 | schematic | met | CI 26d39ab |
+| Second-stage gm, whose lvt sink tracks the tails over corners | 2.5328 (2.5328 to 2.6174) | mS | at least 1.6 | tt | schematic | met | CI b627557 |
+| Bias start-up from pbias at vdd and nbias at 0 with the supply up | 0.94511 (0.61558 to 0.94511) | us | at most 10 | ss_cold | schematic | met | CI b627557 |
+| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | 41.537 (41.537 to 68.415) | mV | at least 40 | ff_hot | schematic | met | CI b627557 |
+| Largest trim step of the 127 over mismatch samples | 0.46 (0.365 to 0.46) | mV | at most 0.5 | ss_cold sample 2 | schematic | met | CI b627557 |
 
 At the typical corner the nominal calibration ends at code 63 and 19.10 µs after reset release, with −0.11 mV of offset after trim and 348 µA of supply current including the 45 µA into the load. The 20 mV threshold shift moves the untrimmed offset by −10.0 mV on one input device, by −20.1 mV on two in one branch and by 0.0 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.21 mV.
 
-The whole of CI took 10 min 41 s of wall time on 8 cores (79 core-minutes). One calibrate run took CALTIME.
+The whole of CI on that commit took 9 min 36 s of wall time on 8 cores (71 core-minutes). One nominal calibrate run at tt (`make calibrate`, alone on the machine) took 91 s of one core.
 
 ### Pending
 
 signoff/pending holds what is not met or not built yet, and CI prints it. No limit of the specification is missed by a built bench. These parts are not built yet: the real-number model and its bench (rows model_search and model_agreement), the self-checking logic bench and the reset test (logic_bench, logic_reset), the OpenROAD flow of the controller (flow_setup, flow_hold, flow_drc), the drawn and extracted amplifier core with its configuration of kind analog, the datasheet, the four planted faults, and the runs outside CI at the specification's crossings.
+
+The list as CI prints it:
+
+```
+ninob:spec:model_search       the real-number model and its bench are not built yet
+ninob:spec:model_agreement    the real-number model and its bench are not built yet
+ninob:spec:logic_bench        the self-checking controller bench is not built yet
+ninob:spec:logic_reset        the Icarus reset test of the controller is not built yet
+ninob:spec:flow_setup         the OpenROAD flow of the controller is not built yet
+ninob:spec:flow_hold          the OpenROAD flow of the controller is not built yet
+ninob:spec:flow_drc           the OpenROAD flow of the controller is not built yet
+model                         real-number SystemVerilog model of buffer and calibration, and its bench
+logic                         self-checking bench of ninob_cal around the model, and the Icarus reset test
+flow                          OpenROAD sky130hd flow of ninob_cal, timed slow and fast with 5% derate
+amp_layout                    drawn and extracted amplifier core with its common-centroid quad
+amp_analog_config             configuration of kind analog with one row on the drawn amplifier
+datasheet                     datasheet marking each figure as model, schematic or extracted
+fault_circuit_model           planted circuit fault that moves a figure of the model
+fault_circuit                 second planted circuit fault
+fault_layout                  planted layout fault
+fault_logic                   planted logic fault
+crossings                     each block's shortest bench at the specification's crossings outside CI (ss hot, ff at 1.62 V hot, passive extremes), bias_start with a 1 ms ramp and from all nodes at 0 V, trim_dac with 30 samples at ff_hot, amp_ac at codes 0 and 127, with their make targets
+```
 
 ## Commands
 
