@@ -35,6 +35,12 @@ def ramp(step, start=0.875):
     return [start + code * step for code in range(128)]
 
 
+def replace_line(path, index, text):
+    lines = path.read_text().splitlines()
+    lines[index] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_ramp_gives_its_step_and_ranges(tmp_path):
     write(tmp_path, ramp(0.4e-3))
     result = figures(tmp_path)
@@ -83,20 +89,14 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_line_fails(tmp_path):
-    path = write(tmp_path, ramp(0.4e-3))
-    lines = path.read_text().splitlines()
-    lines[30] = "29 0.88x"
-    path.write_text("\n".join(lines) + "\n")
+    replace_line(write(tmp_path, ramp(0.4e-3)), 30, "29 0.88x")
     result = run(tmp_path)
     assert result.returncode != 0
     assert "cannot read" in result.stderr
 
 
 def test_not_a_number_fails(tmp_path):
-    path = write(tmp_path, ramp(0.4e-3))
-    lines = path.read_text().splitlines()
-    lines[6] = "5 nan"
-    path.write_text("\n".join(lines) + "\n")
+    replace_line(write(tmp_path, ramp(0.4e-3)), 6, "5 nan")
     result = run(tmp_path)
     assert result.returncode != 0
     assert "not a number" in result.stderr
