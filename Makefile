@@ -8,7 +8,7 @@ FAULT_COPIES := $(FAULT_CASES:%=build/faults/ninob_fault_%.spice)
 
 all: build calibrate
 
-build: build/ninob_cal_cosim.so faults
+build: build/ninob_cal_cosim.so faults layout
 
 faults: $(FAULT_COPIES)
 
@@ -22,6 +22,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	$(SIGNOFF) run signoff/ninob_amp.toml
 	$(SIGNOFF) run $(CONFIG)
 
 check: build test signoff
@@ -30,3 +31,4 @@ clean:
 	rm -rf build
 
 include rtl/cal.mk
+include layout/layout.mk

@@ -5,9 +5,23 @@ vdd vdd 0 {vdd}
 vrefsource vrefs 0 dc 0.9 pulse(0.9 0.91 3u 1n 1n 10u 20u)
 rref vrefs vref 1k
 
-* bias, and the trim dac at code 64
+* blocks that are not cells of the amplifier's own configuration
+.include netlist/ninob_bias.spice
+.include netlist/ninob_dac.spice
+.include netlist/ninob_switch.spice
+.include netlist/ninob_latch.spice
+
+* bias, and the trim dac at the code given, 64 unless swept
+.param code=64
 xbias vdd 0 pbias nbias ninob_bias
-xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd trim_up trim_down ninob_dac
+xdac vdd 0 vref pbias nbias t0 t1 t2 t3 t4 t5 t6 trim_up trim_down ninob_dac
+vt0 t0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vt1 t1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt2 t2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt3 t3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vt4 t4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vt5 t5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+vt6 t6 0 {vdd * (floor(code / 64) - 2 * floor(code / 128))}
 
 * amplifier and switch network with cal low
 * the probe sits between the feedback gate and the amplifier's inm, so the global loop is broken and the miller loop is not
@@ -28,43 +42,38 @@ cload out 0 5p
 xgates vdd 0 vdd gates gates gates gates ninob_switch
 vgates gates 0 0.9
 
+* second-stage gm on a copy of the amplifier, its gate and drain later held at the loop's operating point
+* the copy's driver starts off, because a driver at full current sent the first operating point to a false solution
+xgm vdd 0 vref vref gm_out gm_out gm_up gm_down nbias ninob_amp
+vgm_up gm_up 0 dc {vdd} ac 0
+vgm_out gm_out 0 dc 0.9
+
 .control
-save v(inm) i(vprobe) v(vref) v(trim_up) v(out)
+save v(inm) i(vprobe) v(vref) v(trim_up) v(out) i(vgm_out)
 op
 
 * operating point
-let gm2_ms = @m.xamp.xdrive.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e3
-let gds2_us = @m.xamp.xdrive.msky130_fd_pr__pfet_01v8_lvt[gds] * 1e6
-let gmsink_ms = @m.xamp.xsink.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e3
-let gdssink_us = @m.xamp.xsink.msky130_fd_pr__nfet_01v8_lvt[gds] * 1e6
-let vds_q1_mv = @m.xamp.xq1.msky130_fd_pr__nfet_01v8_lvt[vds] * 1e3
-let vds_q2_mv = @m.xamp.xq2.msky130_fd_pr__nfet_01v8_lvt[vds] * 1e3
-let vds_q3_mv = @m.xamp.xq3.msky130_fd_pr__nfet_01v8_lvt[vds] * 1e3
-let vds_q4_mv = @m.xamp.xq4.msky130_fd_pr__nfet_01v8_lvt[vds] * 1e3
-let vdsat_q1_mv = @m.xamp.xq1.msky130_fd_pr__nfet_01v8_lvt[vdsat] * 1e3
-let vdsat_q2_mv = @m.xamp.xq2.msky130_fd_pr__nfet_01v8_lvt[vdsat] * 1e3
-let vdsat_q3_mv = @m.xamp.xq3.msky130_fd_pr__nfet_01v8_lvt[vdsat] * 1e3
-let vdsat_q4_mv = @m.xamp.xq4.msky130_fd_pr__nfet_01v8_lvt[vdsat] * 1e3
 let ron_fb_ohm = 1 / (@m.xswitch.xfeedback_n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xswitch.xfeedback_p.msky130_fd_pr__pfet_01v8_lvt[gds])
 let ron_miller_ohm = 1 / (@m.xswitch.xmiller_n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xswitch.xmiller_p.msky130_fd_pr__pfet_01v8_lvt[gds])
 let ron_ref_ohm = 1 / (@m.xgates.xreference_n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xgates.xreference_p.msky130_fd_pr__pfet_01v8_lvt[gds])
 let vout_dc_v = v(out)
-echo "gm2_ms = $&gm2_ms"
-echo "gds2_us = $&gds2_us"
-echo "gmsink_ms = $&gmsink_ms"
-echo "gdssink_us = $&gdssink_us"
-echo "vds_q1_mv = $&vds_q1_mv"
-echo "vdsat_q1_mv = $&vdsat_q1_mv"
-echo "vds_q2_mv = $&vds_q2_mv"
-echo "vdsat_q2_mv = $&vdsat_q2_mv"
-echo "vds_q3_mv = $&vds_q3_mv"
-echo "vdsat_q3_mv = $&vdsat_q3_mv"
-echo "vds_q4_mv = $&vds_q4_mv"
-echo "vdsat_q4_mv = $&vdsat_q4_mv"
 echo "ron_fb_ohm = $&ron_fb_ohm"
 echo "ron_ref_ohm = $&ron_ref_ohm"
 echo "ron_miller_ohm = $&ron_miller_ohm"
 echo "vout_dc_v = $&vout_dc_v"
+
+* second-stage gm, from the copy's drain current at 10 hz
+let up_dc = v(trim_up)
+let out_dc = v(out)
+set up_value = "$&up_dc"
+set out_value = "$&out_dc"
+alter @vgm_up[dc] = $up_value
+alter @vgm_out[dc] = $out_value
+alter @vgm_up[acmag] = 1
+ac lin 1 10 10
+let gm2_ms = -real(i(vgm_out)) * 1e3
+echo "gm2_ms = $&gm2_ms"
+alter @vgm_up[acmag] = 0
 
 * tian probe, voltage injection then current injection
 alter @vprobe[acmag] = 1

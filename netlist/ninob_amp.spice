@@ -48,20 +48,8 @@ xsink_stack_bottom sink_stack sink_stack vss vss sky130_fd_pr__nfet_01v8_lvt w=8
 xpsource_sink sink_bias pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 as=2.18 ad=2.18 ps=15.58 pd=15.58 $ 5 ua
 
 * miller compensation, the gate in the switch network closes it onto out
-xnull trim_up null vss sky130_fd_pr__res_high_po w=1.41 l=6 $ 1.7 kohm, about 2 kohm with the miller gate
-xmiller1 null ccout sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 $ bottom plate on ccout
-xmiller2 null ccout sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 $ two halves of 3 pf
-
-* estimated wire loads
-cw_tail_a tail_a vss 10f
-cw_tail_b tail_b vss 10f
-cw_quad_up quad_up vss 10f
-cw_quad_down quad_down vss 10f
-cw_up trim_up vss 15f
-cw_down trim_down vss 15f
-cw_nbias nbias vss 40f
-cw_sink sink_drain vss 10f
-cw_sink_bias sink_bias vss 5f
-cw_out out vss 25f
+xnull trim_up miller_top vss sky130_fd_pr__res_high_po w=1.41 l=6 $ 1.7 kohm, about 2 kohm with the miller gate
+xmiller1 miller_top ccout sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 $ bottom plate on ccout
+xmiller2 miller_top ccout sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 $ two halves of 3 pf
 
 .ends ninob_amp
