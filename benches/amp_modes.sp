@@ -1,6 +1,10 @@
 ninob_amp in both modes, open-loop poles with cal high and the calibration decision
 vdd vdd 0 {vdd}
 
+* the decision rests on a few fc at the cal edge, and at the default reltol of 1e-3 it moved by 6.5 mv
+* when identical netlist lines were reordered. 1e-4 agrees with 1e-5 within 0.3 mv and takes no longer.
+.options reltol=1e-4
+
 * reference through 1 kohm
 vrefsource vrefs 0 dc 0.9
 rref vrefs vref 1k

@@ -25,7 +25,7 @@ Findings of the first review
    * - 2
      - Decision at ss_cold after a railed trial: τ1 is 0.3 to 0.8 µs, not 75 ns, so a 0.9 µs wait repeats the previous decision.
      - serious
-     - Each decision starts 4 cycles closed, then 5 open and 1 strobed. The Miller gate's charge kick onto the first-stage node is cancelled by a dummy (see design_notes.md).
+     - Each decision starts 4 cycles closed, then 5 open and 1 strobed. A hold gate keeps the Miller capacitor on out for the first 13 to 28 ns of each open phase, so the second stage takes up the gates' charge (finding 18 and design_notes.md).
      - calibrate at ss_cold with 5 samples. amp_modes tau1_us and decision_min_mv at every corner. The model's code-step run is not built yet.
      - Met: offset after trim −0.37 to −0.004 mV over the ss_cold samples. tau1 0.31 to 0.72 µs. decision_min_mv 41.5 mV (ff_hot) against 40 mV.
    * - 3
@@ -132,6 +132,34 @@ Findings of the second review
      - Units of six w = 0.5 µm, l = 20 µm segments (σ about 0.4% each), aiming at ±0.15 LSB at 3σ and a nominal step within 0.43 mV.
      - trim_step_over_mismatch (trim_dac step_max_mv ≤ 0.5 mV over 5 samples) at every corner.
      - Met: 0.365 to 0.460 mV, worst at ss_cold. The global step spreads about 5% (1σ), mostly from the nbias diode's own mismatch, which the budget did not count.
+
+Findings of the third review
+----------------------------
+
+The third review ran the landed circuit outside CI, at the crossings of the specification's ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 18
+     - Calibration decision at ss, 1.62 V, 125 °C: decision_min_mv = 25.2 mV against the 40 mV budget (tau1 0.75 µs), while CI saw 41.5 mV at ff_hot. Gate charge at the cal edge left a step of about 3 mV on the first-stage node, and with the amplifier drawn the figure fell to 0.1 mV at ff, 1.62 V, 125 °C.
+     - serious
+     - A 6 µm pfet hold gate keeps the Miller capacitor on out for 13 to 28 ns after cal rises, with a pfet dummy of its own; the nfet dummy was removed. amp_modes runs at reltol 1e-4.
+     - calibration_decision (amp_modes decision_min_mv ≥ 40 mV) at every corner and at −40 °C and 125 °C, and the planted fault hold_dummy_phase. The other crossings in doc/crossings.md.
+     - RESULT_18
+   * - 19
+     - The controller in d_cosim draws no current, so supply_current (348 µA at tt) counts only the analog blocks and the kit buffers.
+     - minor
+     - README.md states that the figure leaves the controller out. The routed controller's power comes with its flow, which is not built yet.
+     - calibrate supply_current_ua at tt, and the pending flow.
+     - Open until the flow gives the controller's power.
 
 Architecture changes
 --------------------

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first circuit, with its cause and the fix that was made. Figures are from schematic runs at the corner named.
+Each entry is a failure met while building the circuit, with its cause and the fix that was made. Figures are from schematic runs at the corner named unless the entry says extracted.
 
 ## Amplifier
 
@@ -38,8 +38,19 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 **Miller-gate charge kick shifted each decision (every corner).** When cal rises, the Miller gate's nfet opens last and leaves its channel charge on the floating ccout plate (about −14 mV there). The 3 pF capacitor carries about 72% of that step onto the first-stage node, where it decays only with τ1 and added 40 to 140 mV of common excursion at the strobe. A remaining offset of −0.1 LSB was then decided with the wrong sign at tt and ss_cold (amp_modes, decision_down_mv +55.5 mV at tt). A shorted nfet_01v8_lvt dummy on ccout, a quarter of the Miller nfet's width and driven one inverter after calb, takes the charge back. amp_modes now gives decision_min_mv = 56.0 mV at tt and 41.7 mV at ff_hot, against the 40 mV budget.
 
+**Decision offset of up to 40 µV from gate charge at the cal edge (hot, and ss_cold at 1.98 V).** With the amplifier drawn and extracted, amp_modes gave decision_min_mv = 17.6 mV at ss with 1.62 V and 125 °C, 32.6 mV at ff_hot and 0.1 mV at ff with 1.62 V and 125 °C, and the decision turned over between −36 and +40 µV instead of at 0 (signoff sim amp_modes on the work tree over commit 3d2bf93, extracted amplifier, at reltol 1e-4). Two charges reach the first-stage node while ccout floats, and there they decay only with τ1. The nfet dummy balanced the Miller gate only through a race: the Miller pfet opens one inverter ahead of the nfet, and the share of its charge that drains to out first grows with temperature. At the same edge the feedback pfet and the reference nfet lift inm by about 24 mV before the reference gate conducts, and the first stage integrates about 13 pV·s of input. Copies with ideal switches in place of each group (raw ngspice, schematic amplifier) put the Miller gate at +2 µV and the feedback and reference gates at +11 µV at ss with 125 °C, and at −21 and −3 µV at tt with −40 °C. A strobe later in the open phase only dilutes the error, and the controller fixes that phase.
+
+A 6 µm pfet_01v8_lvt hold gate now keeps ccout on out for 13 to 28 ns after cal rises, delayed by 50 kΩ of res_high_po, 0.5 pF and two inverters. While it conducts, the second stage takes up every charge of the edge through the Miller capacitor, and only the hold's own charge reaches the floating plate. A 2.25 µm pfet dummy on ccout, driven one inverter later, takes that back. The nfet dummy and its inverter were removed. A half-size pfet dummy added to the old scheme gave −125 µV at ss with 125 °C, and an nfet hold had 55 kΩ of on-resistance at ss_cold. Over tt, ss_cold and ff_hot at −40 and 125 °C, ff at 1.62 V and 125 °C and ss at 1.98 V and −40 °C, decision_min_mv is 44.2 to 84.2 mV and decision_offset_mv within ±2.6 µV (extracted amplifier). The excursion is within 0.2 mV of that with ideal switches, so the remaining margin is set by the amplifier's τ1 (about 1.0 µs as drawn) and A1.
+
+**Decision figure moved 6.5 mV by line order.** At ngspice's default relative tolerance of 1e-3, amp_modes gave 25.8 mV instead of 32.3 mV for the same netlist with its lines reordered (schematic amplifier, ss with 125 °C), because the decision rests on a few fC at the cal edge. The bench now runs at reltol = 1e-4, which agrees with 1e-5 within 0.3 mV and takes no longer.
+
 ## Simulation time
 
 **Calibration transient of 4.6 core-minutes (tt).** The whole-circuit calibration first took 277 s of one core, against 2 minutes. The DAC's 1,203 transistors (every unit a stack of six segments) set the cost of each time point. KLU in place of SPARSE 1.3 and a 10 ns print step brought it to 140 s, and cutting the reference diode from 64 to 16 units, fed by a quarter copy of the pass device, to 127 s. A relative tolerance of 2e-3 in the calibration benches took it to 91 s and moved no printed figure beyond its last digit. The reference units' own mismatch only scales every trim unit alike, so the step's linearity is unchanged.
 
 **Quarter copy 6% off at tt.** The first quarter copy was one narrower pfet_01v8_lvt (w = 3 µm against w = 12 µm), and the kit's threshold shift depends on width, so the step grew from 0.409 to 0.435 mV at tt while ss_cold did not move. The pass device is now four w = 3 µm parts, and the copy is a fifth of the same geometry. With a quarter of the current in the reference units, the driver's offset across its 70 kΩ return pfet still raised the step by 4.6% at ff_hot (0.429 mV), so that pfet was lengthened to about 140 kΩ (0.416 mV at ff_hot, 71° of margin in the driver loop at ss_cold). Lengthening it to 280 kΩ cost too much margin (43° at ss_cold).
+
+## Simulation of the Miller network
+
+**A node named null shared between amplifier copies.** The nulling resistor's far end, the top plate of the Miller capacitor, was a net called null. ngspice keeps a net of that name global when it expands a subcircuit, so every copy of ninob_amp in one deck shared it. In amp_ac with a second copy for the gm2 measurement, the two first-stage nodes were joined through both nulling resistors, and the operating point landed on a state with vout at 1.787 V and 93 µA in the resistor, which a transient with a 10 mV reference step did not leave (tt). The net is now miller_top. Decks with a single amplifier were not affected in this way (amp_ac gives 65.7° at ff_hot after the rename and the removal of the estimated wire loads, against 65.3° before), but bias_start, whose ramped and dead copies had been joined the same way, now starts in 3.36 to 4.28 µs instead of 4.63 to 4.80 µs.
+
