@@ -32,3 +32,4 @@ clean:
 
 include rtl/cal.mk
 include layout/layout.mk
+include crossings/crossings.mk
