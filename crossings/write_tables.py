@@ -333,11 +333,12 @@ def misses(benches):
 
 
 def commit(output):
-    # the table being rewritten is left out, so that an earlier copy of it does not count as a change
+    # the tables that this script writes are left out, so that a fresh copy of one does not count as a change
     status = ["git", "status", "--porcelain", "--", "."]
-    inside = pathlib.Path(os.path.relpath(output.resolve()))
-    if inside.parts and inside.parts[0] != "..":
-        status.append(f":(exclude){inside}")
+    for kind in INTRODUCTIONS:
+        table = pathlib.Path(os.path.relpath(output.resolve().with_name(f"{kind}.md")))
+        if table.parts and table.parts[0] != "..":
+            status.append(f":(exclude){table}")
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
         dirty = subprocess.run(status, capture_output=True, text=True, check=True).stdout

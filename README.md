@@ -94,9 +94,13 @@ crossings                     each block's shortest bench at the specification's
 
 ## Commands
 
-`make` builds the controller library and the fault copies from source, then runs the typical calibration of the whole circuit and prints its figures.
+`make` builds the controller library, the fault copies and the amplifier's layout from source, then runs the typical calibration of the whole circuit and prints its figures.
 
-`make check` is the test command. It builds everything, runs the tests of the project's scripts (pytest) and then `signoff run signoff/ninob.toml`, the whole sign-off of every configuration in signoff/. `.ci/run` installs what is missing, runs `make check` with an empty HOME, prints the pending list, and passes only when the last sign-off line is SIGNOFF PASS or SIGNOFF OPEN.
+`make check` is the test command. It builds everything, runs the tests of the project's scripts (pytest), then `signoff run signoff/ninob_amp.toml` (the drawn amplifier alone) and `signoff run signoff/ninob.toml` (every row of the buffer). `.ci/run` installs what is missing, runs `make check` with an empty HOME, prints the pending list, and passes only when each of the two configurations ends in SIGNOFF PASS or SIGNOFF OPEN.
+
+`make layout` draws the amplifier core into build/layout/ninob_amp.gds, and `make layout_plot` redraws doc/ninob_amp_layout.png from it.
+
+`make crossings` and `make sweeps` run outside CI. The first runs each block's shortest bench at the crossings of the specification's ranges that the three sign-off corners leave out, the bias start-up variants and amp_ac at codes 0 and 127 at every corner. The second runs trim_dac with 30 mismatch samples at ff_hot and ss_cold and calibrate with 30 samples at every corner. Both take `JOBS=N` (default 8) and write doc/crossings.md and doc/sweeps.md through crossings/write_tables.py.
 
 ## Tools
 
@@ -108,6 +112,8 @@ crossings                     each block's shortest bench at the specification's
 | g++ | compiles the Verilator library (installed by .ci/run when missing) |
 | sky130A PDK under $PDK_ROOT | device models (libs.tech/combined) and sky130_fd_sc_hd cells |
 | Python 3 with pytest | the scripts and their tests |
+| Magic 8.3 | draws the amplifier from the kit's device generators (layout/ninob_amp.tcl), and signoff's extraction |
+| Netgen, KLayout | signoff's LVS and DRC of the drawn amplifier |
 | GNU make | the build |
 
 Every package named by the specification was available, so none was replaced.
@@ -136,9 +142,11 @@ The controller, rtl/ninob_cal.sv, is synthesisable SystemVerilog. In the benches
 | Path | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and the top netlist/ninob.spice; netlist/ninob_dac.spice is written by scripts/write_dac.py |
+| layout/ | the Magic script that draws ninob_amp, its make rules and the plot script |
 | rtl/ | the search controller, its d_cosim wrapper and the make rules that build the library |
 | benches/ | plain ngspice testbenches, one per figure group, and the post script benches/trim_steps.py |
 | scripts/ | write_dac.py (the DAC's unit array and its loop bench) and write_faults.py (the threshold-fault copies, written into build/faults at build time) |
-| signoff/ | the locked limits, the configuration that adds cells, benches and the project's own rows, and the pending list |
-| doc/ | design_review.rst and design_notes.md |
-| tests/ | tests of the project's scripts, with their inputs in tests/cases |
+| signoff/ | the locked limits, the two configurations that add cells, layouts, benches, faults and the project's own rows, and the pending list |
+| crossings/ | the configuration of the crossing corners, two start-up benches, the make rules of `make crossings` and `make sweeps`, and the table generator |
+| doc/ | design_review.rst, design_notes.md, the generated tables crossings.md and sweeps.md, and the layout plot |
+| tests/ | tests of the project's scripts with their inputs in tests/cases, and the planted faults in tests/faults |
