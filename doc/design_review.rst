@@ -124,8 +124,8 @@ Findings of the second review
      - amp_ac omits the bias block and the trim DAC, whose capacitance on both first-stage nodes costs about 4° of margin, and a fixed nbias hides the real bias current's spread.
      - serious
      - ninob_bias and ninob_dac at code 64 with their estimated wire loads are in amp_ac, amp_psrr and amp_offset.
-     - amp_ac phase_margin_deg at every corner. amp_ac at codes 0 and 127 is not run yet.
-     - Met at code 64: 65.3° worst. Codes 0 and 127 not run.
+     - amp_ac phase_margin_deg at every corner, and amp_ac at codes 0 and 127 at every locked and crossing corner (doc/crossings.md).
+     - Met at code 64: PM_CI worst (extracted amplifier). At codes 0 and 127: 66.1° worst (make crossings on 7c2b0c6).
    * - 17
      - The DAC matching budget of ±0.3 LSB at 3σ already breaks 0.5 mV at the MSB transition, and the step row had no mismatch samples.
      - serious

@@ -25,49 +25,29 @@ The amplifier is a two-stage Miller design whose first stage has two NMOS differ
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ninob.toml` as `.ci/run` ran it on a clean clone of commit b627557, on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is extracted, and the rows whose description says "extracted" are met on the schematic only. The model, logic and flow rows are not built yet. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The first group is the specification's, the last four rows are the project's own review rows.
+Every figure in the table comes from `signoff run signoff/ninob.toml` as `.ci/run` ran it on a clean clone of commit CI_COMMIT. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads. The column Schematic repeats the amplifier's own rows with its schematic (`signoff sim signoff/ninob.toml amp_ac amp_psrr --corner tt,ss_cold,ff_hot --schematic` on commit 7c2b0c6, the same circuit). The fault benches use renamed schematic copies of the amplifier, and trim_ref holds no amplifier. The model, logic and flow rows are not built yet. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The first group is the specification's, the last rows are the project's own review rows.
 
-| Row | Figure | Unit | Limit | Worst at | Source | Status | Run |
-|---|---|---|---|---|---|---|---|
-| Open-loop DC gain into 5 pF and 20 kohm, extracted | 65.577 (65.577 to 73.32) | dB | at least 60 | ff_hot | schematic | met | CI b627557 |
-| Phase margin as a unity-gain buffer into the load, extracted | 65.327 (65.327 to 84.633) | deg | at least 55 | ff_hot | schematic | met | CI b627557 |
-| Unity-gain bandwidth into the load, extracted | 13.684 (13.684 to 17.723) | MHz | at least 10 | ss_cold | schematic | met (stretch) | CI b627557 |
-| Supply rejection of the buffer at 100 kHz, extracted | 42.332 (42.332 to 45.873) | dB | at least 40 | ss_cold | schematic | met (stretch) | CI b627557 |
-| Input-referred offset at the reset code, over mismatch | 3.819 (-2.3527 to 3.819) | mV | at least -15, at most 15 | ss_cold sample 6 | schematic | met | CI b627557 |
-| Trim range below the reset code, input-referred | 25.665 (25.665 to 26.269) | mV | at least 20 | ss_cold | schematic | met | CI b627557 |
-| Trim range above the reset code, input-referred | 25.118 (25.118 to 25.772) | mV | at least 20 | ss_cold | schematic | met | CI b627557 |
-| Largest trim step of the 127, input-referred | 0.416 (0.411 to 0.416) | mV | at most 0.5 | ss_cold | schematic | met | CI b627557 |
-| Phase margin of the trim reference loop | 70.337 (70.337 to 71.76) | deg | at least 55 | ff_hot | schematic | met | CI b627557 |
-| Bias start-up from a 5 us supply ramp | 4.803 (4.6287 to 4.803) | us | at most 10 | ss_cold | schematic | met | CI b627557 |
-| Offset after trim, nominal typical run | -0.1063 | mV | at least -1.5, at most 1.5 | tt | schematic | met | CI b627557 |
-| Offset after trim, over mismatch | -0.4384 (-0.4384 to -0.004) | mV | at least -1.5, at most 1.5 | ff_hot sample 4 | schematic | met | CI b627557 |
-| Calibration done after reset release | 19.102 | us | at most 40 | ss_cold sample 3 | schematic | met | CI b627557 |
-| Supply current including the load current | 348.11 | uA | at most 600 | tt | schematic | met | CI b627557 |
-| Offset after trim, 20 mV shift on one input device | -0.1166 | mV | at least -1.5, at most 1.5 | tt | schematic | met | CI b627557 |
-| Offset before trim, 20 mV shift on one input device | -9.7221 | mV | no limit | tt | schematic | measured (stretch) | CI b627557 |
-| Offset before trim, 20 mV shift on two devices of one branch | -19.846 | mV | no limit | tt | schematic | measured (stretch) | CI b627557 |
-| Offset after trim, 20 mV shift on two devices of one branch | -0.2087 | mV | no limit | tt | schematic | measured (stretch) | CI b627557 |
-| Offset before trim, 20 mV shift on two devices in opposite branches | 0.2918 | mV | no limit | tt | schematic | measured (stretch) | CI b627557 |
-| Offset after trim, 20 mV shift on two devices in opposite branches | -0.1093 | mV | no limit | tt | schematic | measured (stretch) | CI b627557 |
-| Searched code against the best of all 128, on the model | not built | codes | at most 1 | — | — | not measured | — |
-| Settled offset after trim, model less transistors | not built | mV | at least -0.6, at most 0.6 | — | — | not measured | — |
-| Failures of the self-checking controller bench | not built |  | at most 0 | — | — | not measured | — |
-| Unknown controller outputs after reset | not built |  | at most 0 | — | — | not measured | — |
-| Worst setup slack of the routed controller, slow and fast | not built | ns | at least 0 | — | — | not measured | — |
-| Worst hold slack of the routed controller, slow and fast | not built | ns | at least 0 | — | — | not measured | — |
-| Routing and DRC violations of the controller | not built |  | at most 0 | — | — | not measured | — |
-| Second-stage gm, whose lvt sink tracks the tails over corners | 2.5328 (2.5328 to 2.6174) | mS | at least 1.6 | tt | schematic | met | CI b627557 |
-| Bias start-up from pbias at vdd and nbias at 0 with the supply up | 0.94511 (0.61558 to 0.94511) | us | at most 10 | ss_cold | schematic | met | CI b627557 |
-| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | 41.537 (41.537 to 68.415) | mV | at least 40 | ff_hot | schematic | met | CI b627557 |
-| Largest trim step of the 127 over mismatch samples | 0.46 (0.365 to 0.46) | mV | at most 0.5 | ss_cold sample 2 | schematic | met | CI b627557 |
+CI_TABLE
 
-At the typical corner the nominal calibration ends at code 63 and 19.10 µs after reset release, with −0.11 mV of offset after trim and 348 µA of supply current including the 45 µA into the load. The 20 mV threshold shift moves the untrimmed offset by −10.0 mV on one input device, by −20.1 mV on two in one branch and by 0.0 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.21 mV.
+At the typical corner the nominal calibration ends at code CI_CODE and CI_DONE µs after reset release, with CI_AFTER mV of offset after trim and CI_SUPPLY µA of supply current including the 45 µA into the load. The controller runs in d_cosim and draws no current, so this figure leaves out the controller's own supply current, which comes with its routed flow. The 20 mV threshold shift moves the untrimmed offset by CI_F1 mV on one input device, by CI_F2 mV on two in one branch and by CI_F3 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within CI_FMAX mV.
 
-The whole of CI on that commit took 9 min 36 s of wall time on 8 cores (71 core-minutes). One nominal calibrate run at tt (`make calibrate`, alone on the machine) took 91 s of one core.
+The whole of CI on that commit took CI_TIME of wall time on 8 cores (CI_CORE core-minutes), of which the drawn amplifier's own configuration took CI_AMP.
+
+### Drawn amplifier
+
+![ninob_amp layout](doc/ninob_amp_layout.png)
+
+layout/ninob_amp.tcl draws ninob_amp with Magic and the kit's device generators into build/layout/ninob_amp.gds at build time (147.0 µm × 59.5 µm, 8,746 µm²). The input quad sits in the centre in two rows, A B B A over B A A B, so that the centroids of inp's and inm's devices and of both pairs fall on the array's centre, with a dummy at each row end and the cascodes above their drains. The tails and cascode diodes, and the mirror loads, are interdigitated with dummies. The second stage is to the right with the Miller capacitor's two halves beside it, and nothing but the plates is on metal 3 under them. `signoff run signoff/ninob_amp.toml` in CI: CI_AMPLINE
+
+### Crossings and sweeps
+
+doc/crossings.md holds `make crossings` on commit 7c2b0c6 (the uncommitted changes then were to README.md and a comment of crossings/write_tables.py only). At the seven crossing corners (ss at 1.62 V and 125 °C, ff at 1.62 V and 125 °C, ff at 1.98 V and −40 °C, tt with high and with low passives, ss_cold with low passives and ff_hot with high passives) every row is met but one: the calibration decision at ff, 1.98 V, 125 °C with high passives gives 36.1 mV against the project's 40 mV, and stands in the pending list. The worst crossing figures are 64.4 dB of gain and 2.12 mS of gm2 (ff_hot with high passives, code 0), 65.9° of phase margin (ff at 1.62 V, 125 °C), 11.05 MHz of bandwidth (ss hot, code 0), 65.7° in the trim reference loop and a 0.435 mV step (ss_cold with low passives), 24.5 mV of trim range, a bias start of 4.19 µs from the 5 µs ramp, 0.68 µs from every node at 0 V, a start already settled when a 1 ms ramp reaches 1.62 V, and a nominal calibration within −0.40 mV drawing up to 469 µA (ff at 1.62 V, 125 °C).
+
+doc/sweeps.md holds `make sweeps JOBS=8` on commit 038cfaf (the uncommitted changes then were to README.md, doc/design_review.rst and signoff/pending only), which took 57.7 min of wall time on 8 cores (430 core-minutes). Every row is met over 30 mismatch samples. The largest trim step is 0.47 mV at ss_cold and 0.44 mV at ff_hot, with at least 22.3 mV of trim range either way. The offset after trim lies within −0.46 to −0.007 mV at tt, ss_cold and ff_hot, with a spread of at most 0.45 mV, and every calibration is done within 19.2 µs.
 
 ### Pending
 
-signoff/pending holds what is not met or not built yet, and CI prints it. No limit of the specification is missed by a built bench. These parts are not built yet: the real-number model and its bench (rows model_search and model_agreement), the self-checking logic bench and the reset test (logic_bench, logic_reset), the OpenROAD flow of the controller (flow_setup, flow_hold, flow_drc), the drawn and extracted amplifier core with its configuration of kind analog, the datasheet, the four planted faults, and the runs outside CI at the specification's crossings.
+signoff/pending holds what is not met or not built yet, and CI prints it. No limit of the specification is missed by a built bench. These parts are not built yet: the real-number model and its bench (rows model_search and model_agreement), the self-checking logic bench and the reset test (logic_bench, logic_reset), the OpenROAD flow of the controller (flow_setup, flow_hold, flow_drc), the datasheet, and the planted faults that move a figure of the model and that break the logic. The project's calibration-decision row is missed at one crossing outside CI (above).
 
 The list as CI prints it:
 
@@ -82,14 +62,10 @@ ninob:spec:flow_drc           the OpenROAD flow of the controller is not built y
 model                         real-number SystemVerilog model of buffer and calibration, and its bench
 logic                         self-checking bench of ninob_cal around the model, and the Icarus reset test
 flow                          OpenROAD sky130hd flow of ninob_cal, timed slow and fast with 5% derate
-amp_layout                    drawn and extracted amplifier core with its common-centroid quad
-amp_analog_config             configuration of kind analog with one row on the drawn amplifier
 datasheet                     datasheet marking each figure as model, schematic or extracted
 fault_circuit_model           planted circuit fault that moves a figure of the model
-fault_circuit                 second planted circuit fault
-fault_layout                  planted layout fault
 fault_logic                   planted logic fault
-crossings                     each block's shortest bench at the specification's crossings outside CI (ss hot, ff at 1.62 V hot, passive extremes), bias_start with a 1 ms ramp and from all nodes at 0 V, trim_dac with 30 samples at ff_hot, amp_ac at codes 0 and 127, with their make targets
+crossings:spec:calibration_decision   36.1 mV against at least 40 mV at ff, 1.98 V, 125 C with high resistors and capacitors (make crossings on 7c2b0c6, doc/crossings.md), the only miss at the crossings; the margin hot is set by the amplifier's first-stage gain (37 dB at ff_hot against its 44 dB budget) and tau1, not by gate charge (decision offset under 3 uV), and is not mended yet
 ```
 
 ## Commands
