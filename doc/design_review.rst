@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any circuit was designed: once for ordinary operation, limits, mode changes and budgets, and once more on the plan and the specification alone. Each finding is a failing case worked through the plan. The table gives the fix that the circuit or benches carry, the test or run that covers it, and its current result. Results are schematic figures from `signoff run signoff/ninob.toml` in CI on commit b627557 unless the entry names another run.
+The plan was reviewed twice by reading and hand calculation, before any circuit was designed: once for ordinary operation, limits, mode changes and budgets, and once more on the plan and the specification alone. Each finding is a failing case worked through the plan. The table gives the fix that the circuit or benches carry, the test or run that covers it, and its current result. Results of the first two reviews are schematic figures from `signoff run signoff/ninob.toml` in CI on commit b627557 unless the entry names another run. The third review's results are from CI on commit 8ed3abd, where the amplifier is extracted.
 
 Findings of the first review
 ----------------------------
@@ -125,7 +125,7 @@ Findings of the second review
      - serious
      - ninob_bias and ninob_dac at code 64 with their estimated wire loads are in amp_ac, amp_psrr and amp_offset.
      - amp_ac phase_margin_deg at every corner, and amp_ac at codes 0 and 127 at every locked and crossing corner (doc/crossings.md).
-     - Met at code 64: PM_CI worst (extracted amplifier). At codes 0 and 127: 66.1° worst (make crossings on 7c2b0c6).
+     - Met at code 64: 66.1° worst (extracted amplifier, CI on 8ed3abd). At codes 0 and 127: 66.1° worst (make crossings on 7c2b0c6).
    * - 17
      - The DAC matching budget of ±0.3 LSB at 3σ already breaks 0.5 mV at the MSB transition, and the step row had no mismatch samples.
      - serious
@@ -153,7 +153,7 @@ The third review ran the landed circuit outside CI, at the crossings of the spec
      - serious
      - A 6 µm pfet hold gate keeps the Miller capacitor on out for 13 to 28 ns after cal rises, with a pfet dummy of its own; the nfet dummy was removed. amp_modes runs at reltol 1e-4.
      - calibration_decision (amp_modes decision_min_mv ≥ 40 mV) at every corner and at −40 °C and 125 °C, and the planted fault hold_dummy_phase. The other crossings in doc/crossings.md.
-     - RESULT_18
+     - Met in CI on 8ed3abd: 47.6 to 84.2 mV over tt, ss_cold and ff_hot at −40 °C and 125 °C, worst at ff_hot and 125 °C (extracted amplifier), and the fault is caught. At the crossings (make crossings on 7c2b0c6) 44.2 mV or more except ff, 1.98 V, 125 °C with high passives at 36.1 mV, which stands in the pending list.
    * - 19
      - The controller in d_cosim draws no current, so supply_current (348 µA at tt) counts only the analog blocks and the kit buffers.
      - minor

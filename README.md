@@ -25,19 +25,51 @@ The amplifier is a two-stage Miller design whose first stage has two NMOS differ
 
 ## Results
 
-Every figure in the table comes from `signoff run signoff/ninob.toml` as `.ci/run` ran it on a clean clone of commit CI_COMMIT. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads. The column Schematic repeats the amplifier's own rows with its schematic (`signoff sim signoff/ninob.toml amp_ac amp_psrr --corner tt,ss_cold,ff_hot --schematic` on commit 7c2b0c6, the same circuit). The fault benches use renamed schematic copies of the amplifier, and trim_ref holds no amplifier. The model, logic and flow rows are not built yet. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The first group is the specification's, the last rows are the project's own review rows.
+Every figure in the table comes from `signoff run signoff/ninob.toml` as `.ci/run` ran it on a clean clone of commit 8ed3abd. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads. The column Schematic repeats the amplifier's own rows with its schematic (`signoff sim signoff/ninob.toml amp_ac amp_psrr --corner tt,ss_cold,ff_hot --schematic` on commit 7c2b0c6, the same circuit). The fault benches use renamed schematic copies of the amplifier, and trim_ref holds no amplifier. The model, logic and flow rows are not built yet. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The first group is the specification's, the last rows are the project's own review rows.
 
-CI_TABLE
+| Row | Figure | Unit | Limit | Worst at | Source | Schematic | Status |
+|---|---|---|---|---|---|---|---|
+| Open-loop DC gain into 5 pF and 20 kohm, extracted | 65.667 (65.667 to 73.329) | dB | at least 60 | ff_hot | extracted amplifier | 65.577 (65.577 to 73.32) | met |
+| Phase margin as a unity-gain buffer into the load, extracted | 66.129 (66.129 to 84.414) | deg | at least 55 | ff_hot | extracted amplifier | 65.674 (65.674 to 84.649) | met |
+| Unity-gain bandwidth into the load, extracted | 12.848 (12.848 to 17.066) | MHz | at least 10 | ss_cold | extracted amplifier | 13.641 (13.641 to 17.751) | met (stretch) |
+| Supply rejection of the buffer at 100 kHz, extracted | 41.816 (41.816 to 45.451) | dB | at least 40 | ss_cold | extracted amplifier | 42.333 (42.333 to 45.875) | met (stretch) |
+| Input-referred offset at the reset code, over mismatch | 2.8832 (-1.882 to 2.8832) | mV | at least -15, at most 15 | ff_hot sample 28 | extracted amplifier |  | met |
+| Trim range below the reset code, input-referred | 25.822 (25.822 to 26.11) | mV | at least 20 | tt | extracted amplifier |  | met |
+| Trim range above the reset code, input-referred | 25.298 (25.298 to 25.608) | mV | at least 20 | tt | extracted amplifier |  | met |
+| Largest trim step of the 127, input-referred | 0.423 (0.413 to 0.423) | mV | at most 0.5 | ss_cold | extracted amplifier |  | met |
+| Phase margin of the trim reference loop | 70.337 (70.337 to 71.76) | deg | at least 55 | ff_hot | schematic |  | met |
+| Bias start-up from a 5 us supply ramp | 4.3237 (3.4012 to 4.3237) | us | at most 10 | ss_cold | extracted amplifier |  | met |
+| Offset after trim, nominal typical run | -0.1009 | mV | at least -1.5, at most 1.5 | tt | extracted amplifier |  | met |
+| Offset after trim, over mismatch | -0.4594 (-0.4594 to -0.0512) | mV | at least -1.5, at most 1.5 | ss_cold sample 2 | extracted amplifier |  | met |
+| Calibration done after reset release | 19.202 (19.102 to 19.202) | us | at most 40 | ff_hot sample 5 | extracted amplifier |  | met |
+| Supply current including the load current | 348.11 | uA | at most 600 | tt | extracted amplifier |  | met |
+| Offset after trim, 20 mV shift on one input device | -0.1166 | mV | at least -1.5, at most 1.5 | tt | schematic |  | met |
+| Offset before trim, 20 mV shift on one input device | -9.7221 | mV | no limit | tt | schematic |  | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices of one branch | -19.846 | mV | no limit | tt | schematic |  | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices of one branch | -0.2087 | mV | no limit | tt | schematic |  | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices in opposite branches | 0.2918 | mV | no limit | tt | schematic |  | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices in opposite branches | -0.1093 | mV | no limit | tt | schematic |  | measured (stretch) |
+| Searched code against the best of all 128, on the model | not built | codes | at most 1 |  | — |  | not measured |
+| Settled offset after trim, model less transistors | not built | mV | at least -0.6, at most 0.6 |  | — |  | not measured |
+| Failures of the self-checking controller bench | not built |  | at most 0 |  | — |  | not measured |
+| Unknown controller outputs after reset | not built |  | at most 0 |  | — |  | not measured |
+| Worst setup slack of the routed controller, slow and fast | not built | ns | at least 0 |  | — |  | not measured |
+| Worst hold slack of the routed controller, slow and fast | not built | ns | at least 0 |  | — |  | not measured |
+| Routing and DRC violations of the controller | not built |  | at most 0 |  | — |  | not measured |
+| Second-stage gm, whose lvt sink tracks the tails over corners | 2.5262 (2.5262 to 2.6015) | mS | at least 1.6 | tt | extracted amplifier | 2.5262 (2.5262 to 2.6104) | met |
+| Bias start-up from pbias at vdd and nbias at 0 with the supply up | 0.95523 (0.62116 to 0.95523) | us | at most 10 | ss_cold | extracted amplifier |  | met |
+| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | 47.585 (47.585 to 84.162) | mV | at least 40 | ff_hot temp=125 | extracted amplifier |  | met |
+| Largest trim step of the 127 over mismatch samples | 0.463 (0.374 to 0.463) | mV | at most 0.5 | ss_cold sample 2 | extracted amplifier |  | met |
 
-At the typical corner the nominal calibration ends at code CI_CODE and CI_DONE µs after reset release, with CI_AFTER mV of offset after trim and CI_SUPPLY µA of supply current including the 45 µA into the load. The controller runs in d_cosim and draws no current, so this figure leaves out the controller's own supply current, which comes with its routed flow. The 20 mV threshold shift moves the untrimmed offset by CI_F1 mV on one input device, by CI_F2 mV on two in one branch and by CI_F3 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within CI_FMAX mV.
+At the typical corner the nominal calibration ends at code 63 and 19.10 µs after reset release, with −0.10 mV of offset after trim and 348 µA of supply current including the 45 µA into the load. The controller runs in d_cosim and draws no current, so this figure leaves out the controller's own supply current, which comes with its routed flow. The 20 mV threshold shift moves the untrimmed offset by −9.7 mV on one input device, by −19.8 mV on two in one branch and by +0.3 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.21 mV.
 
-The whole of CI on that commit took CI_TIME of wall time on 8 cores (CI_CORE core-minutes), of which the drawn amplifier's own configuration took CI_AMP.
+The whole of CI on that commit took 18 min 36 s of wall time on 8 cores (126 core-minutes), of which the drawn amplifier's own configuration took about 83 s (DRC, LVS, extraction, its row at three corners and its fault).
 
 ### Drawn amplifier
 
 ![ninob_amp layout](doc/ninob_amp_layout.png)
 
-layout/ninob_amp.tcl draws ninob_amp with Magic and the kit's device generators into build/layout/ninob_amp.gds at build time (147.0 µm × 59.5 µm, 8,746 µm²). The input quad sits in the centre in two rows, A B B A over B A A B, so that the centroids of inp's and inm's devices and of both pairs fall on the array's centre, with a dummy at each row end and the cascodes above their drains. The tails and cascode diodes, and the mirror loads, are interdigitated with dummies. The second stage is to the right with the Miller capacitor's two halves beside it, and nothing but the plates is on metal 3 under them. `signoff run signoff/ninob_amp.toml` in CI: CI_AMPLINE
+layout/ninob_amp.tcl draws ninob_amp with Magic and the kit's device generators into build/layout/ninob_amp.gds at build time (147.0 µm × 59.5 µm, 8,746 µm²). The input quad sits in the centre in two rows, A B B A over B A A B, so that the centroids of inp's and inm's devices and of both pairs fall on the array's centre, with a dummy at each row end and the cascodes above their drains. The tails and cascode diodes, and the mirror loads, are interdigitated with dummies. The second stage is to the right with the Miller capacitor's two halves beside it, and nothing but the plates is on metal 3 under them. `signoff run signoff/ninob_amp.toml` in CI: about 2 minutesLINE
 
 ### Crossings and sweeps
 
