@@ -42,6 +42,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 A 6 µm pfet_01v8_lvt hold gate now keeps ccout on out for 13 to 28 ns after cal rises, delayed by 50 kΩ of res_high_po, 0.5 pF and two inverters. While it conducts, the second stage takes up every charge of the edge through the Miller capacitor, and only the hold's own charge reaches the floating plate. A 2.25 µm pfet dummy on ccout, driven one inverter later, takes that back. The nfet dummy and its inverter were removed. A half-size pfet dummy added to the old scheme gave −125 µV at ss with 125 °C, and an nfet hold had 55 kΩ of on-resistance at ss_cold. Over tt, ss_cold and ff_hot at −40 and 125 °C, ff at 1.62 V and 125 °C and ss at 1.98 V and −40 °C, decision_min_mv is 44.2 to 84.2 mV and decision_offset_mv within ±2.6 µV (extracted amplifier). The excursion is within 0.2 mV of that with ideal switches, so the remaining margin is set by the amplifier's τ1 (about 1.0 µs as drawn) and A1.
 
+**Decision margin of 36.1 mV at ff, 1.98 V, 125 °C with high passives (not mended).** After the hold gate, amp_modes at that crossing gives decision_min_mv = 36.1 mV against the project's 40 mV (make crossings on 7c2b0c6, extracted amplifier), while every other crossing and locked corner gives 44.2 mV or more. The decision offset is under 3 µV there, so the loss is not charge but the open-loop excursion itself: A1 is about 37 dB at ff and 125 °C, below its own 44 dB budget, and the excursion of 0.1 LSB after 0.5 µs is smaller with it. Raising A1 hot means a change of the drawn amplifier, so the case stands in signoff/pending with its figure.
+
 **Decision figure moved 6.5 mV by line order.** At ngspice's default relative tolerance of 1e-3, amp_modes gave 25.8 mV instead of 32.3 mV for the same netlist with its lines reordered (schematic amplifier, ss with 125 °C), because the decision rests on a few fC at the cal edge. The bench now runs at reltol = 1e-4, which agrees with 1e-5 within 0.3 mV and takes no longer.
 
 ## Simulation time
