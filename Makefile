@@ -8,7 +8,7 @@ FAULT_COPIES := $(FAULT_CASES:%=build/faults/ninob_fault_%.spice)
 
 all: build calibrate
 
-build: build/ninob_cal_cosim.so faults layout
+build: build/ninob_cal_cosim.so faults layout flow
 
 faults: $(FAULT_COPIES)
 
@@ -33,3 +33,6 @@ clean:
 include rtl/cal.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include doc/curves.mk
+include model/model.mk
+include flow/flow.mk

@@ -103,6 +103,7 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "ugb_mhz = $&ugb_mhz"
 echo "a1_db = $&a1_db"
 echo "a2_db = $&a2_db"
+wrdata loop_gain.txt loop_db loop_deg
 
 * closed-loop small step
 tran 1n 6u

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Model bench of one corner, run by signoff from the project's root.
+
+Figures and the simulations that make them:
+  block parameters    model/characterise.py (amp_ac, amp_modes, trim_dac, slew, clamps, settle)
+  code_distance       the model under ninob_cal, tb/ninob_search_tb.sv, 241 offsets from -40 to +40 mV
+  model_*             the model's own calibration of the nominal circuit, same bench
+  offset_after_trim   one transistor calibration, benches/calibrate.sp
+  agreement_mv        model_offset_after_trim_mv less the transistors' offset_after_trim_mv
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import characterise  # noqa: E402
+
+ROOT = characterise.ROOT
+SOURCES = ["model/ninob_model.sv", "tb/ninob_search_tb.sv", "rtl/ninob_cal.sv"]
+TRIM_BITS = ["t6", "t5", "t4", "t3", "t2", "t1", "t0"]
+WAVE_STEP = 10e-9
+
+
+def fail(message):
+    print(f"error: {message}", flush=True)
+    sys.exit(1)
+
+
+def characterise_blocks(out):
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (out / "characterise.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        fail(f"block simulations failed: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
+    return done.stdout
+
+
+# the transistor run also keeps out, done and the code for the datasheet's overlay
+def calibrate_transistors(out):
+    folder = out / "calibrate"
+    vectors = " ".join(["v(vout)", "v(done)"] + [f"v({bit})" for bit in TRIM_BITS])
+    extra = [".control", f"wrdata calibration_raw.txt {vectors}", ".endc"]
+    deck = characterise.compose("benches/calibrate.sp", folder, extra=extra)
+    figures = characterise.run(deck, folder, expect=["offset_after_trim_mv", "code", "cal_done_us"])
+    write_wave(folder / "calibration_raw.txt", out / "calibration_transistors.txt",
+               float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    return figures
+
+
+# wrdata repeats the time column before every vector
+def write_wave(raw, wave, vdd):
+    rows = []
+    for line in raw.read_text().split("\n"):
+        columns = line.split()
+        if len(columns) == 2 * (2 + len(TRIM_BITS)):
+            rows.append([float(value) for value in columns[1::2]] + [float(columns[0])])
+    if not rows:
+        fail(f"no waveform in {raw}")
+    lines = ["# time_s vout_v code done_v"]
+    next_time = 0.0
+    for *values, time in rows:
+        if time + 1e-15 < next_time:
+            continue
+        vout, done, *bits = values
+        code = sum(1 << (6 - index) for index, level in enumerate(bits) if level > vdd / 2)
+        lines.append(f"{time:.4e} {vout:.7f} {code} {done:.3f}")
+        next_time = time + WAVE_STEP
+    wave.write_text("\n".join(lines) + "\n")
+
+
+def build_model(out):
+    folder = out / "verilator"
+    done = subprocess.run(["verilator", "--binary", "--timing", "-O3", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                           "--top-module", "ninob_search_tb", "-Mdir", str(folder), *SOURCES],
+                          cwd=ROOT, capture_output=True, text=True)
+    (out / "verilator.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        fail("verilator could not build the model bench")
+    return folder / "Vninob_search_tb"
+
+
+def run_model(binary, out):
+    done = subprocess.run([str(binary), f"+model_params={out / 'model_params.txt'}",
+                           f"+dac_offsets={out / 'dac_offsets.txt'}", f"+vdd={os.environ.get('SIGNOFF_VDD', '1.8')}",
+                           f"+wave={out / 'calibration_model.txt'}"],
+                          cwd=out, capture_output=True, text=True)
+    (out / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        fail("the model bench stopped")
+    figures = characterise.parse(done.stdout)
+    for name in ["code_distance", "model_offset_after_trim_mv", "model_code", "failures"]:
+        if name not in figures:
+            fail(f"the model bench printed no {name}")
+    return figures
+
+
+def main():
+    out = pathlib.Path(characterise.environment("SIGNOFF_DIR")).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        transistors = pool.submit(calibrate_transistors, out)
+        binary = pool.submit(build_model, out)
+        print(characterise_blocks(out), end="", flush=True)
+        try:
+            transistor_figures = transistors.result()
+        except characterise.SimulationError as error:
+            fail(f"transistor calibration: {error}")
+        binary = binary.result()
+
+    model = run_model(binary, out)
+    for name, value in model.items():
+        print(f"{name} = {value:g}")
+    print(f"offset_after_trim_mv = {transistor_figures['offset_after_trim_mv']:g}")
+    print(f"code = {transistor_figures['code']:g}")
+    agreement = model["model_offset_after_trim_mv"] - transistor_figures["offset_after_trim_mv"]
+    print(f"agreement_mv = {agreement:.4f}")
+
+
+if __name__ == "__main__":
+    main()

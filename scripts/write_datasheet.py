@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Write the electrical characteristics of doc/datasheet.md from signoff's values.
+
+    python3 scripts/write_datasheet.py --run "DESCRIPTION" [--signoff build/signoff]
+
+The table between the two markers in doc/datasheet.md is replaced. Every value comes from the
+spec/values.csv of signoff/ninob.toml and signoff/ninob_amp.toml in the given build folder, and
+the netlist of each bench's run folder says whether its amplifier was extracted.
+"""
+
+import argparse
+import csv
+import pathlib
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DATASHEET = ROOT / "doc" / "datasheet.md"
+BEGIN = "<!-- electrical characteristics: written by scripts/write_datasheet.py -->"
+END = "<!-- end of electrical characteristics -->"
+CONFIGS = {"ninob": "signoff/ninob.toml", "ninob_amp": "signoff/ninob_amp.toml"}
+
+SOURCES = {
+    "model": "model; agreement against one transistor calibration",
+    "logic": "RTL, Verilator and Icarus",
+    "flow": "routed controller, OpenROAD",
+}
+
+
+def read_config(path):
+    config = tomllib.loads((ROOT / path).read_text())
+    for include in ([config["include"]] if isinstance(config.get("include"), str) else config.get("include", [])):
+        included = read_config(include)
+        for key, value in included.items():
+            if isinstance(value, list):
+                config[key] = value + config.get(key, [])
+            else:
+                config.setdefault(key, value)
+    return config
+
+
+def read_values(folder):
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        sys.exit(f"write_datasheet: {path} is missing")
+    values = {}
+    with path.open() as file:
+        for record in csv.DictReader(file):
+            values.setdefault(record["row"], {}).setdefault(record["where"], float(record["value"]))
+    return values
+
+
+def source(config_name, bench, folder):
+    if config_name == "ninob_amp":
+        return "extracted"
+    if bench in SOURCES:
+        return SOURCES[bench]
+    runs = sorted((folder / "spec" / bench).glob("*/cells.spice"))
+    if not runs:
+        sys.exit(f"write_datasheet: no run folder of bench {bench} under {folder}")
+    if "extracted by Magic" in runs[0].read_text():
+        return "schematic, amplifier extracted"
+    return "schematic"
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return ", ".join(parts) or "none"
+
+
+def table(signoff_folder):
+    lines = [
+        "| Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for config_name, config_path in CONFIGS.items():
+        config = read_config(config_path)
+        folder = signoff_folder / config_name
+        values = read_values(folder)
+        for row in config.get("spec", []):
+            bench = row["figure"].split(".")[0]
+            found = values.get(row["name"])
+            if not found:
+                sys.exit(f"write_datasheet: no value of row {row['name']} in {folder}")
+            nominal = [value for where, value in found.items() if where == "tt"]
+            samples = sum(1 for where in found if "sample" in where)
+            corners = sorted({where.split()[0] for where in found})
+            conditions = ", ".join(corners)
+            if samples:
+                conditions += f", {samples} mismatch samples"
+            if "at" in row:
+                conditions += ", " + ", ".join(f"{key} {value}" for key, value in row["at"].items())
+            lines.append("| {} | {} | {} | {} | {} | {} | {} | {} |".format(
+                row.get("about", row["name"]), limit(row), number(min(found.values())),
+                number(nominal[0]) if nominal else "", number(max(found.values())), row.get("unit", ""),
+                conditions, source(config_name, bench, folder)))
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", required=True, help="the run that made the values, commit and command")
+    parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"))
+    arguments = parser.parse_args()
+
+    text = DATASHEET.read_text()
+    if BEGIN not in text or END not in text:
+        sys.exit(f"write_datasheet: {DATASHEET} lacks the table's markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    body = f"{BEGIN}\nValues from {arguments.run}.\n\n{table(pathlib.Path(arguments.signoff))}\n{END}"
+    DATASHEET.write_text(head + body + tail)
+
+
+if __name__ == "__main__":
+    main()

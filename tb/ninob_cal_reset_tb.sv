@@ -1,0 +1,77 @@
+`timescale 1ns / 1ps
+
+// four-state reset test of the search controller
+module ninob_cal_reset_tb;
+
+    localparam int DONE_CYCLES = 2 + 100 + 7 * 10 + 20;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       cmp;
+    logic [6:0] trim;
+    logic       cal, strobe, done;
+    logic [9:0] unknown = '0;
+    logic       released = 1'b0;
+    int         decisions = 0;
+
+    ninob_cal dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .cmp    (cmp),
+        .trim   (trim),
+        .cal    (cal),
+        .strobe (strobe),
+        .done   (done)
+    );
+
+    always #50 clk = !clk;
+
+    // the latch output is unknown until its first strobe, then a fixed pattern
+    initial cmp = 1'bx;
+    always @(posedge strobe) begin
+        decisions++;
+        #20 cmp = (decisions * 5 + 3) % 7 < 3;
+    end
+
+    // every output bit that is x or z at any clock edge after release
+    always @(posedge clk)
+        if (released) unknown |= {$isunknown(trim[6]), $isunknown(trim[5]), $isunknown(trim[4]),
+                                  $isunknown(trim[3]), $isunknown(trim[2]), $isunknown(trim[1]),
+                                  $isunknown(trim[0]), $isunknown(cal), $isunknown(strobe),
+                                  $isunknown(done)};
+
+    task automatic run_to_done;
+        int cycles = 0;
+        while (done !== 1'b1 && cycles < 2 * DONE_CYCLES) begin
+            @(posedge clk);
+            cycles++;
+        end
+        repeat (30) @(posedge clk);
+    endtask
+
+    initial begin
+        // reset unknown at power-up, then low, released between edges
+        rst_n = 1'bx;
+        #120 rst_n = 1'b0;
+        #230 rst_n = 1'b1;
+        released = 1'b1;
+        run_to_done();
+
+        // a second reset inside the search, off the clock edges
+        released = 1'b0;
+        #33 rst_n = 1'b0;
+        #170 rst_n = 1'b1;
+        released = 1'b1;
+        repeat (120) @(posedge clk);
+        released = 1'b0;
+        #41 rst_n = 1'b0;
+        #260 rst_n = 1'b1;
+        released = 1'b1;
+        run_to_done();
+
+        $display("decisions = %0d", decisions);
+        $display("unknown_outputs = %0d", $countones(unknown));
+        $finish;
+    end
+
+endmodule

@@ -56,3 +56,9 @@ A 6 µm pfet_01v8_lvt hold gate now keeps ccout on out for 13 to 28 ns after cal
 
 **A node named null shared between amplifier copies.** The nulling resistor's far end, the top plate of the Miller capacitor, was a net called null. ngspice keeps a net of that name global when it expands a subcircuit, so every copy of ninob_amp in one deck shared it. In amp_ac with a second copy for the gm2 measurement, the two first-stage nodes were joined through both nulling resistors, and the operating point landed on a state with vout at 1.787 V and 93 µA in the resistor, which a transient with a 10 mV reference step did not leave (tt). The net is now miller_top. Decks with a single amplifier were not affected in this way (amp_ac gives 65.7° at ff_hot after the rename and the removal of the estimated wire loads, against 65.3° before), but bias_start, whose ramped and dead copies had been joined the same way, now starts in 3.36 to 4.28 µs instead of 4.63 to 4.80 µs.
 
+
+## Model and controller
+
+**Model settling from the low rail in 51 ns against 363 ns on transistors (tt).** The first model let the output return to the Miller capacitor's held value through the second pole alone. On transistors the output came back as fast, then overshot by 3.7 mV and decayed with a time constant of about 120 ns. model/decks/settle.sp showed the cause: when the output leaves 0 V the second stage's sink and its cascode come out of triode, kick nbias up by about 50 mV, and the bias block restores it slowly. The tail is the same with the code held at 64, so it is not the DAC. The model now carries an offset tail after each rail, fitted from settle.sp between 150 and 400 ns after the output leaves the rail, and settles from the low rail in 353 to 365 ns against 348 to 367 ns on transistors at the three corners. The tail leaves 33 to 52 ns of the 400 ns closed phase.
+
+**Model search bench too slow in Icarus.** 241 searches with their 128-code sweeps took 4 min in Icarus at a 0.25 ns step. The same bench compiled by Verilator takes about 6 s, so the model bench and the controller bench run in Verilator, and Icarus runs the four-state reset test, where the unknown values matter.
