@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Write the electrical characteristics of doc/datasheet.md from signoff's values.
+"""Write the table of results in doc/datasheet.md and README.md from signoff's values.
 
     python3 scripts/write_datasheet.py --run "DESCRIPTION" [--signoff build/signoff]
 
-The table between the two markers in doc/datasheet.md is replaced. Every value comes from the
+The table between the two markers in each document is replaced. Every value comes from the
 spec/values.csv of signoff/ninob.toml and signoff/ninob_amp.toml in the given build folder, and
 the netlist of each bench's run folder says whether its amplifier was extracted.
 """
@@ -15,15 +15,25 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DATASHEET = ROOT / "doc" / "datasheet.md"
-BEGIN = "<!-- electrical characteristics: written by scripts/write_datasheet.py -->"
-END = "<!-- end of electrical characteristics -->"
+DOCUMENTS = [ROOT / "doc" / "datasheet.md", ROOT / "README.md"]
+BEGIN = "<!-- table of results: written by scripts/write_datasheet.py -->"
+END = "<!-- end of the table of results -->"
 CONFIGS = {"ninob": "signoff/ninob.toml", "ninob_amp": "signoff/ninob_amp.toml"}
 
+ROW_SOURCES = {
+    "model_search": "model",
+    "model_agreement": "model against one transistor calibration (schematic, amplifier extracted)",
+}
 SOURCES = {
-    "model": "model; agreement against one transistor calibration",
     "logic": "RTL, Verilator and Icarus",
     "flow": "routed controller, OpenROAD",
+}
+
+
+# commands with no corner, whose rows signoff files under tt
+CONDITIONS = {
+    "logic": "one run, RTL",
+    "flow": "one run, slow and fast Liberty with 5% derate",
 }
 
 
@@ -50,9 +60,11 @@ def read_values(folder):
     return values
 
 
-def source(config_name, bench, folder):
+def source(config_name, row, bench, folder):
     if config_name == "ninob_amp":
         return "extracted"
+    if row in ROW_SOURCES:
+        return ROW_SOURCES[row]
     if bench in SOURCES:
         return SOURCES[bench]
     runs = sorted((folder / "spec" / bench).glob("*/cells.spice"))
@@ -76,10 +88,18 @@ def limit(row):
     return ", ".join(parts) or "none"
 
 
+def status(row, values):
+    met = all(row.get("min", value) <= value <= row.get("max", value) for value in values)
+    word = "met" if met else "missed"
+    if "min" not in row and "max" not in row:
+        word = "measured"
+    return word + " (stretch)" if row.get("stretch") else word
+
+
 def table(signoff_folder):
     lines = [
-        "| Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for config_name, config_path in CONFIGS.items():
         config = read_config(config_path)
@@ -93,15 +113,15 @@ def table(signoff_folder):
             nominal = [value for where, value in found.items() if where == "tt"]
             samples = sum(1 for where in found if "sample" in where)
             corners = sorted({where.split()[0] for where in found})
-            conditions = ", ".join(corners)
+            conditions = CONDITIONS.get(bench, ", ".join(corners))
             if samples:
                 conditions += f", {samples} mismatch samples"
             if "at" in row:
                 conditions += ", " + ", ".join(f"{key} {value}" for key, value in row["at"].items())
-            lines.append("| {} | {} | {} | {} | {} | {} | {} | {} |".format(
+            lines.append("| {} | {} | {} | {} | {} | {} | {} | {} | {} |".format(
                 row.get("about", row["name"]), limit(row), number(min(found.values())),
                 number(nominal[0]) if nominal else "", number(max(found.values())), row.get("unit", ""),
-                conditions, source(config_name, bench, folder)))
+                conditions, source(config_name, row["name"], bench, folder), status(row, found.values())))
     return "\n".join(lines)
 
 
@@ -111,13 +131,14 @@ def main():
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"))
     arguments = parser.parse_args()
 
-    text = DATASHEET.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit(f"write_datasheet: {DATASHEET} lacks the table's markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
     body = f"{BEGIN}\nValues from {arguments.run}.\n\n{table(pathlib.Path(arguments.signoff))}\n{END}"
-    DATASHEET.write_text(head + body + tail)
+    for document in DOCUMENTS:
+        text = document.read_text()
+        if BEGIN not in text or END not in text:
+            sys.exit(f"write_datasheet: {document} lacks the table's markers")
+        head, rest = text.split(BEGIN, 1)
+        _, tail = rest.split(END, 1)
+        document.write_text(head + body + tail)
 
 
 if __name__ == "__main__":

@@ -23,53 +23,85 @@ The amplifier is a two-stage Miller design whose first stage has two NMOS differ
                                   clk, rst_n through kit buffers
 ```
 
+The buffer is verified in three views. The transistors run in ngspice with the controller co-simulated, the real-number model runs the same controller RTL in Verilator with parameters from block simulations of the transistors, and the controller alone goes through the OpenROAD flow.
+
+```
+ netlist/*.spice ─────────► benches/*.sp (ngspice) ◄── rtl/ninob_cal.sv (d_cosim, Verilator)
+ layout/ninob_amp.tcl ─► extracted ninob_amp ─┘│
+                                               ▼
+                model/characterise.py: amp_ac, amp_modes, trim_dac, slew, clamps, settle
+                                               │ model_params.txt, dac_offsets.txt
+                                               ▼
+ model/ninob_model.sv + rtl/ninob_cal.sv ─► tb/ninob_search_tb.sv (Verilator): code_distance,
+                                            agreement with one transistor calibration
+ rtl/ninob_cal.sv ─► tb/ninob_cal_reset_tb.sv (Icarus, four-state): unknown_outputs
+ rtl/ninob_cal.sv ─► flow/ (OpenROAD-flow-scripts, sky130hd): slack at slow and fast, DRC, power
+```
+
 ## Results
 
-Every figure in the table comes from `signoff run signoff/ninob.toml` as `.ci/run` ran it on a clean clone of commit 8ed3abd. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads. The column Schematic repeats the amplifier's own rows with its schematic (`signoff sim signoff/ninob.toml amp_ac amp_psrr --corner tt,ss_cold,ff_hot --schematic` on commit 7c2b0c6, the same circuit). The fault benches use renamed schematic copies of the amplifier, and trim_ref holds no amplifier. The model, logic and flow rows are not built yet. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The first group is the specification's, the last rows are the project's own review rows.
+The table holds every row of signoff/ninob.toml and signoff/ninob_amp.toml as `signoff run` gave it in `.ci/run` on a clean clone. Source says what each figure was simulated on. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads (schematic, amplifier extracted). The fault benches use renamed schematic copies of the amplifier. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with one transistor calibration. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The four rows before the last are the project's own review rows, and the last is the drawn amplifier's own configuration.
 
-| Row | Figure | Unit | Limit | Worst at | Source | Schematic | Status |
-|---|---|---|---|---|---|---|---|
-| Open-loop DC gain into 5 pF and 20 kohm, extracted | 65.667 (65.667 to 73.329) | dB | at least 60 | ff_hot | extracted amplifier | 65.577 (65.577 to 73.32) | met |
-| Phase margin as a unity-gain buffer into the load, extracted | 66.129 (66.129 to 84.414) | deg | at least 55 | ff_hot | extracted amplifier | 65.674 (65.674 to 84.649) | met |
-| Unity-gain bandwidth into the load, extracted | 12.848 (12.848 to 17.066) | MHz | at least 10 | ss_cold | extracted amplifier | 13.641 (13.641 to 17.751) | met (stretch) |
-| Supply rejection of the buffer at 100 kHz, extracted | 41.816 (41.816 to 45.451) | dB | at least 40 | ss_cold | extracted amplifier | 42.333 (42.333 to 45.875) | met (stretch) |
-| Input-referred offset at the reset code, over mismatch | 2.8832 (-1.882 to 2.8832) | mV | at least -15, at most 15 | ff_hot sample 28 | extracted amplifier |  | met |
-| Trim range below the reset code, input-referred | 25.822 (25.822 to 26.11) | mV | at least 20 | tt | extracted amplifier |  | met |
-| Trim range above the reset code, input-referred | 25.298 (25.298 to 25.608) | mV | at least 20 | tt | extracted amplifier |  | met |
-| Largest trim step of the 127, input-referred | 0.423 (0.413 to 0.423) | mV | at most 0.5 | ss_cold | extracted amplifier |  | met |
-| Phase margin of the trim reference loop | 70.337 (70.337 to 71.76) | deg | at least 55 | ff_hot | schematic |  | met |
-| Bias start-up from a 5 us supply ramp | 4.3237 (3.4012 to 4.3237) | us | at most 10 | ss_cold | extracted amplifier |  | met |
-| Offset after trim, nominal typical run | -0.1009 | mV | at least -1.5, at most 1.5 | tt | extracted amplifier |  | met |
-| Offset after trim, over mismatch | -0.4594 (-0.4594 to -0.0512) | mV | at least -1.5, at most 1.5 | ss_cold sample 2 | extracted amplifier |  | met |
-| Calibration done after reset release | 19.202 (19.102 to 19.202) | us | at most 40 | ff_hot sample 5 | extracted amplifier |  | met |
-| Supply current including the load current | 348.11 | uA | at most 600 | tt | extracted amplifier |  | met |
-| Offset after trim, 20 mV shift on one input device | -0.1166 | mV | at least -1.5, at most 1.5 | tt | schematic |  | met |
-| Offset before trim, 20 mV shift on one input device | -9.7221 | mV | no limit | tt | schematic |  | measured (stretch) |
-| Offset before trim, 20 mV shift on two devices of one branch | -19.846 | mV | no limit | tt | schematic |  | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices of one branch | -0.2087 | mV | no limit | tt | schematic |  | measured (stretch) |
-| Offset before trim, 20 mV shift on two devices in opposite branches | 0.2918 | mV | no limit | tt | schematic |  | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices in opposite branches | -0.1093 | mV | no limit | tt | schematic |  | measured (stretch) |
-| Searched code against the best of all 128, on the model | not built | codes | at most 1 |  | — |  | not measured |
-| Settled offset after trim, model less transistors | not built | mV | at least -0.6, at most 0.6 |  | — |  | not measured |
-| Failures of the self-checking controller bench | not built |  | at most 0 |  | — |  | not measured |
-| Unknown controller outputs after reset | not built |  | at most 0 |  | — |  | not measured |
-| Worst setup slack of the routed controller, slow and fast | not built | ns | at least 0 |  | — |  | not measured |
-| Worst hold slack of the routed controller, slow and fast | not built | ns | at least 0 |  | — |  | not measured |
-| Routing and DRC violations of the controller | not built |  | at most 0 |  | — |  | not measured |
-| Second-stage gm, whose lvt sink tracks the tails over corners | 2.5262 (2.5262 to 2.6015) | mS | at least 1.6 | tt | extracted amplifier | 2.5262 (2.5262 to 2.6104) | met |
-| Bias start-up from pbias at vdd and nbias at 0 with the supply up | 0.95523 (0.62116 to 0.95523) | us | at most 10 | ss_cold | extracted amplifier |  | met |
-| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | 47.585 (47.585 to 84.162) | mV | at least 40 | ff_hot temp=125 | extracted amplifier |  | met |
-| Largest trim step of the 127 over mismatch samples | 0.463 (0.374 to 0.463) | mV | at most 0.5 | ss_cold sample 2 | extracted amplifier |  | met |
+<!-- table of results: written by scripts/write_datasheet.py -->
+Values from CI on commit 1a567e3 (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
 
-At the typical corner the nominal calibration ends at code 63 and 19.10 µs after reset release, with −0.10 mV of offset after trim and 348 µA of supply current including the 45 µA into the load. The controller runs in d_cosim and draws no current, so this figure leaves out the controller's own supply current, which comes with its routed flow. The 20 mV threshold shift moves the untrimmed offset by −9.7 mV on one input device, by −19.8 mV on two in one branch and by +0.3 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.21 mV.
+| Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Open-loop DC gain into 5 pF and 20 kohm, extracted | ≥ 60 | 65.67 | 73.33 | 73.33 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Phase margin as a unity-gain buffer into the load, extracted | ≥ 55 | 66.13 | 74.38 | 84.41 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Unity-gain bandwidth into the load, extracted | ≥ 10 | 12.85 | 14.75 | 17.07 | MHz | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
+| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 41.82 | 43.65 | 45.45 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
+| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -1.882 |  | 2.883 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | schematic, amplifier extracted | met |
+| Trim range below the reset code, input-referred | ≥ 20 | 25.82 | 25.82 | 26.11 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Trim range above the reset code, input-referred | ≥ 20 | 25.3 | 25.3 | 25.61 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Largest trim step of the 127, input-referred | ≤ 0.5 | 0.413 | 0.413 | 0.423 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Phase margin of the trim reference loop | ≥ 55 | 70.34 | 71.76 | 71.76 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.401 | 3.681 | 4.324 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Offset after trim, nominal typical run | ≥ -1.5, ≤ 1.5 | -0.1009 | -0.1009 | -0.1009 | mV | tt | schematic, amplifier extracted | met |
+| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.4594 |  | -0.0512 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
+| Calibration done after reset release | ≤ 40 | 19.1 |  | 19.2 | us | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
+| Supply current including the load current | ≤ 600 | 348.1 | 348.1 | 348.1 | uA | tt | schematic, amplifier extracted | met |
+| Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | -0.1166 | -0.1166 | -0.1166 | mV | tt | schematic | met |
+| Offset before trim, 20 mV shift on one input device | none | -9.722 | -9.722 | -9.722 | mV | tt | schematic | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices of one branch | none | -19.85 | -19.85 | -19.85 | mV | tt | schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices of one branch | none | -0.2087 | -0.2087 | -0.2087 | mV | tt | schematic | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices in opposite branches | none | 0.2918 | 0.2918 | 0.2918 | mV | tt | schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices in opposite branches | none | -0.1093 | -0.1093 | -0.1093 | mV | tt | schematic | measured (stretch) |
+| Searched code against the best of all 128, on the model | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model | met |
+| Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0001 | -0.0001 | 0.0002 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (schematic, amplifier extracted) | met |
+| Failures of the self-checking controller bench | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
+| Unknown controller outputs after reset | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
+| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 78 | 78 | 78 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.1295 | 0.1295 | 0.1295 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Routing and DRC violations of the controller | ≤ 0 | 0 | 0 | 0 |  | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.526 | 2.526 | 2.601 | mS | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6212 | 0.7676 | 0.9552 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 47.58 |  | 84.16 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | schematic, amplifier extracted | met |
+| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.374 |  | 0.463 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
+| Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 66.13 | 74.38 | 84.41 | deg | ff_hot, ss_cold, tt | extracted | met |
+<!-- end of the table of results -->
 
-The whole of CI on that commit took 18 min 36 s of wall time on 8 cores (126 core-minutes), of which the drawn amplifier's own configuration took about 83 s (DRC, LVS, extraction, its row at three corners and its fault).
+At the typical corner the nominal calibration ends at code 63 and 19.10 µs after reset release, with −0.10 mV of offset after trim, and the model ends at the same code with the same offset within 0.1 µV. At ff_hot both end at code 62 (−0.35 mV). The 20 mV threshold shift moves the untrimmed offset by −9.7 mV on one input device, by −19.8 mV on two in one branch and by +0.3 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.21 mV.
+
+The supply current row, 348 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 10.4 µA during a calibration and 9.1 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in the same CI run). With it the typical supply current after done is 357 µA, against the specification's 600 µA.
+
+Each planted fault is caught in the same run, on a patched copy: crossed_gate_straps (the quad's gate straps crossed in the layout) fails LVS in signoff/ninob_amp.toml, hold_dummy_phase (the hold gate's dummy driven from the wrong phase) fails the calibration-decision row, short_msb_units (four units missing from the DAC's most significant bit) gives a code distance of 4 to 5 on the model, and short_closed_count (the closed phase of each decision one cycle short) gives 5730 failures in the controller bench.
+
+Both configurations ended in SIGNOFF PASS. The whole of CI on that commit took 26 min 18 s of wall time on 8 cores, of which the three faults of signoff/ninob.toml took 346 s.
+
+### Model
+
+model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch network and the latch under the unchanged controller RTL. The model bench (model/bench.py) simulates the blocks at each corner (model/characterise.py: amp_ac and amp_modes for the loop and the two stages with cal high, trim_dac for the 128 codes, and the decks slew, clamps and settle in model/decks), writes the parameters, builds the model with Verilator and runs one calibration of the whole circuit on transistors. On the model the searched code lies within one code of the best of all 128 for every one of 241 input offsets from −40 mV to +40 mV at each corner, and the model's settled offset after trim agrees with the transistors' within 0.2 µV. The model settles from the low rail in 353 to 365 ns against 348 to 367 ns on transistors, and from the high rail in 50 to 78 ns against 95 to 118 ns. The bench takes about 4 minutes of wall time per corner, most of it in trim_dac and the transistor calibration. doc/datasheet.md describes the model's equations and parameters.
+
+### Controller
+
+tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 192 cycles after reset release, that every decision keeps 4 closed cycles, 6 with cal high and the strobe in the last, that the code moves only at the end of a decision, that nothing moves after done, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, and two asynchronous resets, and counts the outputs that are ever unknown at a clock edge after release. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 78.0 ns of setup slack (the 20 ns port budgets set it), 0.13 ns of hold slack, and no routing or DRC violation.
 
 ### Drawn amplifier
 
 ![ninob_amp layout](doc/ninob_amp_layout.png)
 
-layout/ninob_amp.tcl draws ninob_amp with Magic and the kit's device generators into build/layout/ninob_amp.gds at build time (147.0 µm × 59.5 µm, 8,746 µm²). The input quad sits in the centre in two rows, A B B A over B A A B, so that the centroids of inp's and inm's devices and of both pairs fall on the array's centre, with a dummy at each row end and the cascodes above their drains. The tails and cascode diodes, and the mirror loads, are interdigitated with dummies. The second stage is to the right with the Miller capacitor's two halves beside it, and nothing but the plates is on metal 3 under them. `signoff run signoff/ninob_amp.toml` in CI: about 2 minutesLINE
+layout/ninob_amp.tcl draws ninob_amp with Magic and the kit's device generators into build/layout/ninob_amp.gds at build time (147.0 µm × 59.5 µm, 8,746 µm²). The input quad sits in the centre in two rows, A B B A over B A A B, so that the centroids of inp's and inm's devices and of both pairs fall on the array's centre, with a dummy at each row end and the cascodes above their drains. The tails and cascode diodes, and the mirror loads, are interdigitated with dummies. The second stage is to the right with the Miller capacitor's two halves beside it, and nothing but the plates is on metal 3 under them. In the same CI run `signoff run signoff/ninob_amp.toml` gave zero DRC errors, an LVS match, 841 fF of extracted wiring capacitance and 66.1° of phase margin at the worst corner (ff_hot).
 
 ### Crossings and sweeps
 
@@ -79,49 +111,47 @@ doc/sweeps.md holds `make sweeps JOBS=8` on commit 038cfaf (the uncommitted chan
 
 ### Pending
 
-signoff/pending holds what is not met or not built yet, and CI prints it. No limit of the specification is missed by a built bench. These parts are not built yet: the real-number model and its bench (rows model_search and model_agreement), the self-checking logic bench and the reset test (logic_bench, logic_reset), the OpenROAD flow of the controller (flow_setup, flow_hold, flow_drc), the datasheet, and the planted faults that move a figure of the model and that break the logic. The project's calibration-decision row is missed at one crossing outside CI (above).
+signoff/pending holds what is not met or not built yet, and CI prints it. Every row and part of the specification is built, and no limit of the specification is missed in CI or at the crossings. The one row left is the project's own calibration-decision row, missed at one crossing outside CI (above).
 
-The list as CI prints it:
+CI on commit 1a567e3 printed the list below. Its datasheet row was removed in the next commit, which adds doc/datasheet.md.
 
 ```
-ninob:spec:model_search       the real-number model and its bench are not built yet
-ninob:spec:model_agreement    the real-number model and its bench are not built yet
-ninob:spec:logic_bench        the self-checking controller bench is not built yet
-ninob:spec:logic_reset        the Icarus reset test of the controller is not built yet
-ninob:spec:flow_setup         the OpenROAD flow of the controller is not built yet
-ninob:spec:flow_hold          the OpenROAD flow of the controller is not built yet
-ninob:spec:flow_drc           the OpenROAD flow of the controller is not built yet
-model                         real-number SystemVerilog model of buffer and calibration, and its bench
-logic                         self-checking bench of ninob_cal around the model, and the Icarus reset test
-flow                          OpenROAD sky130hd flow of ninob_cal, timed slow and fast with 5% derate
 datasheet                     datasheet marking each figure as model, schematic or extracted
-fault_circuit_model           planted circuit fault that moves a figure of the model
-fault_logic                   planted logic fault
 crossings:spec:calibration_decision   36.1 mV against at least 40 mV at ff, 1.98 V, 125 C with high resistors and capacitors (make crossings on 7c2b0c6, doc/crossings.md), the only miss at the crossings; the margin hot is set by the amplifier's first-stage gain (37 dB at ff_hot against its 44 dB budget) and tau1, not by gate charge (decision offset under 3 uV), and is not mended yet
 ```
 
 ## Commands
 
-`make` builds the controller library, the fault copies and the amplifier's layout from source, then runs the typical calibration of the whole circuit and prints its figures.
+`make` builds the controller library, the fault copies, the amplifier's layout and the controller's OpenROAD flow from source, then runs the typical calibration of the whole circuit and prints its figures.
 
-`make check` is the test command. It builds everything, runs the tests of the project's scripts (pytest), then `signoff run signoff/ninob_amp.toml` (the drawn amplifier alone) and `signoff run signoff/ninob.toml` (every row of the buffer). `.ci/run` installs what is missing, runs `make check` with an empty HOME, prints the pending list, and passes only when each of the two configurations ends in SIGNOFF PASS or SIGNOFF OPEN.
+`make check` is the test command. It builds everything, runs the tests of the project's scripts (pytest), then `signoff run signoff/ninob_amp.toml` (the drawn amplifier alone) and `signoff run signoff/ninob.toml` (every row of the buffer, with the model, logic and flow benches). `.ci/run` installs what is missing, runs `make check` with an empty HOME, prints the pending list, and passes only when each of the two configurations ends in SIGNOFF PASS or SIGNOFF OPEN.
+
+`make model` runs the real-number model alone, in a few seconds, at the typical parameters in tests/cases/model_tt: one calibration of the nominal circuit (its waveform goes to build/model/calibration_model.txt), the settling from each rail, and the search at 241 input offsets against the best of all 128 codes. `MODEL_PARAMETERS=DIR` points it at another pair of parameter files, such as those that the model bench leaves in its run folder at any corner. `make model-parameters` rewrites tests/cases/model_tt from the model bench at tt.
+
+`make logic` runs the controller's bench around the model (Verilator) and its reset test (Icarus), as the logic bench does in CI. `make flow` runs the controller's flow into build/flow, and `python3 flow/report.py` prints its slack, violations and power.
 
 `make layout` draws the amplifier core into build/layout/ninob_amp.gds, and `make layout_plot` redraws doc/ninob_amp_layout.png from it.
 
 `make crossings` and `make sweeps` run outside CI. The first runs each block's shortest bench at the crossings of the specification's ranges that the three sign-off corners leave out, the bias start-up variants and amp_ac at codes 0 and 127 at every corner. The second runs trim_dac with 30 mismatch samples at ff_hot and ss_cold and calibrate with 30 samples at every corner. Both take `JOBS=N` (default 8) and write doc/crossings.md and doc/sweeps.md through crossings/write_tables.py.
+
+`make curves` redraws the datasheet's plots in doc/curves from amp_ac, trim_dac, amp_noise and the model bench at the sign-off corners and from the runs of `make sweeps`, which it reads and does not rerun. `python3 scripts/write_datasheet.py --run "..."` rewrites the table of results in doc/datasheet.md and in this file from the values that `signoff run` leaves in build/signoff.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on the pending list) |
-| ngspice 45 | every bench, with KLU |
-| Verilator 5 | the controller's d_cosim library, through `ngspice vlnggen` |
-| g++ | compiles the Verilator library (installed by .ci/run when missing) |
-| sky130A PDK under $PDK_ROOT | device models (libs.tech/combined) and sky130_fd_sc_hd cells |
+| ngspice 45 | every bench, with KLU (Sparse 1.3 for .noise) |
+| Verilator 5 | the controller's d_cosim library through `ngspice vlnggen`, the model bench and the controller bench |
+| Icarus Verilog 13 | the four-state reset test, and the gate-level simulation for the controller's power |
+| g++ | compiles the Verilator models (installed by .ci/run when missing) |
+| sky130A PDK under $PDK_ROOT | device models (libs.tech/combined), sky130_fd_sc_hd cells, Liberty and Verilog models |
+| OpenROAD-flow-scripts under $FLOW_HOME, with Yosys (read_slang) and OpenROAD | the controller's flow on sky130hd |
+| GNU time, python3-yaml | used by OpenROAD-flow-scripts (installed by .ci/run when missing) |
 | Python 3 with pytest | the scripts and their tests |
+| matplotlib | the datasheet's plots (`make curves` installs it when missing) |
 | Magic 8.3 | draws the amplifier from the kit's device generators (layout/ninob_amp.tcl), and signoff's extraction |
-| Netgen, KLayout | signoff's LVS and DRC of the drawn amplifier |
+| Netgen, KLayout | signoff's LVS and DRC of the drawn amplifier, and KLayout's DRC of the routed controller |
 | GNU make | the build |
 
 Every package named by the specification was available, so none was replaced.
@@ -130,7 +160,7 @@ Every package named by the specification was available, so none was replaced.
 
 In normal mode (cal low) the switch network closes the feedback gate from out to inm and connects the Miller capacitor to the output, so the amplifier is a unity-gain buffer of vref. The trim DAC draws a steady current difference from the two first-stage nodes, which is the stored correction. The latch is not clocked, so nothing disturbs the reference pin.
 
-Reset holds trim code 64. When rst_n rises, the controller synchronises it and waits 100 cycles in normal mode, so that the bias and the trim reference settle. It then decides one bit per 10 cycles from the MSB down: the trial bit is set with the loop closed for 4 cycles, cal is raised for 5 cycles (feedback gate open, inm tied to vref, the Miller capacitor's output plate floating), and the latch is strobed in the tenth cycle. cmp is high when the output is above vref, and the controller then clears the trial bit. After the LSB it waits 20 cycles and raises done, which stays high until the next reset. The sequence takes 192 cycles (19.2 µs at 10 MHz). vout is valid only while done is high, and clk must run until done rises.
+Reset holds trim code 64. When rst_n rises, the controller synchronises it and waits 100 cycles in normal mode, so that the bias and the trim reference settle. It then decides one bit per 10 cycles from the MSB down: the trial bit is set with the loop closed for 4 cycles, then cal is raised for 6 cycles (feedback gate open, inm tied to vref, the Miller capacitor's output plate floating), and the latch is strobed in the last of them. cmp is high when the output is above vref, and the controller then clears the trial bit. After the LSB it waits 20 cycles and raises done, which stays high until the next reset. The sequence takes 192 cycles (19.2 µs at 10 MHz). vout is valid only while done is high, and clk must run until done rises.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -152,9 +182,12 @@ The controller, rtl/ninob_cal.sv, is synthesisable SystemVerilog. In the benches
 | netlist/ | one hand-written SPICE subcircuit per block, and the top netlist/ninob.spice; netlist/ninob_dac.spice is written by scripts/write_dac.py |
 | layout/ | the Magic script that draws ninob_amp, its make rules and the plot script |
 | rtl/ | the search controller, its d_cosim wrapper and the make rules that build the library |
+| model/ | the real-number model, the model bench with its block simulations (characterise.py and three decks) and the make rules of `make model` |
+| tb/ | the controller's self-checking bench around the model, its reset test and the script that runs both |
+| flow/ | the OpenROAD-flow-scripts configuration, SDC and power run of the controller, and the report script of the flow bench |
 | benches/ | plain ngspice testbenches, one per figure group, and the post script benches/trim_steps.py |
-| scripts/ | write_dac.py (the DAC's unit array and its loop bench) and write_faults.py (the threshold-fault copies, written into build/faults at build time) |
+| scripts/ | write_dac.py (the DAC's unit array and its loop bench), write_faults.py (the threshold-fault copies, written into build/faults at build time), plot_curves.py and write_datasheet.py |
 | signoff/ | the locked limits, the two configurations that add cells, layouts, benches, faults and the project's own rows, and the pending list |
 | crossings/ | the configuration of the crossing corners, two start-up benches, the make rules of `make crossings` and `make sweeps`, and the table generator |
-| doc/ | design_review.rst, design_notes.md, the generated tables crossings.md and sweeps.md, and the layout plot |
-| tests/ | tests of the project's scripts with their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | the datasheet, design_review.rst, design_notes.md, the generated tables crossings.md and sweeps.md, the plots in doc/curves with their make rules, and the layout plot |
+| tests/ | tests of the project's scripts with their inputs in tests/cases (including the model's typical parameters), and the planted faults in tests/faults |
