@@ -19,7 +19,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 
 ROOT = characterise.ROOT
-SOURCES = ["model/ninob_model.sv", "tb/ninob_search_tb.sv", "rtl/ninob_cal.sv"]
 TRIM_BITS = ["t6", "t5", "t4", "t3", "t2", "t1", "t0"]
 WAVE_STEP = 10e-9
 
@@ -71,15 +70,17 @@ def write_wave(raw, wave, vdd):
     wave.write_text("\n".join(lines) + "\n")
 
 
+# the rule of make model, into this run's folder
 def build_model(out):
     folder = out / "verilator"
-    done = subprocess.run(["verilator", "--binary", "--timing", "-O3", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                           "--top-module", "ninob_search_tb", "-Mdir", str(folder), *SOURCES],
-                          cwd=ROOT, capture_output=True, text=True)
+    binary = folder / "Vninob_search_tb"
+    settings = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    done = subprocess.run(["make", "--no-print-directory", "-f", "model/model.mk", f"MODEL_WORK={folder}", str(binary)],
+                          cwd=ROOT, env=settings, capture_output=True, text=True)
     (out / "verilator.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         fail("verilator could not build the model bench")
-    return folder / "Vninob_search_tb"
+    return binary
 
 
 def run_model(binary, out):

@@ -7,8 +7,8 @@ out=${SIGNOFF_DIR:-build/logic}
 parameters=tests/cases/model_tt
 mkdir -p "$out"
 
-verilator --binary --timing -O3 -Wno-fatal -Wno-lint -Wno-style --top-module ninob_search_tb \
-    -Mdir "$out/search" model/ninob_model.sv tb/ninob_search_tb.sv rtl/ninob_cal.sv > "$out/verilator.log" 2>&1 \
+env -u MAKEFLAGS -u MAKELEVEL make --no-print-directory -f model/model.mk MODEL_WORK="$out/search" \
+    "$out/search/Vninob_search_tb" > "$out/verilator.log" 2>&1 \
     || { tail -20 "$out/verilator.log"; echo "error: verilator failed"; exit 1; }
 "$out/search/Vninob_search_tb" +model_params=$parameters/model_params.txt \
     +dac_offsets=$parameters/dac_offsets.txt > "$out/search.log"
