@@ -159,13 +159,13 @@ The third review ran the landed circuit outside CI, at the crossings of the spec
      - minor
      - README.md states that the figure leaves the controller out. The routed controller's power comes from its flow.
      - calibrate supply_current_ua at tt, and the flow bench's controller_current_cal_ua and controller_current_done_ua.
-     - Closed in CI on 1a567e3: the routed controller draws 10.4 µA during a calibration and 9.1 µA after done at the typical Liberty corner, so the typical total after done is 357 µA against 600 µA. README.md and doc/datasheet.md add it.
+     - Closed in CI on 65c89ac: the routed controller draws 10.4 µA during a calibration and 9.1 µA after done at the typical Liberty corner, so the typical total after done is 357 µA against 600 µA. README.md and doc/datasheet.md add it.
    * - 20
      - One decision's closed phase after the output has sat at the low rail: out is back within 10 mV in 20 ns but then carries a 4 mV tail with a time constant near 120 ns, because the second stage's sink leaves triode and kicks nbias. It settles within 0.2 mV in 348 to 367 ns of the 400 ns closed phase.
      - minor
      - None in the circuit. About 0.14 mV of the tail is left when cal rises, and the first stage integrates it during the open phase, which is worth roughly 0.1 LSB at the strobe near a threshold. The model carries the tail in both phases, fitted from model/decks/settle.sp, so that its search sees the same effect.
      - model bench at every corner (settle_from_low_ns on transistors and model_settle_from_low_ns on the model), and model_search.
-     - Met in CI on 1a567e3: 348 to 367 ns on transistors, 353 to 365 ns on the model, and the searched code within one of the best at every corner.
+     - Met in CI on 65c89ac: 348 to 367 ns on transistors, 353 to 365 ns on the model, and the searched code within one of the best at every corner.
 
 Architecture changes
 --------------------

@@ -43,7 +43,7 @@ The buffer is verified in three views. The transistors run in ngspice with the c
 The table holds every row of signoff/ninob.toml and signoff/ninob_amp.toml as `signoff run` gave it in `.ci/run` on a clean clone. Source says what each figure was simulated on. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads (schematic, amplifier extracted). The fault benches use renamed schematic copies of the amplifier. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with one transistor calibration. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The four rows before the last are the project's own review rows, and the last is the drawn amplifier's own configuration.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 1a567e3 (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
+Values from CI on commit 65c89ac (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The supply current row, 348 µA at tt including the 45 µA into the load, leaves
 
 Each planted fault is caught in the same run, on a patched copy: crossed_gate_straps (the quad's gate straps crossed in the layout) fails LVS in signoff/ninob_amp.toml, hold_dummy_phase (the hold gate's dummy driven from the wrong phase) fails the calibration-decision row, short_msb_units (four units missing from the DAC's most significant bit) gives a code distance of 4 to 5 on the model, and short_closed_count (the closed phase of each decision one cycle short) gives 5730 failures in the controller bench.
 
-Both configurations ended in SIGNOFF PASS. The whole of CI on that commit took 26 min 18 s of wall time on 8 cores, of which the three faults of signoff/ninob.toml took 346 s.
+Both configurations ended in SIGNOFF PASS. The whole of CI on that commit took 28 min 49 s of wall time on 8 cores, of which the three faults of signoff/ninob.toml took 395 s.
 
 ### Model
 
@@ -113,10 +113,9 @@ doc/sweeps.md holds `make sweeps JOBS=8` on commit 038cfaf (the uncommitted chan
 
 signoff/pending holds what is not met or not built yet, and CI prints it. Every row and part of the specification is built, and no limit of the specification is missed in CI or at the crossings. The one row left is the project's own calibration-decision row, missed at one crossing outside CI (above).
 
-CI on commit 1a567e3 printed the list below. Its datasheet row was removed in the next commit, which adds doc/datasheet.md.
+The list as CI printed it:
 
 ```
-datasheet                     datasheet marking each figure as model, schematic or extracted
 crossings:spec:calibration_decision   36.1 mV against at least 40 mV at ff, 1.98 V, 125 C with high resistors and capacitors (make crossings on 7c2b0c6, doc/crossings.md), the only miss at the crossings; the margin hot is set by the amplifier's first-stage gain (37 dB at ff_hot against its 44 dB budget) and tau1, not by gate charge (decision offset under 3 uV), and is not mended yet
 ```
 

@@ -76,7 +76,7 @@ After the LSB the controller waits 20 cycles and raises done, which stays high u
 Every row of the specification, over the three sign-off corners. Typ is the nominal run at tt, and Min and Max cover every corner, temperature and mismatch sample of the row. Source says what was simulated: the model, the schematic with the amplifier extracted from its layout (capacitance only), the extracted amplifier alone, RTL, or the routed controller. The fault rows run on renamed schematic copies of the amplifier.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 1a567e3 (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
+Values from CI on commit 65c89ac (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ Values from CI on commit 1a567e3 (`.ci/run` on a clean clone, `signoff run signo
 
 ## Supply current
 
-The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 18.8 µW (10.4 µA) during a calibration and 16.4 µW (9.1 µA) after done, almost all of it the clock tree, which keeps running (flow bench, flow/report.py, in CI on commit 1a567e3). With the controller the typical supply current is 357 µA after done, against the specification's 600 µA. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
+The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 18.8 µW (10.4 µA) during a calibration and 16.4 µW (9.1 µA) after done, almost all of it the clock tree, which keeps running (flow bench, flow/report.py, in CI on commit 65c89ac). With the controller the typical supply current is 357 µA after done, against the specification's 600 µA. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
 
 ## Offset before and after trim
 
@@ -168,7 +168,7 @@ model/ninob_model.sv is a real-number SystemVerilog model of the buffer, DAC, sw
 
 In normal mode the model is a two-pole loop whose integrator (the Miller capacitor's charge) is slew limited. With cal high the first-stage node moves towards its gain times the remaining offset with its own pole and clamps, and the output follows through the second stage into its rails while the Miller capacitor holds its charge. When the output leaves the low rail, the second stage's sink comes out of triode and kicks nbias, which the bias block restores in about 120 ns. The model carries this as an offset tail, which sets the 360 ns settling from the low rail on transistors and on the model alike. From the high rail the model settles in 50 to 78 ns against 95 to 118 ns on transistors, because it leaves out the second stage's own recovery. The latch decides on vout against vref at the strobe.
 
-The model bench's figures at the three corners (CI on commit 1a567e3), against the transistors of the same run:
+The model bench's figures at the three corners (CI on commit 65c89ac), against the transistors of the same run:
 
 | Corner | Searched code, model | Searched code, transistors | Offset after trim, model (mV) | Offset after trim, transistors (mV) | Largest code distance | Settling from the low rail, model / transistors (ns) | Settling from the high rail, model / transistors (ns) |
 |---|---|---|---|---|---|---|---|
