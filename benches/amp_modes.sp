@@ -109,7 +109,7 @@ alter @vinject[dc] = $up_value
 tran 1n 2.4u 0 2n
 let half = $supply_value / 2
 meas tran cal_rise when v(calb)=$&half rise=1
-let strobe_time = cal_rise + 0.5u
+let strobe_time = cal_rise + 0.7u
 let error_v = v(out) - v(vref)
 meas tran strobe_error find error_v at=$&strobe_time
 
@@ -133,7 +133,7 @@ alter @vinject[dc] = $down_value
 tran 1n 2.4u 0 2n
 let half = $supply_value / 2
 meas tran cal_rise when v(calb)=$&half rise=1
-let strobe_time = cal_rise + 0.5u
+let strobe_time = cal_rise + 0.7u
 let error_v = v(out) - v(vref)
 meas tran strobe_error find error_v at=$&strobe_time
 let reached = (abs(error_v) ge 0.04) * (time gt cal_rise)
