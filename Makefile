@@ -3,17 +3,24 @@ PYTHON ?= python3
 CONFIG := signoff/ninob.toml
 FAULT_CASES := one same opposite
 FAULT_COPIES := $(FAULT_CASES:%=build/faults/ninob_fault_%.spice)
+AMP_COPY := build/copies/ninob_amp_copy.spice
 
 .PHONY: all build faults calibrate check test signoff clean
 
 all: build calibrate
 
-build: build/ninob_cal_cosim.so faults layout flow
+build: build/ninob_cal_cosim.so faults $(AMP_COPY) layout flow
 
 faults: $(FAULT_COPIES)
 
 $(FAULT_COPIES) &: scripts/write_faults.py netlist/ninob_amp.spice netlist/ninob.spice
 	$(PYTHON) scripts/write_faults.py
+
+# schematic amplifier under another name, whose devices amp_ac reads at the loop's operating point
+$(AMP_COPY): netlist/ninob_amp.spice
+	mkdir -p $(@D)
+	{ echo "* written by make from netlist/ninob_amp.spice, renamed ninob_amp_copy"; \
+	  sed -E 's/^(\.subckt|\.ends) ninob_amp( |$$)/\1 ninob_amp_copy\2/' $<; } > $@
 
 calibrate: build
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0

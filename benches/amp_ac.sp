@@ -42,6 +42,19 @@ cload out 0 5p
 xgates vdd 0 vdd gates gates gates gates ninob_switch
 vgates gates 0 0.9
 
+* headroom, read on a schematic copy because signoff renumbers the drawn amplifier's devices.
+* sensing sources hold the copy's ports at the amplifier's, so it draws nothing from the loop,
+* and with the same fingers and a capacitance-only extraction its devices sit at the same point.
+.include build/copies/ninob_amp_copy.spice
+xamp_copy vdd 0 copy_inp copy_inm copy_out copy_ccout copy_up copy_down copy_nbias ninob_amp_copy
+ecopy_inp copy_inp 0 vref 0 1
+ecopy_inm copy_inm 0 inm 0 1
+ecopy_out copy_out 0 out 0 1
+ecopy_ccout copy_ccout 0 ccout 0 1
+ecopy_up copy_up 0 trim_up 0 1
+ecopy_down copy_down 0 trim_down 0 1
+ecopy_nbias copy_nbias 0 nbias 0 1
+
 * second-stage gm on a copy of the amplifier, its gate and drain later held at the loop's operating point
 * the copy's driver starts off, because a driver at full current sent the first operating point to a false solution
 xgm vdd 0 vref vref gm_out gm_out gm_up gm_down nbias ninob_amp
@@ -61,6 +74,30 @@ echo "ron_fb_ohm = $&ron_fb_ohm"
 echo "ron_ref_ohm = $&ron_ref_ohm"
 echo "ron_miller_ohm = $&ron_miller_ohm"
 echo "vout_dc_v = $&vout_dc_v"
+
+* vds less vdsat of every device that is not diode-connected
+let headroom_min_mv = 1e3
+foreach device xq1 xq2 xq3 xq4 xta1 xta2 xta3 xta4 xta5 xtb1 xtb2 xtb3 xtb4 xtb5 xcas_up xcas_down xsink xsink_cascode xref1 xref2
+  let headroom = (abs(@m.xamp_copy.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xamp_copy.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
+  echo "headroom_{$device}_mv = $&headroom"
+  if headroom < headroom_min_mv
+    let headroom_min_mv = headroom
+  end
+end
+foreach device xload_up xdrive xpsource xpsource_sink
+  let headroom = (abs(@m.xamp_copy.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp_copy.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+  echo "headroom_{$device}_mv = $&headroom"
+  if headroom < headroom_min_mv
+    let headroom_min_mv = headroom
+  end
+end
+echo "headroom_min_mv = $&headroom_min_mv"
+let gds2_us = @m.xamp_copy.xdrive.msky130_fd_pr__pfet_01v8_lvt[gds] * 1e6
+let gmsink_ms = @m.xamp_copy.xsink.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e3
+let gdssink_us = @m.xamp_copy.xsink_cascode.msky130_fd_pr__nfet_01v8_lvt[gds] * 1e6
+echo "gds2_us = $&gds2_us"
+echo "gmsink_ms = $&gmsink_ms"
+echo "gdssink_us = $&gdssink_us"
 
 * second-stage gm, from the copy's drain current at 10 hz
 let up_dc = v(trim_up)

@@ -1,4 +1,4 @@
-ninob_bias start-up from every node at 0 V with the supply already up
+ninob_bias start-up from the zero-current state, every other node at 0 V and the supply already up
 vdd vdd 0 {vdd}
 
 * reference through 1 kohm
@@ -14,8 +14,9 @@ rload out 0 20k
 cload out 0 5p
 
 * uic starts every node without an .ic at 0 v, inner nodes of the blocks included, and charges
-* each capacitor and junction to the voltage across it, so the supply is up from t = 0
-.ic v(vdd)={vdd} v(vrefs)=0.9
+* each capacitor and junction to the voltage across it, so the supply is up from t = 0.
+* pbias starts at vdd, because at 0 v it would give the pmos mirror full gate drive and start the core
+.ic v(vdd)={vdd} v(vrefs)=0.9 v(pbias)={vdd} v(nbias)=0
 
 .control
 save @m.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]

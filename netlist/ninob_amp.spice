@@ -1,10 +1,10 @@
 .subckt ninob_amp vdd vss inp inm out ccout trim_up trim_down nbias
 
 * input quad, pair a and pair b, each input side holds one device of each pair
-xq1 quad_up inp tail_a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 ua at the bias diode density
-xq2 quad_down inm tail_a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 ua at the bias diode density
-xq3 quad_up inp tail_b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 ua at the bias diode density
-xq4 quad_down inm tail_b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 10 ua at the bias diode density
+xq1 quad_up inp tail_a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 as=2.9 ad=2.9 ps=22.32 pd=22.32 $ 10 ua at the bias diode density
+xq2 quad_down inm tail_a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 as=2.9 ad=2.9 ps=22.32 pd=22.32 $ 10 ua at the bias diode density
+xq3 quad_up inp tail_b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 as=2.9 ad=2.9 ps=22.32 pd=22.32 $ 10 ua at the bias diode density
+xq4 quad_down inm tail_b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 as=2.9 ad=2.9 ps=22.32 pd=22.32 $ 10 ua at the bias diode density
 
 * tails, four 5 ua units per pair
 xta1 tail_a nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -18,8 +18,8 @@ xtb4 tail_b nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps
 
 * quad cascodes
 * the quad alone gives only 38 db of first-stage gain, so its drains are cascoded
-xcas_up trim_up cascode_bias quad_up vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ short, weak inversion for a low vdsat
-xcas_down trim_down cascode_bias quad_down vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ short, weak inversion for a low vdsat
+xcas_up trim_up cascode_bias quad_up vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 as=5.22 ad=5.22 ps=42.6 pd=42.6 $ short, weak inversion for a low vdsat
+xcas_down trim_down cascode_bias quad_down vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 as=5.22 ad=5.22 ps=42.6 pd=42.6 $ short, weak inversion for a low vdsat
 
 * cascode gate bias
 * the gate sits one long-diode drop above the tails, which leaves the quad 0.16 v of vds at ss_cold and 0.26 v at tt
