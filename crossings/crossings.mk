@@ -4,15 +4,20 @@ JOBS ?= 8
 
 CROSSINGS_MAKEFILE := $(lastword $(MAKEFILE_LIST))
 CROSSINGS_CONFIG := crossings/crossings.toml
+GRID_CONFIG := crossings/grid.toml
 CROSSINGS_OUT := build/crossings
 CROSSINGS_DOCS := doc
-CROSSINGS_TABLES := $(PYTHON) crossings/write_tables.py --config $(CROSSINGS_CONFIG)
+CROSSINGS_TABLES := $(PYTHON) crossings/write_tables.py --config $(GRID_CONFIG)
 
 LOCKED_CORNERS := tt ss_cold ff_hot
 CROSSING_CORNERS := ss_hot ff_hot_low_supply ff_cold tt_rc_high tt_rc_low ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := bias_start amp_ac amp_modes trim_ref trim_dac calibrate
 STARTUP_BENCHES := bias_start_slow bias_start_zero
 TRIM_CODES := 0 127
+GRID_PROCESSES := ss tt ff sf fs
+GRID_SUPPLIES := 1v62 1v98
+GRID_TEMPERATURES := cold=-40 hot=125
+GRID_PASSIVES := low high
 
 SWEEP_SAMPLES := 30
 SWEEP_TRIM_CORNERS := ff_hot ss_cold
@@ -25,8 +30,8 @@ SWEEP_CALIBRATE_CORNERS := $(LOCKED_CORNERS)
 $(CROSSINGS_OUT)/%.log: crossings-always
 	@mkdir -p $(@D)
 	@rm -rf $(CROSSINGS_OUT)/$*
-	@echo '$$ $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(RUN_ARGS_$*) --out $(CROSSINGS_OUT)/$*' | tee $@.part
-	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(RUN_ARGS_$*) --out $(CROSSINGS_OUT)/$* >> $@.part 2>&1 || true
+	@echo '$$ $(SIGNOFF) sim $(GRID_CONFIG) $(RUN_ARGS_$*) --out $(CROSSINGS_OUT)/$*' | tee $@.part
+	@$(SIGNOFF) sim $(GRID_CONFIG) $(RUN_ARGS_$*) --out $(CROSSINGS_OUT)/$* >> $@.part 2>&1 || true
 	@mv $@.part $@
 
 # crossing corners, one core for each call
@@ -42,6 +47,14 @@ $(foreach corner,$(LOCKED_CORNERS) $(CROSSING_CORNERS),\
   $(foreach code,$(TRIM_CODES),\
     $(eval RUN_ARGS_crossings/$(corner)/amp_ac_code_$(code) := amp_ac --corner $(corner) --at code=$(code) --samples 0 -j 1)\
     $(eval CROSSING_RUNS += crossings/$(corner)/amp_ac_code_$(code))))
+
+# amp_ac and amp_modes at every combination of the extremes, amp_modes at the corner's own temperature
+$(foreach process,$(GRID_PROCESSES),$(foreach supply,$(GRID_SUPPLIES),$(foreach temperature,$(GRID_TEMPERATURES),\
+  $(foreach passives,$(GRID_PASSIVES),\
+    $(eval GRID_CORNER := $(process)_$(supply)_$(firstword $(subst =, ,$(temperature)))_rc_$(passives))\
+    $(eval RUN_ARGS_crossings/$(GRID_CORNER)/amp_ac := amp_ac --corner $(GRID_CORNER) --samples 0 -j 1)\
+    $(eval RUN_ARGS_crossings/$(GRID_CORNER)/amp_modes := amp_modes --corner $(GRID_CORNER) --at temp=$(lastword $(subst =, ,$(temperature))) --samples 0 -j 1)\
+    $(eval CROSSING_RUNS += crossings/$(GRID_CORNER)/amp_ac crossings/$(GRID_CORNER)/amp_modes)))))
 
 # mismatch sweeps, all cores for each call
 $(foreach corner,$(SWEEP_TRIM_CORNERS),\
