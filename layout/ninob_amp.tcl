@@ -154,16 +154,18 @@ set pfet pfet_01v8_lvt
 # first stage in a column on the left: tails, quad with cascodes, mirror load
 # second stage in the middle column, miller capacitor and nulling resistor on the right
 set width 147.0
-set height 59.5
+set height 69.7
 set xq 31.0
 set yt 8.0
 set yq2 19.0
 set yq1 26.2
 set yc 31.7
-set yl 43.6
-set top_b 49.6
-set trim_up_y 50.9
+set yl 44.6
+set top_b 59.8
+set trim_up_y 61.1
 set cascode_bias_y 35.25
+set stage_gap_y 45.45
+set column_gap_x 62.5
 
 # tails and cascode diodes
 # a b a b with the diodes in the middle, sources on one vss strap
@@ -292,7 +294,7 @@ for {set i 0} {$i < 10} {incr i} {
     set role [lindex $load_row $i]
     set x [expr {$xq + ($i - 4.5) * 5.6}]
     set name [dict get {D load_dummy u xload_up d xload_down} $role]_$i
-    mos $name $pfet $x $yl 8 2 2
+    mos $name $pfet $x $yl 10 2 2
     if {$role eq "D"} {
         dummy $name
         hwire m1 $yl [expr {$xq + ($i == 0 ? -28.8 : 28.8)}] $x 0.6
@@ -301,11 +303,11 @@ for {set i 0} {$i < 10} {incr i} {
         vias $name 1 [expr {$yl + [dict get $load_strap $role]}]
     }
 }
-rect m1 [expr {$xq - 21.725}] [expr {$yl + 4.16}] [expr {$xq + 21.725}] [expr {$yl + 4.5}]
+rect m1 [expr {$xq - 21.725}] [expr {$yl + 5.16}] [expr {$xq + 21.725}] [expr {$yl + 5.5}]
 hwire m2 [expr {$yl - 1.0}] [expr {$xq - 19.9}] 61.8
 hwire m2 [expr {$yl + 1.0}] [expr {$xq - 19.9}] [expr {$xq + 19.9}]
 rail [expr {$yl - 2.5}] [expr {$xq - 28.8}] [expr {$xq + 28.8}]
-ring n [expr {$xq - 28.8}] [expr {$yl - 6.2}] [expr {$xq + 28.8}] [expr {$yl + 5.5}]
+ring n [expr {$xq - 28.8}] [expr {$yl - 7.2}] [expr {$xq + 28.8}] [expr {$yl + 6.5}]
 
 # trim_up and trim_down rise as mirror images from the cascodes to the top edge,
 # each over a vdd strip of the two centre load units
@@ -315,7 +317,7 @@ foreach {x strap} [list [expr {$xq - $riser}] [expr {$yl - 1.0}] [expr {$xq + $r
     via $x [expr {$yc + 1.0}] m3 m2
     via $x $strap m3 m2
 }
-via [expr {$xq + $riser}] [expr {$yl + 4.33}] m3
+via [expr {$xq + $riser}] [expr {$yl + 5.33}] m3
 
 # trim_up over to the driver gate and the nulling resistor
 vwire m3 61.6 [expr {$yl - 1.0}] $trim_up_y
@@ -324,11 +326,15 @@ via 61.6 $trim_up_y m3 m2
 hwire m2 $trim_up_y 61.6 115.3
 
 # second stage, nmos
-# sink in three rows with tap lines between them, mirror and sink bias stack to the right,
+# sink in four rows with tap lines between them, mirror and sink bias stack to the right,
 # sink cascode above those
-set sink_rows {xsink_1 14 8.0 8.0 5.5 xsink_2 14 18.2 18.2 15.7 xsink_3 13 28.4 26.4 28.4}
+set sink_rows {
+    xsink_1 13 8.0 8.0 5.5  xsink_2 13 18.2 18.2 15.7  xsink_3 13 28.4 26.4 28.4
+    xsink_4 12 38.6 38.6 36.1
+}
 foreach {name nf y drain source} $sink_rows {
-    mos $name $nfet 80.975 $y 8 2 $nf
+    # every row starts on the same strip
+    mos $name $nfet [expr {64.945 + $nf * 1.145}] $y 8 2 $nf
     vias $name [odds $nf] $drain
     vias $name [evens $nf] $source
     hwire m2 $drain [expr {[sd $name 1] - 0.2}] 98.55 0.8
@@ -337,13 +343,13 @@ foreach {name nf y drain source} $sink_rows {
 bar xsink_1 top 64.1 105.02
 bar xsink_2 top 64.1
 bar xsink_3 top 64.1
+bar xsink_4 top 64.1
 rail 5.5 63.5 112.3 0.8
-foreach {name nf y} {xsink_2 14 15.7 xsink_3 13 28.4} {
+foreach {name nf y} {xsink_2 13 15.7 xsink_3 13 28.4 xsink_4 12 36.1} {
     hwire m2 $y 63.5 [expr {[sd $name $nf] + 0.2}] 0.8
     via 63.5 $y m2
 }
-ptap 63.5 [expr {[sd xsink_2 14] + 0.5}] 13.15
-ptap 63.5 [expr {[sd xsink_2 14] + 0.5}] 23.35
+foreach y {13.15 23.35 33.55} {ptap 63.5 [expr {[sd xsink_1 13] + 0.5}] $y}
 
 mos xref1 $nfet 100.44 8.0 8 2 1
 mos xref2 $nfet 104.04 8.0 8 2 1
@@ -357,63 +363,70 @@ diode xsink_stack_bottom 1
 rect m1 [expr {[sd xsink_stack_bottom 1] - 0.115}] 7.0 [expr {[sd xsink_stack_top 0] + 0.115}] 7.4
 diode xsink_stack_top 1
 
-mos xsink_cascode $nfet 104.0 26.0 12 0.5 10
-vias xsink_cascode [evens 10] 23.0
-vias xsink_cascode [odds 10] 30.5
-hwire m2 23.0 97.75 108.15 0.8
-hwire m2 30.5 93.25 107.36 0.8
-bar xsink_cascode top {} 108.81
+mos xsink_cascode $nfet 104.0 36.2 12 0.5 10
+vias xsink_cascode [evens 10] 33.2
+vias xsink_cascode [odds 10] 40.7
+hwire m2 33.2 97.75 108.15 0.8
+hwire m2 40.7 83.73 107.36 0.8
+bar xsink_cascode top {} 108.85
 
-# sink drain joins the three rows and the cascode
-vwire m3 98.15 7.7 26.7 0.8
-foreach y {8.0 18.2 23.0 26.4} {via 98.15 $y m3 m2 0.6 0.6}
+# sink drain joins the four rows and the cascode
+vwire m3 98.15 7.7 38.9 0.8
+foreach y {8.0 18.2 26.4 33.2 38.6} {via 98.15 $y m3 m2 0.6 0.6}
 
 # nbias from the tails to the sink rows and the port
 hwire m2 [expr {$yt + 4.33}] [expr {$xq + 22.5}] 64.35
 via [expr {$xq + 22.5}] [expr {$yt + 4.33}] m2
-vwire m3 64.35 0 [bar_y xsink_3 top]
-ring p 63.5 1.8 112.3 33.9
+vwire m3 64.35 0 [bar_y xsink_4 top]
+ring p 63.5 1.8 112.3 44.1
 
 # second stage, pmos
 # driver, then the bias mirror and its two sources, tops aligned on one gate strap height
-mos xdrive $pfet 78.625 [expr {$top_b - 5.5}] 11 0.85 24
-mos xpsource $pfet 96.885 [expr {$top_b - 3.625}] 7.25 2 2
-mos xpmirror $pfet 102.755 [expr {$top_b - 4.0}] 8 2 2
-mos xpsource_sink $pfet 107.48 [expr {$top_b - 3.75}] 7.5 2 1
+mos xdrive $pfet 74.065 [expr {$top_b - 5.5}] 11 0.85 16
+mos xpsource $pfet 90.055 [expr {$top_b - 3.625}] 7.25 2 4
+mos xpmirror $pfet 100.505 [expr {$top_b - 4.0}] 8 2 4
+mos xpsource_sink $pfet 108.665 [expr {$top_b - 3.75}] 7.5 2 2
 set vdd_b [expr {$top_b - 5.5}]
-vias xdrive [evens 24] $vdd_b
-foreach name {xpsource xpmirror} {vias $name {0 2} $vdd_b}
-vias xpsource_sink 0 $vdd_b
+vias xdrive [evens 16] $vdd_b
+foreach {name nf} {xpsource 4 xpmirror 4 xpsource_sink 2} {vias $name [evens $nf] $vdd_b}
 rail $vdd_b 63.5 112.3 1.0
 bar xdrive top
-bar xpsource top {} [expr {107.48 + 0.98}]
+bar xpsource top {} [expr {[sd xpsource_sink 2] - 0.165}]
 diode xpmirror 1
-ring n 63.5 36.6 112.3 52.0
+diode xpmirror 3
+ring n 63.5 46.8 112.3 62.2
 
 # driver gate from trim_up
 vwire m1 65.5 [expr {$top_b + 0.5}] [expr {$trim_up_y + 0.13}] 0.3
 via 65.5 $trim_up_y m2
 
 # output, wide from the driver and the cascode up to the top edge
+set out_x 84.33
 foreach y [list [expr {$top_b - 3.0}] [expr {$top_b - 8.0}]] {
-    vias xdrive [odds 24] $y
-    hwire m2 $y [expr {[sd xdrive 1] - 0.3}] 94.05 1.0
-    via 93.45 $y m3 m2 0.8 0.6
+    vias xdrive [odds 16] $y
+    hwire m2 $y [expr {[sd xdrive 1] - 0.3}] [expr {$out_x + 0.6}] 1.0
+    via $out_x $y m3 m2 0.8 0.6
 }
-via 93.45 30.5 m3 m2 0.8 0.6
-vwire m3 93.45 30.5 $height 1.2
+via $out_x 40.7 m3 m2 0.8 0.6
+vwire m3 $out_x 40.7 $height 1.2
 
 # pmirror down to the reference devices
-via 102.755 [bar_y xpmirror top] m3
-via 102.755 8.0 m3 m2
-vwire m3 102.755 8.0 [bar_y xpmirror top]
+set pmirror_x [sd xpmirror 3]
+via $pmirror_x [bar_y xpmirror top] m3
+via $pmirror_x 8.0 m3 m2
+vwire m3 $pmirror_x 8.0 [bar_y xpmirror top]
 
-# cascode bias from its source across to the quad
+# cascode bias from its source to the quad, along the gaps between the rings
 set cascode_bias_tap [expr {$top_b - 2.0}]
-via 96.885 $cascode_bias_tap m3
-vwire m3 96.885 $cascode_bias_y $cascode_bias_tap
-via 96.885 $cascode_bias_y m3 m2
-hwire m2 $cascode_bias_y [expr {$xq + 8.3}] 96.885
+set cascode_bias_x [sd xpsource 1]
+vias xpsource {1 3} $cascode_bias_tap
+hwire m2 $cascode_bias_tap [expr {$cascode_bias_x - 0.2}] [expr {[sd xpsource 3] + 0.2}]
+via $cascode_bias_x $cascode_bias_tap m3 m2
+vwire m3 $cascode_bias_x $stage_gap_y $cascode_bias_tap
+via $cascode_bias_x $stage_gap_y m3 m2
+hwire m2 $stage_gap_y [expr {$column_gap_x - 0.2}] $cascode_bias_x
+vwire m2 $column_gap_x $cascode_bias_y $stage_gap_y
+hwire m2 $cascode_bias_y [expr {$xq + 8.3}] [expr {$column_gap_x + 0.2}]
 
 # sink bias from its source to the cascode gate and the stack
 set sink_bias_x [sd xpsource_sink 1]
@@ -426,30 +439,30 @@ via 110.6 [bar_y xsink_stack_top top] m2
 
 # compensation
 # nulling resistor between trim_up and the top plates, no signal under the plates on metal3
-place xnull res_high_po_1p41 115.3 46.9 {w 1.41 l 6 guard 0}
+place xnull res_high_po_1p41 115.3 [expr {$trim_up_y - 4.0}] {w 1.41 l 6 guard 0}
 via 115.3 $trim_up_y m2
-via 115.3 42.9 m4
-rect m3 115.05 42.65 115.55 43.15
+via 115.3 [expr {$trim_up_y - 8.0}] m4
+rect m3 115.05 [expr {$trim_up_y - 8.25}] 115.55 [expr {$trim_up_y - 7.75}]
 place xmiller1 cap_mim_m3_1 131.8 15.0 {w 27.25 l 27.25}
 place xmiller2 cap_mim_m3_1 131.8 44.65 {w 27.25 l 27.25}
-hwire m4 42.9 115.3 118.5 1.0
+hwire m4 [expr {$trim_up_y - 8.0}] 115.3 118.5 1.0
 rect m4 117.64 28.0 120.0 31.6
 rect m4 145.855 1.235 146.335 58.415
 
 # supplies
 rect m1 [expr {$xq - 28.05}] 0 112.55 1.8
 rect m1 [expr {$xq - 28.05}] [expr {$height - 1.5}] 112.55 $height
-rect m1 [expr {$xq - 26.0}] [expr {$yl + 5.5}] [expr {$xq - 23.0}] $height
-rect m1 [expr {$xq + 23.0}] [expr {$yl + 5.5}] [expr {$xq + 26.0}] $height
-rect m1 66.0 52.0 69.0 $height
-rect m1 106.0 52.0 109.0 $height
+rect m1 [expr {$xq - 26.0}] [expr {$yl + 6.5}] [expr {$xq - 23.0}] $height
+rect m1 [expr {$xq + 23.0}] [expr {$yl + 6.5}] [expr {$xq + 26.0}] $height
+rect m1 66.0 62.2 69.0 $height
+rect m1 106.0 62.2 109.0 $height
 
 # ports in the subcircuit's order, at the cell edge
 pin vdd m1 1 10.0 [expr {$height - 0.5}] 12.0 $height
 pin vss m1 2 10.0 0 12.0 0.5
 pin inp m2 3 0 [expr {23.0 - 0.2}] 0.5 [expr {23.0 + 0.2}]
 pin inm m2 4 0 [expr {22.2 - 0.2}] 0.5 [expr {22.2 + 0.2}]
-pin out m3 5 92.85 [expr {$height - 0.5}] 94.05 $height
+pin out m3 5 [expr {$out_x - 0.6}] [expr {$height - 0.5}] [expr {$out_x + 0.6}] $height
 pin ccout m4 6 145.855 28.83 $width 30.83
 pin trim_up m3 7 [expr {$xq - $riser - 0.2}] [expr {$height - 0.5}] [expr {$xq - $riser + 0.2}] $height
 pin trim_down m3 8 [expr {$xq + $riser - 0.2}] [expr {$height - 0.5}] [expr {$xq + $riser + 0.2}] $height
