@@ -286,6 +286,9 @@ via [expr {$xq + 8.3}] [expr {$yc + 2.33}] m2
 vwire m2 [expr {$xq + 8.3}] [expr {$yc + 2.33}] $cascode_bias_y
 ring p [expr {$xq - 19.8}] 15.4 [expr {$xq + 19.8}] 35.0
 
+# the quad's ring reaches vss through metal at both sides, not only through the substrate
+foreach x [list [expr {$xq - 19.8}] [expr {$xq + 19.8}]] {vwire m1 $x [expr {$yt + 5.5}] 15.4 0.5}
+
 # mirror load
 # d u d u u d u d between dummies, common centroid
 set load_row {D d u d u u d u d D}
