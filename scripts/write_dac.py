@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Write netlist/ninob_dac.spice and its loop bench benches/trim_ref.sp.
-
-The reference and the diode driver are typed here as literal text. The 64 reference
-units, the 127 trim units, their switches and the bit inverters are generated. The
-bench holds a copy of the same cell, renamed and with both loops broken at a probe.
-"""
-
 import pathlib
 import sys
 
