@@ -14,7 +14,7 @@ rref vrefs vref 1k
 * bias, and the trim dac at the code given, 64 unless swept
 .param code=64
 xbias vdd 0 pbias nbias ninob_bias
-xdac vdd 0 vref pbias nbias t0 t1 t2 t3 t4 t5 t6 trim_up trim_down ninob_dac
+xdac vdd 0 vref pbias nbias t0 t1 t2 t3 t4 t5 t6 vdd trim_up trim_down ninob_dac
 vt0 t0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
 vt1 t1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vt2 t2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}

@@ -13,9 +13,9 @@ rref vrefs vref 1k
 vcal cal 0 dc 0 pulse(0 {vdd} 0.4u 1n 1n 10u 20u)
 xbufcal cal 0 0 vdd vdd calb sky130_fd_sc_hd__buf_2
 
-* bias, and the trim dac at code 64
+* bias, and the trim dac at code 64 with done low, as in a decision of the search
 xbias vdd 0 pbias nbias ninob_bias
-xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd trim_up trim_down ninob_dac
+xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd 0 trim_up trim_down ninob_dac
 
 * amplifier and switch network
 * vinject sets a known input offset on inp, and carries the ac drive of the open-loop run

@@ -5,9 +5,10 @@ vdd vdd 0 {vdd}
 vrefsource vrefs 0 dc 0.9
 rref vrefs vref 1k
 
-* bias, and the trim dac at code 64
+* bias, and the trim dac at the reset code, 64
+* done is low, as the controller holds it from reset until the search ends
 xbias vdd 0 pbias nbias ninob_bias
-xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd trim_up trim_down ninob_dac
+xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd 0 trim_up trim_down ninob_dac
 
 * buffer in normal mode
 xamp vdd 0 vref inm out ccout trim_up trim_down nbias ninob_amp

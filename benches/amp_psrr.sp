@@ -7,7 +7,7 @@ rref vrefs vref 1k
 
 * bias, and the trim dac at code 64
 xbias vdd 0 pbias nbias ninob_bias
-xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd trim_up trim_down ninob_dac
+xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd vdd trim_up trim_down ninob_dac
 
 * buffer in normal mode
 xamp vdd 0 vref inm out ccout trim_up trim_down nbias ninob_amp

@@ -9,7 +9,7 @@ rref_dead vrefs vref_dead 1k
 
 * ramped copy, the bias with the buffer and the dac at code 64 on its nets
 xbias vdd_ramp 0 pbias nbias ninob_bias
-xdac vdd_ramp 0 vref pbias nbias 0 0 0 0 0 0 vdd_ramp trim_up trim_down ninob_dac
+xdac vdd_ramp 0 vref pbias nbias 0 0 0 0 0 0 vdd_ramp vdd_ramp trim_up trim_down ninob_dac
 xamp vdd_ramp 0 vref inm out ccout trim_up trim_down nbias ninob_amp
 xswitch vdd_ramp 0 0 vref out inm ccout ninob_switch
 rload out 0 20k
@@ -17,7 +17,7 @@ cload out 0 5p
 
 * copy held in the zero-current state at t = 0, supply already up
 xbias_dead vdd 0 pbias_dead nbias_dead ninob_bias
-xdac_dead vdd 0 vref_dead pbias_dead nbias_dead 0 0 0 0 0 0 vdd trim_up_dead trim_down_dead ninob_dac
+xdac_dead vdd 0 vref_dead pbias_dead nbias_dead 0 0 0 0 0 0 vdd vdd trim_up_dead trim_down_dead ninob_dac
 xamp_dead vdd 0 vref_dead inm_dead out_dead ccout_dead trim_up_dead trim_down_dead nbias_dead ninob_amp
 xswitch_dead vdd 0 0 vref_dead out_dead inm_dead ccout_dead ninob_switch
 rload_dead out_dead 0 20k

@@ -7,7 +7,8 @@ rref vrefs vref 1k
 
 * bias, dac and the buffer in normal mode
 xbias vdd 0 pbias nbias ninob_bias
-xdac vdd 0 vref pbias nbias t0 t1 t2 t3 t4 t5 t6 trim_up trim_down ninob_dac
+xdac vdd 0 vref pbias nbias t0 t1 t2 t3 t4 t5 t6 done trim_up trim_down ninob_dac
+vdone done 0 dc {vdd}
 xamp vdd 0 vref inm out ccout trim_up trim_down nbias ninob_amp
 xswitch vdd 0 0 vref out inm ccout ninob_switch
 

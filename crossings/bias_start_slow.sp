@@ -7,7 +7,7 @@ rref vrefs vref 1k
 
 * bias with the buffer and the dac at code 64 on its nets
 xbias vdd 0 pbias nbias ninob_bias
-xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd trim_up trim_down ninob_dac
+xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd vdd trim_up trim_down ninob_dac
 xamp vdd 0 vref inm out ccout trim_up trim_down nbias ninob_amp
 xswitch vdd 0 0 vref out inm ccout ninob_switch
 rload out 0 20k

@@ -5,7 +5,7 @@
 * analog blocks
 xbias vdd vss pbias nbias ninob_bias
 xamp vdd vss vref inm vout ccout trim_up trim_down nbias ninob_amp
-xdac vdd vss vref pbias nbias tb0 tb1 tb2 tb3 tb4 tb5 tb6 trim_up trim_down ninob_dac
+xdac vdd vss vref pbias nbias tb0 tb1 tb2 tb3 tb4 tb5 tb6 done trim_up trim_down ninob_dac
 xswitch vdd vss calb vref vout inm ccout ninob_switch
 xlatch vdd vss vout vref strobeb q ninob_latch
 

@@ -8,7 +8,7 @@ SEGMENTS = 6
 UNIT_W = 0.5
 UNIT_L = 20
 RD_SEGMENTS = 12
-PORTS = "vdd vss vref pbias nbias t0 t1 t2 t3 t4 t5 t6 trim_up trim_down"
+PORTS = "vdd vss vref pbias nbias t0 t1 t2 t3 t4 t5 t6 done trim_up trim_down"
 STAMP = "* written by scripts/write_dac.py, edit the script and rerun it"
 
 REFERENCE = """\
@@ -58,6 +58,13 @@ UNIT_NOTE = """\
 * the kit models end at l=20, and w=0.42 at l=20 fails the bsim4 pclm check at ss, hence w=0.5.
 """
 
+CENTRE_NOTE = """\
+* centre unit, on trim_down while done is low, so that the search ends on the code nearest the
+* reference and not on the one below it. a whole unit gives half a step here, because a bit moves
+* its units from one side to the other. after done it is steered to vdd rather than cut off, so
+* that the load on the unit gates does not change.
+"""
+
 WIRES = """\
 * estimated wire loads
 cw_diode diode vss 150f
@@ -89,7 +96,7 @@ rref vrefs vref 1k
 
 * bias, the dac at code 64 with both loops broken, and the buffer that loads trim_up and trim_down
 xbias vdd 0 pbias nbias ninob_bias
-xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd trim_up trim_down gate gate_pass driver diode trim_ref_dac
+xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd vdd trim_up trim_down gate gate_pass driver diode trim_ref_dac
 xamp vdd 0 vref inm out ccout trim_up trim_down nbias ninob_amp
 xswitch vdd 0 0 vref out inm ccout ninob_switch
 rload out 0 20k
@@ -217,6 +224,12 @@ def body():
     lines += ["", UNIT_NOTE.rstrip(), f"* reference units, {REFERENCE_UNITS} in all"]
     for index in range(REFERENCE_UNITS):
         lines += unit(f"d{index}", "sum")
+    lines += ["", CENTRE_NOTE.rstrip()]
+    lines.append(mos("xidn", "doneb", "done", "vss", "vss", "nfet_01v8", 0.42, 0.15))
+    lines.append(mos("xidp", "doneb", "done", "vdd", "vdd", "pfet_01v8_lvt", 0.84, 0.35))
+    lines.append(mos("xscd", "trim_down", "doneb", "centre", "vss", "nfet_01v8", 1, 0.5))
+    lines.append(mos("xscv", "vdd", "done", "centre", "vss", "nfet_01v8", 1, 0.5))
+    lines += unit("centre", "centre")
     for bit in range(BITS):
         lines += ["", f"* bit {bit}, {2 ** bit} units"]
         lines.append(mos(f"xi{bit}n", f"tb{bit}", f"t{bit}", "vss", "vss", "nfet_01v8", 0.42, 0.15))

@@ -26,3 +26,14 @@ def test_every_unit_is_its_own_instance():
     units = [line for line in text.splitlines() if line.startswith("xu")]
     assert not any(" m=" in line or " mult=" in line for line in text.splitlines())
     assert len(units) == 127 * 6
+
+
+def test_centre_unit_leaves_trim_down_at_done():
+    cards = {line.split()[0]: line.split()[1:] for line in generator().cell().splitlines()
+             if line.startswith("x")}
+    assert cards["xscd"][:3] == ["trim_down", "doneb", "centre"]
+    assert cards["xscv"][:3] == ["vdd", "done", "centre"]
+    assert cards["xidn"][:2] == ["doneb", "done"]
+    segments = [name for name in cards if name.startswith("xcentre_")]
+    assert len(segments) == 6
+    assert all(cards[name][1] == "diode" and "l=20" in cards[name] for name in segments)

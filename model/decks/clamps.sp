@@ -11,7 +11,7 @@ xbufcal cal 0 0 vdd vdd calb sky130_fd_sc_hd__buf_2
 
 * bias, and the trim dac at code 64
 xbias vdd 0 pbias nbias ninob_bias
-xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd trim_up trim_down ninob_dac
+xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd vdd trim_up trim_down ninob_dac
 
 * amplifier and switch network
 * vinject sets the input offset on inp

@@ -29,9 +29,9 @@ vt4 t4 0 pwl(0 {level(64, 16)} {open_at} {level(64, 16)} {open_at + edge} {level
 vt5 t5 0 pwl(0 {level(64, 32)} {open_at} {level(64, 32)} {open_at + edge} {level(rail_code, 32)} {close_at} {level(rail_code, 32)} {close_at + edge} {level(64, 32)})
 vt6 t6 0 pwl(0 {level(64, 64)} {open_at} {level(64, 64)} {open_at + edge} {level(rail_code, 64)} {close_at} {level(rail_code, 64)} {close_at + edge} {level(64, 64)})
 
-* bias and the trim dac
+* bias and the trim dac, done low as in a decision of the search
 xbias vdd 0 pbias nbias ninob_bias
-xdac vdd 0 vref pbias nbias t0 t1 t2 t3 t4 t5 t6 trim_up trim_down ninob_dac
+xdac vdd 0 vref pbias nbias t0 t1 t2 t3 t4 t5 t6 0 trim_up trim_down ninob_dac
 
 * amplifier and switch network
 xamp vdd 0 vref inm out ccout trim_up trim_down nbias ninob_amp
