@@ -10,8 +10,8 @@ module ninob_cal (
 
     localparam logic [6:0] RESET_CODE      = 7'b1000000;
     localparam logic [6:0] WAIT_CYCLES     = 7'd100;
-    localparam logic [6:0] CLOSED_CYCLES   = 7'd4;
-    localparam logic [6:0] DECISION_CYCLES = 7'd12;
+    localparam logic [6:0] CLOSED_CYCLES   = 7'd5;
+    localparam logic [6:0] DECISION_CYCLES = 7'd13;
     localparam logic [6:0] SETTLE_CYCLES   = 7'd10;
 
     typedef enum logic [1:0] {WAIT, SEARCH, SETTLE, FINISHED} state_type;

@@ -3,7 +3,7 @@
 // four-state reset test of the search controller
 module ninob_cal_reset_tb;
 
-    localparam int DONE_CYCLES = 2 + 100 + 7 * 12 + 10;
+    localparam int DONE_CYCLES = 2 + 100 + 7 * 13 + 10;
 
     logic       clk = 1'b0;
     logic       rst_n;

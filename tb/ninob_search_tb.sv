@@ -9,7 +9,7 @@ module ninob_search_tb;
     localparam real CODE_NS = 150.0;
 
     // reset synchroniser, wait, seven decisions, settle
-    localparam int DONE_CYCLES = 2 + 100 + 7 * 12 + 10;
+    localparam int DONE_CYCLES = 2 + 100 + 7 * 13 + 10;
     localparam logic [6:0] RESET_CODE = 7'd64;
     localparam int RESTART_EVERY = 10;
 
@@ -64,7 +64,7 @@ module ninob_search_tb;
         if (watching) fail($sformatf("outputs moved after done (cal %b strobe %b trim %0d done %b)", cal, strobe, trim, done));
 
     // decision sequence, sampled just after each clock edge
-    // every trial code settles for 4 closed cycles, cal then stays high for 8 with strobe in the last,
+    // every trial code settles for 5 closed cycles, cal then stays high for 8 with strobe in the last,
     // and the code moves only at the edge that ends a decision. the miller gate follows cal.
     int         cycle, cal_rise_cycle, cal_fall_cycle, decisions;
     logic       last_cal, last_strobe, last_done;
@@ -80,7 +80,7 @@ module ninob_search_tb;
         end else begin
             cycle++;
             if (cal && !last_cal) begin
-                if (cycle != cal_fall_cycle + 4) fail($sformatf("cal rose at cycle %0d, not %0d", cycle, cal_fall_cycle + 4));
+                if (cycle != cal_fall_cycle + 5) fail($sformatf("cal rose at cycle %0d, not %0d", cycle, cal_fall_cycle + 5));
                 cal_rise_cycle = cycle;
             end
             if (!cal && last_cal) begin
