@@ -11,6 +11,7 @@ model: $(MODEL_WORK)/Vninob_search_tb
 		+dac_offsets=$(CURDIR)/$(MODEL_PARAMETERS)/dac_offsets.txt +wave=calibration_model.txt
 
 $(MODEL_WORK)/Vninob_search_tb: $(MODEL_SOURCES)
+	mkdir -p $(MODEL_WORK)
 	verilator --binary --timing -O3 -Wno-fatal -Wno-lint -Wno-style --top-module ninob_search_tb \
 		-Mdir $(MODEL_WORK) $(MODEL_SOURCES)
 
@@ -18,7 +19,7 @@ logic:
 	sh tb/run_logic.sh
 
 # parameters of the logic bench, from the model bench at tt
-model-parameters:
+model-parameters: build/ninob_cal_cosim.so faults layout
 	rm -rf build/model_parameters
 	$(SIGNOFF) sim signoff/ninob.toml model --corner tt --out build/model_parameters
 	mkdir -p tests/cases/model_tt
