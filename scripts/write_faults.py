@@ -2,24 +2,25 @@
 """Write the threshold-fault copies of the amplifier and the top into build/faults.
 
 Each copy renames ninob_amp and ninob, and points the chosen input devices at a
-renamed copy of the kit's nfet_01v8_lvt whose delvto carries 20 mV more, on top
-of the corner shift and the mismatch draw that the kit already puts there.
+renamed copy of the kit's nfet_01v8_lvt whose delvto carries the case's shift on
+top of the corner shift and the mismatch draw that the kit already puts there.
 """
 import os
 import re
 import sys
 from pathlib import Path
 
-SHIFT_VOLTS = 0.020
 KIT_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 SHIFTED_DEVICE = "ninob_shifted_nfet_01v8_lvt"
 KIT_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 
 # quad: xq1 (pair a) and xq3 (pair b) on inp, xq2 (pair a) and xq4 (pair b) on inm
+# one_13mv is the model bench's second calibration, whose residual at tt lies inside a code rather than on a boundary
 FAULTS = {
-    "one": ["xq1"],
-    "same": ["xq1", "xq3"],
-    "opposite": ["xq1", "xq4"],
+    "one": (["xq1"], 0.020),
+    "same": (["xq1", "xq3"], 0.020),
+    "opposite": (["xq1", "xq4"], 0.020),
+    "one_13mv": (["xq1"], 0.013),
 }
 
 
@@ -34,13 +35,13 @@ def subcircuit(text, name, where):
     return match[0]
 
 
-def shifted_device(pdk_root):
+def shifted_device(pdk_root, shift):
     path = Path(pdk_root) / KIT_MODELS
     if not path.is_file():
         raise FaultError(f"PDK_ROOT={pdk_root} holds no sky130A models ({path} is missing)")
     text = subcircuit(path.read_text(), KIT_DEVICE, path)
     text, renamed = re.subn(rf"(?i)(^\.subckt\s+|^\.ends\s+){KIT_DEVICE}\b", rf"\g<1>{SHIFTED_DEVICE}", text, flags=re.M)
-    text, shifted = re.subn(r"(?im)^(\+\s*delvto\s*=\s*\{)", rf"\g<1>{SHIFT_VOLTS}+", text)
+    text, shifted = re.subn(r"(?im)^(\+\s*delvto\s*=\s*\{)", rf"\g<1>{shift:g}+", text)
     if renamed != 2 or shifted != 1:
         raise FaultError(f"{path}: expected one .subckt/.ends pair and one delvto in {KIT_DEVICE}")
     return text
@@ -82,14 +83,13 @@ def main(argv):
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise FaultError("PDK_ROOT is not set")
-        device = shifted_device(pdk_root)
         amplifier = (root / "netlist" / "ninob_amp.spice").read_text()
         top = (root / "netlist" / "ninob.spice").read_text()
         out.mkdir(parents=True, exist_ok=True)
-        for case, devices in FAULTS.items():
+        for case, (devices, shift) in FAULTS.items():
             text = "\n\n".join([
-                f"* written by scripts/write_faults.py: {SHIFT_VOLTS * 1e3:g} mV on {', '.join(devices)}",
-                device, faulted_amplifier(amplifier, case, devices), faulted_top(top, case)])
+                f"* written by scripts/write_faults.py: {shift * 1e3:g} mV on {', '.join(devices)}",
+                shifted_device(pdk_root, shift), faulted_amplifier(amplifier, case, devices), faulted_top(top, case)])
             (out / f"ninob_fault_{case}.spice").write_text(text + "\n")
     except (FaultError, OSError) as error:
         print(f"write_faults: {error}", file=sys.stderr)

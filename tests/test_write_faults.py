@@ -34,13 +34,14 @@ def shifted_devices(text):
     return sorted(card.split()[0] for card in cards if "ninob_shifted_nfet_01v8_lvt" in card)
 
 
-def test_shift_adds_20_mV_to_the_kit_value(tmp_path):
+@pytest.mark.parametrize("case, total", [("one", 0.030), ("one_13mv", 0.023)])
+def test_shift_adds_to_the_kit_value(tmp_path, case, total):
     root, kit = project(tmp_path)
     assert write(root, kit).returncode == 0
-    text = (root / "build/faults/ninob_fault_one.spice").read_text()
+    text = (root / f"build/faults/ninob_fault_{case}.spice").read_text()
     shifted = re.search(r"(?ms)^\.subckt\s+ninob_shifted_nfet_01v8_lvt\b.*?^\.ends", text)[0]
     expression = re.search(r"delvto\s*=\s*\{([^}]*)\}", shifted)[1]
-    assert eval(expression) == pytest.approx(0.030, abs=1e-9)
+    assert eval(expression) == pytest.approx(total, abs=1e-9)
     assert "nlowvt_model" in shifted
 
 
@@ -48,6 +49,7 @@ def test_shift_adds_20_mV_to_the_kit_value(tmp_path):
     ("one", ["xq1"]),
     ("same", ["xq1", "xq3"]),
     ("opposite", ["xq1", "xq4"]),
+    ("one_13mv", ["xq1"]),
 ])
 def test_only_the_named_devices_move(tmp_path, case, devices):
     root, kit = project(tmp_path)
