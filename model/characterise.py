@@ -181,11 +181,13 @@ def run(deck_path, run_dir, expect=()):
 # longest first, since two run at a time
 SIMULATIONS = [
     ("trim_dac", "benches/trim_dac.sp", ["vout_64_v"]),
-    ("amp_ac", "benches/amp_ac.sp", ["dc_gain_db", "phase_margin_deg", "ugb_mhz", "a1_db", "a2_db"]),
     ("settle", "model/decks/settle.sp", ["settle_from_low_ns", "settle_from_high_ns"]),
+    ("amp_ac", "benches/amp_ac.sp", ["dc_gain_db", "phase_margin_deg", "ugb_mhz", "a1_db", "a2_db"]),
     ("slew", "model/decks/slew.sp", ["slew_rise_v_per_us", "slew_fall_v_per_us"]),
     ("amp_modes", "benches/amp_modes.sp",
-     ["open_gain_db", "a1_open_db", "a1_pole_khz", "a2_open_db", "a2_pole_mhz", "decision_offset_mv", "closed_ugb_mhz"]),
+     ["open_gain_db", "a1_open_db", "a1_pole_khz", "a2_open_db", "a2_pole_mhz", "decision_offset_mv", "closed_ugb_mhz",
+      "decision_min_mv"]),
+    ("latch", "model/decks/latch.sp", ["latch_threshold_up_mv", "latch_threshold_down_mv"]),
     ("clamps", "model/decks/clamps.sp",
      ["stage1_balance_v", "stage1_low_v", "stage1_high_v", "output_low_v", "output_high_v"]),
 ]
@@ -249,7 +251,7 @@ def linear(db):
 
 def parameters(figures, vdd, outdir):
     ac, modes, slew = figures["amp_ac"], figures["amp_modes"], figures["slew"]
-    clamps, settle = figures["clamps"], figures["settle"]
+    clamps, settle, latch = figures["clamps"], figures["settle"], figures["latch"]
     if abs(modes["decision_offset_mv"]) >= 1000:
         raise SimulationError("amp_modes: the decision does not turn over between its two trials")
     ugb = ac["ugb_mhz"] * 1e6
@@ -275,6 +277,8 @@ def parameters(figures, vdd, outdir):
         "output_low_v": clamps["output_low_v"],  # clamps
         "output_high_v": clamps["output_high_v"],  # clamps
         "decision_offset_v": modes["decision_offset_mv"] * 1e-3,  # amp_modes, decision trials
+        "latch_threshold_up_v": latch["latch_threshold_up_mv"] * 1e-3,  # latch, after a low decision
+        "latch_threshold_down_v": latch["latch_threshold_down_mv"] * 1e-3,  # latch, after a high decision
         "settle_from_low_s": settle["settle_from_low_ns"] * 1e-9,  # settle
         "settle_from_high_s": settle["settle_from_high_ns"] * 1e-9,  # settle
         "recovery_low_v": recovery_low[0],  # settle, tail after the low rail

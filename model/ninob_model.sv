@@ -23,6 +23,7 @@ module ninob_buffer_model #(
     real stage1_balance, stage1_low, stage1_high;
     real output_low, output_high;
     real decision_offset;
+    real latch_threshold_up, latch_threshold_down;
     real recovery_low, recovery_low_time, recovery_high, recovery_high_time;
     real dac_offset [0:127];
 
@@ -31,7 +32,8 @@ module ninob_buffer_model #(
     real first_stage;
     real miller;
     real recovery, recovery_time;
-    real error, drive, target;
+    logic held;
+    real error, drive, target, share, node;
 
     function automatic real clamp(input real value, input real low, input real high);
         return value < low ? low : (value > high ? high : value);
@@ -72,6 +74,8 @@ module ninob_buffer_model #(
             else if (name == "output_low_v") output_low = value;
             else if (name == "output_high_v") output_high = value;
             else if (name == "decision_offset_v") decision_offset = value;
+            else if (name == "latch_threshold_up_v") latch_threshold_up = value;
+            else if (name == "latch_threshold_down_v") latch_threshold_down = value;
             else if (name == "recovery_low_v") recovery_low = value;
             else if (name == "recovery_low_s") recovery_low_time = value;
             else if (name == "recovery_high_v") recovery_high = value;
@@ -79,7 +83,7 @@ module ninob_buffer_model #(
             else count--;
         end
         $fclose(fd);
-        if (count != 20) $fatal(1, "%s holds %0d of the 20 model parameters", file, count);
+        if (count != 22) $fatal(1, "%s holds %0d of the 22 model parameters", file, count);
 
         if (!$value$plusargs("dac_offsets=%s", file)) $fatal(1, "no +dac_offsets= file");
         fd = $fopen(file, "r");
@@ -103,6 +107,7 @@ module ninob_buffer_model #(
         first_stage = stage1_balance - (out - vref) / stage2_gain;
         recovery = 0.0;
         recovery_time = 1e-6;
+        held = cal;
     endtask
 
     initial begin
@@ -112,6 +117,8 @@ module ninob_buffer_model #(
     end
 
     always #(STEP_NS) begin
+        if (!cal && held) close_loop();
+        held = cal;
         recovery = recovery * $exp(-STEP / recovery_time);
         if (!cal) begin
             // closed loop, miller capacitor in
@@ -126,17 +133,27 @@ module ninob_buffer_model #(
             // calibration phase: inputs tied to vref, loop open, miller capacitor out
             // the capacitor keeps its charge, so miller holds until the loop closes again
             error = input_offset + dac_offset[trim] + recovery - decision_offset;
-            target = clamp(stage1_balance - stage1_gain * error, stage1_low, stage1_high);
-            first_stage = follow(first_stage, target, stage1_pole_hz);
+            target = stage1_balance - stage1_gain * error;
+            first_stage = clamp(follow(first_stage, target, stage1_pole_hz), stage1_low, stage1_high);
             target = clamp(vref + stage2_gain * (stage1_balance - first_stage), output_low, output_high);
             out = follow(out, target, stage2_pole_hz);
         end
     end
 
-    // when out leaves the low rail the second stage's sink comes out of triode and kicks nbias,
-    // which the bias block restores slowly. the loop sees it as an offset tail, scaled here by how
-    // far out had run and decaying with its own time constant, and likewise from the high rail.
-    always @(negedge cal)
+    // closing the loop puts the miller capacitor's floating plate, which followed the first-stage node
+    // while cal was high, back onto out. the node takes that step shared with its own capacitance,
+    // in the ratio cc / (cc + cn1) = 1 / (1 + ugb / (a1 p1)), and within its range, and the second
+    // stage then moves out until the node is back at its balance. the held charge loses the rest,
+    // and the first stage slews it back through the integrator.
+    // the step loop calls this before its first closed step, so that it sees the node as cal left it
+    task automatic close_loop;
+        share = 1.0 / (1.0 + ugb_hz / (stage1_gain * stage1_pole_hz));
+        node = clamp(first_stage + share * (out - first_stage - miller + stage1_balance), stage1_low, stage1_high);
+        miller = clamp(out + (stage1_balance - node) / share, output_low, output_high);
+
+        // when out leaves the low rail the second stage's sink comes out of triode and kicks nbias,
+        // which the bias block restores slowly. the loop sees it as an offset tail, scaled here by how
+        // far out had run and decaying with its own time constant, and likewise from the high rail.
         if (out < vref) begin
             recovery = recovery_low * (vref - out) / (vref - output_low);
             recovery_time = recovery_low_time;
@@ -144,10 +161,13 @@ module ninob_buffer_model #(
             recovery = recovery_high * (out - vref) / (output_high - vref);
             recovery_time = recovery_high_time;
         end
+    endtask
 
-    // strongarm latch on out against vref
-    // its own offset, divided by the amplifier's gain, is part of decision_offset
-    always @(posedge strobe) cmp <= out > vref;
+    // strongarm latch on out against vref, which keeps its last decision on a difference too small
+    // to turn it over within the strobe cycle
+    always @(posedge strobe)
+        if (out - vref > latch_threshold_up) cmp <= 1'b1;
+        else if (vref - out > latch_threshold_down) cmp <= 1'b0;
 
 endmodule
 
