@@ -2,14 +2,19 @@
 """Model bench of one corner, run by signoff from the project's root.
 
 Figures and the simulations that make them:
-  block parameters    model/characterise.py (amp_ac, amp_modes, trim_dac, slew, clamps, settle)
+  block parameters    model/characterise.py (amp_ac, amp_modes, trim_dac, slew, clamps, settle, latch)
   code_distance       the model under ninob_cal, tb/ninob_search_tb.sv, 241 offsets from -40 to +40 mV
-  model_*             the model's own calibration of the nominal circuit, same bench
+  residual_max_mv     the largest offset after trim that those searches leave within the trim range
+  model_*             the model's own calibrations of the nominal and shifted circuits, same bench
   offset_after_trim   one transistor calibration, benches/calibrate.sp
+  shift_*             one transistor calibration with 13 mV on xq1, model/decks/calibrate_shift.sp
   agreement_mv        model_offset_after_trim_mv less the transistors' offset_after_trim_mv
+  code_difference     the larger of the two calibrations' differences in code, model against transistors
+  decision_ratio      model_decision_min_mv over amp_modes' decision_min_mv
 """
 
 import concurrent.futures
+import math
 import os
 import pathlib
 import subprocess
@@ -21,6 +26,9 @@ import characterise  # noqa: E402
 ROOT = characterise.ROOT
 TRIM_BITS = ["t6", "t5", "t4", "t3", "t2", "t1", "t0"]
 WAVE_STEP = 10e-9
+RESET_CODE = 64
+SHIFT_DECK = "model/decks/calibrate_shift.sp"
+SHIFT_COPY = ROOT / "build" / "faults" / "ninob_fault_one_13mv.spice"
 
 
 def fail(message):
@@ -47,6 +55,37 @@ def calibrate_transistors(out):
     write_wave(folder / "calibration_raw.txt", out / "calibration_transistors.txt",
                float(os.environ.get("SIGNOFF_VDD", "1.8")))
     return figures
+
+
+def calibrate_shifted(out):
+    if not SHIFT_COPY.is_file():
+        raise characterise.SimulationError(f"{SHIFT_COPY.relative_to(ROOT)} is missing (make faults writes it)")
+    folder = out / "calibrate_shift"
+    deck = characterise.compose(SHIFT_DECK, folder)
+    return characterise.run(deck, folder, expect=["offset_before_trim_mv", "offset_after_trim_mv", "code"])
+
+
+# the model takes the shifted circuit's input offset from its untrimmed output, less the table's
+# output at the same code, which holds the offset of the nominal circuit
+def shift_offset(offset_before_trim_mv, table):
+    if len(table) != 128 or not math.isfinite(offset_before_trim_mv):
+        raise ValueError(f"offset before trim {offset_before_trim_mv} mV against a table of {len(table)} codes")
+    return offset_before_trim_mv * 1e-3 - table[RESET_CODE]
+
+
+def code_difference(pairs):
+    if not pairs:
+        raise ValueError("no calibrations to compare")
+    for model, transistors in pairs:
+        if not all(math.isfinite(code) and code == round(code) and 0 <= code <= 127 for code in (model, transistors)):
+            raise ValueError(f"codes {model} and {transistors} are not trim codes")
+    return max(abs(model - transistors) for model, transistors in pairs)
+
+
+def decision_ratio(model_mv, transistors_mv):
+    if not (math.isfinite(model_mv) and math.isfinite(transistors_mv)) or transistors_mv == 0:
+        raise ValueError(f"no ratio of {model_mv} mV to {transistors_mv} mV")
+    return model_mv / transistors_mv
 
 
 # wrdata repeats the time column before every vector
@@ -83,16 +122,17 @@ def build_model(out):
     return binary
 
 
-def run_model(binary, out):
+def run_model(binary, out, offset):
     done = subprocess.run([str(binary), f"+model_params={out / 'model_params.txt'}",
                            f"+dac_offsets={out / 'dac_offsets.txt'}", f"+vdd={os.environ.get('SIGNOFF_VDD', '1.8')}",
-                           f"+wave={out / 'calibration_model.txt'}"],
+                           f"+wave={out / 'calibration_model.txt'}", f"+shift_offset={offset:.9e}"],
                           cwd=out, capture_output=True, text=True)
     (out / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         fail("the model bench stopped")
     figures = characterise.parse(done.stdout)
-    for name in ["code_distance", "model_offset_after_trim_mv", "model_code", "failures"]:
+    for name in ["code_distance", "residual_max_mv", "model_offset_after_trim_mv", "model_code", "model_shift_code",
+                 "model_decision_min_mv", "failures"]:
         if name not in figures:
             fail(f"the model bench printed no {name}")
     return figures
@@ -102,23 +142,49 @@ def main():
     out = pathlib.Path(characterise.environment("SIGNOFF_DIR")).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         transistors = pool.submit(calibrate_transistors, out)
+        shifted = pool.submit(calibrate_shifted, out)
         binary = pool.submit(build_model, out)
-        print(characterise_blocks(out), end="", flush=True)
+        blocks = characterise_blocks(out)
+        print(blocks, end="", flush=True)
         try:
             transistor_figures = transistors.result()
         except characterise.SimulationError as error:
             fail(f"transistor calibration: {error}")
+        try:
+            shift_figures = shifted.result()
+        except characterise.SimulationError as error:
+            fail(f"transistor calibration with the threshold shift: {error}")
         binary = binary.result()
 
-    model = run_model(binary, out)
+    try:
+        table = characterise.read_codes(out / "dac_offsets.txt")
+        offset = shift_offset(shift_figures["offset_before_trim_mv"], table)
+    except (characterise.SimulationError, OSError, ValueError) as error:
+        fail(f"input offset of the shifted circuit: {error}")
+    model = run_model(binary, out, offset)
     for name, value in model.items():
         print(f"{name} = {value:g}")
     print(f"offset_after_trim_mv = {transistor_figures['offset_after_trim_mv']:g}")
     print(f"code = {transistor_figures['code']:g}")
+    print(f"shift_offset_before_trim_mv = {shift_figures['offset_before_trim_mv']:g}")
+    print(f"shift_input_offset_mv = {offset * 1e3:.4f}")
+    print(f"shift_offset_after_trim_mv = {shift_figures['offset_after_trim_mv']:g}")
+    print(f"shift_code = {shift_figures['code']:g}")
     agreement = model["model_offset_after_trim_mv"] - transistor_figures["offset_after_trim_mv"]
     print(f"agreement_mv = {agreement:.4f}")
+    shift_agreement = model["model_shift_offset_after_trim_mv"] - shift_figures["offset_after_trim_mv"]
+    print(f"shift_agreement_mv = {shift_agreement:.4f}")
+
+    try:
+        difference = code_difference([(model["model_code"], transistor_figures["code"]),
+                                      (model["model_shift_code"], shift_figures["code"])])
+        ratio = decision_ratio(model["model_decision_min_mv"], characterise.parse(blocks)["decision_min_mv"])
+    except (KeyError, ValueError) as error:
+        fail(f"model against transistors: {error}")
+    print(f"code_difference = {difference:g}")
+    print(f"decision_ratio = {ratio:.4f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,10 @@ module ninob_search_tb;
     // offsets over and beyond the trim range of about +-26 mV
     localparam int OFFSETS = 241;
     localparam real OFFSET_SPAN = 80e-3;
-    localparam real CODE_NS = 150.0;
+
+    // a tenth of a code either way, read at the strobe as amp_modes reads it
+    localparam real TENTH_CODE = 40e-6;
+    localparam real STROBE_NS = 700.0;
 
     // reset synchroniser, wait, seven decisions, settle
     localparam int DONE_CYCLES = 2 + 100 + 7 * 12 + 10;
@@ -20,7 +23,7 @@ module ninob_search_tb;
     logic [6:0] trim;
     logic       cal, strobe, done;
 
-    // second buffer for the code sweep and the settling runs
+    // second buffer for the settling and excursion runs
     logic [6:0] sweep_trim = RESET_CODE;
     logic       sweep_cal = 1'b0;
     real        sweep_out;
@@ -156,39 +159,31 @@ module ninob_search_tb;
         if (code != expected) fail($sformatf("reset after %0d cycles gave code %0d, not %0d", cycles, code, expected));
     endtask
 
-    // settled output at every code, stepped upwards
-    task automatic sweep_codes(output int best);
+    // code whose settled output in the table lies nearest the reference
+    function automatic int best_code(input real offset);
         real error, best_error;
 
-        best = 0;
+        best_code = 0;
         best_error = 1.0;
         for (int code = 0; code < 128; code++) begin
-            sweep_trim = code[6:0];
-            #(CODE_NS);
-            error = sweep_out - sweep.vref;
+            error = offset + sweep.dac_offset[code];
             if (error < 0.0) error = -error;
             if (error < best_error) begin
                 best_error = error;
-                best = code;
+                best_code = code;
             end
         end
-    endtask
+    endfunction
 
-    // one decision's closed phase after the output has run to a rail
+    // one decision's closed phase after the output has run to a rail, against the table's settled output
     task automatic settle_from(input logic [6:0] rail_code, output real settle_ns);
         real fall, final_out, last_outside;
 
         sweep_trim = RESET_CODE;
         sweep_cal = 1'b0;
+        sweep.settle();
+        final_out = sweep.vref + input_offset + sweep.dac_offset[RESET_CODE];
         #2000;
-        sweep_trim = rail_code;
-        sweep_cal = 1'b1;
-        #600;
-        sweep_trim = RESET_CODE;
-        sweep_cal = 1'b0;
-        #2300;
-        final_out = 0.0;
-        repeat (200) #1 final_out += sweep_out / 200.0;
 
         sweep_trim = rail_code;
         sweep_cal = 1'b1;
@@ -204,14 +199,29 @@ module ninob_search_tb;
         settle_ns = last_outside - fall;
     endtask
 
+    // output at the strobe after cal rises on a settled closed loop at the reset code
+    task automatic excursion(input real remaining, output real excursion_v);
+        sweep_trim = RESET_CODE;
+        sweep_cal = 1'b0;
+        input_offset = remaining - sweep.dac_offset[RESET_CODE];
+        sweep.settle();
+        #1000;
+        sweep_cal = 1'b1;
+        #(STROBE_NS);
+        excursion_v = sweep_out - sweep.vref;
+        sweep_cal = 1'b0;
+        #1000;
+    endtask
+
     // waveform of the nominal calibration every 10 ns, on the transistor bench's time axis
     always #10
         if (wave != 0 && rst_n)
             $fdisplay(wave, "%.4e %.7f %0d %.3f", ($realtime - reset_release) * 1e-9 + 4e-6, out, trim, done ? vdd : 0.0);
 
     initial begin
-        int code, best, distance, worst_distance, restarts;
-        real offset, done_us, settle_low, settle_high;
+        int code, best, distance, worst_distance, restarts, trimmable;
+        real offset, done_us, settle_low, settle_high, shift_offset;
+        real residual, worst_residual, excursion_up, excursion_down;
         string file;
 
         void'($value$plusargs("vdd=%f", vdd));
@@ -228,24 +238,47 @@ module ninob_search_tb;
         $display("model_code = %0d", code);
         $display("model_cal_done_us = %.3f", done_us);
 
+        // the copy with a threshold shift, at the input offset that its transistor run showed
+        if ($value$plusargs("shift_offset=%f", shift_offset)) begin
+            input_offset = shift_offset;
+            calibrate(code, offset, done_us);
+            $display("model_shift_code = %0d", code);
+            $display("model_shift_offset_after_trim_mv = %.4f", offset * 1e3);
+            input_offset = 0.0;
+        end
+
         settle_from(7'd0, settle_low);
         settle_from(7'd127, settle_high);
         $display("model_settle_from_low_ns = %.1f", settle_low);
         $display("model_settle_from_high_ns = %.1f", settle_high);
 
-        // searched code against the best of all 128
+        excursion(TENTH_CODE, excursion_up);
+        excursion(-TENTH_CODE, excursion_down);
+        $display("model_decision_up_mv = %.4f", excursion_up * 1e3);
+        $display("model_decision_down_mv = %.4f", excursion_down * 1e3);
+        $display("model_decision_min_mv = %.4f", (excursion_up < -excursion_down ? excursion_up : -excursion_down) * 1e3);
+
+        // searched code against the code nearest zero in the table, and the offset that it leaves
+        // wherever the table reaches zero. one code of distance can hide a large step, which the
+        // residual shows as an offset after trim.
         worst_distance = 0;
+        worst_residual = 0.0;
+        trimmable = 0;
         restarts = 0;
         for (int point = 0; point < OFFSETS; point++) begin
             input_offset = OFFSET_SPAN * (real'(point) / (OFFSETS - 1) - 0.5);
-            sweep.settle();
-            fork
-                calibrate(code, offset, done_us);
-                sweep_codes(best);
-            join
+            calibrate(code, offset, done_us);
+            best = best_code(input_offset);
             distance = code > best ? code - best : best - code;
             if (distance > 1) fail($sformatf("searched code %0d, best %0d", code, best));
             if (distance > worst_distance) worst_distance = distance;
+
+            if (input_offset + sweep.dac_offset[0] <= 0.0 && input_offset + sweep.dac_offset[127] >= 0.0) begin
+                residual = input_offset + sweep.dac_offset[code];
+                if (residual < 0.0) residual = -residual;
+                if (residual > worst_residual) worst_residual = residual;
+                trimmable++;
+            end
 
             if (point % RESTART_EVERY == RESTART_EVERY / 2) begin
                 restart((point * 37 + 11) % DONE_CYCLES, code);
@@ -253,8 +286,10 @@ module ninob_search_tb;
             end
         end
         $display("offsets_searched = %0d", OFFSETS);
+        $display("offsets_in_range = %0d", trimmable);
         $display("restarts = %0d", restarts);
         $display("code_distance = %0d", worst_distance);
+        $display("residual_max_mv = %.4f", worst_residual * 1e3);
         $display("failures = %0d", failures);
         $finish;
     end

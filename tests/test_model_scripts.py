@@ -60,3 +60,76 @@ def test_wave_takes_code_from_the_bits(tmp_path):
     assert codes[0] == 64 and codes[-1] == 67
     times = [float(line.split()[0]) for line in lines[1:]]
     assert all(later - earlier >= 10e-9 - 1e-15 for earlier, later in zip(times, times[1:]))
+
+
+def table(at_reset):
+    return [at_reset + 0.4e-3 * (code - 64) for code in range(128)]
+
+
+def test_shift_offset_takes_the_reset_code_off():
+    assert bench.shift_offset(-6.0, table(0.3e-3)) == pytest.approx(-6.3e-3, abs=1e-12)
+    assert bench.shift_offset(6.0, table(-0.3e-3)) == pytest.approx(6.3e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("before, codes", [(float("nan"), table(0.0)), (-6.0, table(0.0)[:100])])
+def test_shift_offset_refuses_a_broken_input(before, codes):
+    with pytest.raises(ValueError):
+        bench.shift_offset(before, codes)
+
+
+@pytest.mark.parametrize("pairs, expected", [
+    ([(63, 63), (79, 80)], 1),
+    ([(79, 80), (63, 63)], 1),
+    ([(63, 65), (80, 79)], 2),
+    ([(80, 79), (65, 63)], 2),
+    ([(63, 63), (79, 79)], 0),
+])
+def test_code_difference_is_the_larger(pairs, expected):
+    assert bench.code_difference(pairs) == expected
+
+
+@pytest.mark.parametrize("pairs", [[], [(63.5, 63)], [(float("nan"), 63)], [(63, 128)]])
+def test_code_difference_refuses_what_is_not_a_code(pairs):
+    with pytest.raises(ValueError):
+        bench.code_difference(pairs)
+
+
+def test_decision_ratio_keeps_the_sign():
+    assert bench.decision_ratio(84.0, 80.0) == pytest.approx(1.05)
+    assert bench.decision_ratio(-84.0, 80.0) == pytest.approx(-1.05)
+    assert bench.decision_ratio(40.0, 80.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("model, transistors", [(84.0, 0.0), (float("nan"), 80.0), (84.0, float("inf"))])
+def test_decision_ratio_refuses_a_broken_input(model, transistors):
+    with pytest.raises(ValueError):
+        bench.decision_ratio(model, transistors)
+
+
+def block_figures():
+    return {
+        "amp_ac": {"dc_gain_db": 73.3, "phase_margin_deg": 74.4, "ugb_mhz": 14.7},
+        "amp_modes": {"a1_open_db": 45.1, "a1_pole_khz": 155.0, "a2_open_db": 28.2, "a2_pole_mhz": 2.37,
+                      "decision_offset_mv": -0.001},
+        "slew": {"slew_rise_v_per_us": 11.0, "slew_fall_v_per_us": 10.2},
+        "clamps": {"stage1_balance_v": 1.19, "stage1_low_v": 0.39, "stage1_high_v": 1.68, "output_low_v": 0.0,
+                   "output_high_v": 1.79},
+        "settle": {"settle_from_low_ns": 363.0, "settle_from_high_ns": 95.0},
+        "latch": {"latch_threshold_up_mv": 2e-6, "latch_threshold_down_mv": 1e-3},
+    }
+
+
+def test_latch_thresholds_go_into_volts_each_on_its_side(tmp_path):
+    (tmp_path / "settle").mkdir()
+    settle_wave(tmp_path / "settle" / "settle_from_low.txt", 0.0, 4e-3, 120e-9)
+    settle_wave(tmp_path / "settle" / "settle_from_high.txt", 1.786, 0.0, 120e-9)
+    model = characterise.parameters(block_figures(), 1.8, tmp_path)
+    assert model["latch_threshold_up_v"] == pytest.approx(2e-9)
+    assert model["latch_threshold_down_v"] == pytest.approx(1e-6)
+
+
+def test_parameters_need_the_latch_run(tmp_path):
+    figures = block_figures()
+    del figures["latch"]
+    with pytest.raises(KeyError):
+        characterise.parameters(figures, 1.8, tmp_path)
