@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/ninob.toml
-FAULT_CASES := one same opposite one_13mv
+FAULT_CASES := one same opposite one_12mv
 FAULT_COPIES := $(FAULT_CASES:%=build/faults/ninob_fault_%.spice)
 
 .PHONY: all build faults calibrate check test signoff clean

@@ -7,7 +7,7 @@ Figures and the simulations that make them:
   residual_max_mv     the largest offset after trim that those searches leave within the trim range
   model_*             the model's own calibrations of the nominal and shifted circuits, same bench
   offset_after_trim   one transistor calibration, benches/calibrate.sp
-  shift_*             one transistor calibration with 13 mV on xq1, model/decks/calibrate_shift.sp
+  shift_*             one transistor calibration with 12 mV on xq1, model/decks/calibrate_shift.sp
   agreement_mv        model_offset_after_trim_mv less the transistors' offset_after_trim_mv
   code_difference     the larger of the two calibrations' differences in code, model against transistors
   decision_ratio      model_decision_min_mv over amp_modes' decision_min_mv
@@ -28,7 +28,7 @@ TRIM_BITS = ["t6", "t5", "t4", "t3", "t2", "t1", "t0"]
 WAVE_STEP = 10e-9
 RESET_CODE = 64
 SHIFT_DECK = "model/decks/calibrate_shift.sp"
-SHIFT_COPY = ROOT / "build" / "faults" / "ninob_fault_one_13mv.spice"
+SHIFT_COPY = ROOT / "build" / "faults" / "ninob_fault_one_12mv.spice"
 
 
 def fail(message):
@@ -65,12 +65,13 @@ def calibrate_shifted(out):
     return characterise.run(deck, folder, expect=["offset_before_trim_mv", "offset_after_trim_mv", "code"])
 
 
-# the model takes the shifted circuit's input offset from its untrimmed output, less the table's
-# output at the same code, which holds the offset of the nominal circuit
-def shift_offset(offset_before_trim_mv, table):
-    if len(table) != 128 or not math.isfinite(offset_before_trim_mv):
-        raise ValueError(f"offset before trim {offset_before_trim_mv} mV against a table of {len(table)} codes")
-    return offset_before_trim_mv * 1e-3 - table[RESET_CODE]
+# input offset of the shifted circuit: its output at a code less the nominal table's at that code.
+# the shift also moves the trim step by a fraction of a percent, so the offset is taken at the code
+# where its calibration ended, not at the reset code, and only the decisions are left to differ.
+def shift_offset(offset_mv, code, table):
+    if len(table) != 128 or not math.isfinite(offset_mv) or code != round(code) or not 0 <= code <= 127:
+        raise ValueError(f"offset {offset_mv} mV at code {code} against a table of {len(table)} codes")
+    return offset_mv * 1e-3 - table[int(code)]
 
 
 def code_difference(pairs):
@@ -160,7 +161,8 @@ def main():
 
     try:
         table = characterise.read_codes(out / "dac_offsets.txt")
-        offset = shift_offset(shift_figures["offset_before_trim_mv"], table)
+        offset = shift_offset(shift_figures["offset_after_trim_mv"], shift_figures["code"], table)
+        untrimmed = shift_offset(shift_figures["offset_before_trim_mv"], RESET_CODE, table)
     except (characterise.SimulationError, OSError, ValueError) as error:
         fail(f"input offset of the shifted circuit: {error}")
     model = run_model(binary, out, offset)
@@ -169,13 +171,12 @@ def main():
     print(f"offset_after_trim_mv = {transistor_figures['offset_after_trim_mv']:g}")
     print(f"code = {transistor_figures['code']:g}")
     print(f"shift_offset_before_trim_mv = {shift_figures['offset_before_trim_mv']:g}")
-    print(f"shift_input_offset_mv = {offset * 1e3:.4f}")
     print(f"shift_offset_after_trim_mv = {shift_figures['offset_after_trim_mv']:g}")
     print(f"shift_code = {shift_figures['code']:g}")
+    print(f"shift_input_offset_mv = {offset * 1e3:.4f}")
+    print(f"shift_untrimmed_input_offset_mv = {untrimmed * 1e3:.4f}")
     agreement = model["model_offset_after_trim_mv"] - transistor_figures["offset_after_trim_mv"]
     print(f"agreement_mv = {agreement:.4f}")
-    shift_agreement = model["model_shift_offset_after_trim_mv"] - shift_figures["offset_after_trim_mv"]
-    print(f"shift_agreement_mv = {shift_agreement:.4f}")
 
     try:
         difference = code_difference([(model["model_code"], transistor_figures["code"]),

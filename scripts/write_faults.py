@@ -15,12 +15,12 @@ SHIFTED_DEVICE = "ninob_shifted_nfet_01v8_lvt"
 KIT_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 
 # quad: xq1 (pair a) and xq3 (pair b) on inp, xq2 (pair a) and xq4 (pair b) on inm
-# one_13mv is the model bench's second calibration, whose residual at tt lies inside a code rather than on a boundary
+# one_12mv is the model bench's second calibration, whose residual lies well inside a code at tt, ss_cold and ff_hot
 FAULTS = {
     "one": (["xq1"], 0.020),
     "same": (["xq1", "xq3"], 0.020),
     "opposite": (["xq1", "xq4"], 0.020),
-    "one_13mv": (["xq1"], 0.013),
+    "one_12mv": (["xq1"], 0.012),
 }
 
 

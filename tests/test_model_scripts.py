@@ -66,15 +66,21 @@ def table(at_reset):
     return [at_reset + 0.4e-3 * (code - 64) for code in range(128)]
 
 
-def test_shift_offset_takes_the_reset_code_off():
-    assert bench.shift_offset(-6.0, table(0.3e-3)) == pytest.approx(-6.3e-3, abs=1e-12)
-    assert bench.shift_offset(6.0, table(-0.3e-3)) == pytest.approx(6.3e-3, abs=1e-12)
+def test_shift_offset_takes_the_table_off_at_the_same_code():
+    assert bench.shift_offset(-6.0, 64, table(0.3e-3)) == pytest.approx(-6.3e-3, abs=1e-12)
+    assert bench.shift_offset(6.0, 64, table(-0.3e-3)) == pytest.approx(6.3e-3, abs=1e-12)
+    assert bench.shift_offset(-0.2, 80, table(0.3e-3)) == pytest.approx(-6.9e-3, abs=1e-12)
 
 
-@pytest.mark.parametrize("before, codes", [(float("nan"), table(0.0)), (-6.0, table(0.0)[:100])])
-def test_shift_offset_refuses_a_broken_input(before, codes):
+@pytest.mark.parametrize("offset, code, codes", [
+    (float("nan"), 64, table(0.0)),
+    (-6.0, 64, table(0.0)[:100]),
+    (-0.2, 80.5, table(0.0)),
+    (-0.2, 128, table(0.0)),
+])
+def test_shift_offset_refuses_a_broken_input(offset, code, codes):
     with pytest.raises(ValueError):
-        bench.shift_offset(before, codes)
+        bench.shift_offset(offset, code, codes)
 
 
 @pytest.mark.parametrize("pairs, expected", [

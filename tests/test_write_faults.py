@@ -34,7 +34,7 @@ def shifted_devices(text):
     return sorted(card.split()[0] for card in cards if "ninob_shifted_nfet_01v8_lvt" in card)
 
 
-@pytest.mark.parametrize("case, total", [("one", 0.030), ("one_13mv", 0.023)])
+@pytest.mark.parametrize("case, total", [("one", 0.030), ("one_12mv", 0.022)])
 def test_shift_adds_to_the_kit_value(tmp_path, case, total):
     root, kit = project(tmp_path)
     assert write(root, kit).returncode == 0
@@ -49,7 +49,7 @@ def test_shift_adds_to_the_kit_value(tmp_path, case, total):
     ("one", ["xq1"]),
     ("same", ["xq1", "xq3"]),
     ("opposite", ["xq1", "xq4"]),
-    ("one_13mv", ["xq1"]),
+    ("one_12mv", ["xq1"]),
 ])
 def test_only_the_named_devices_move(tmp_path, case, devices):
     root, kit = project(tmp_path)

@@ -1,5 +1,5 @@
-ninob calibration, 13 mV threshold shift on one input device
-.include build/faults/ninob_fault_one_13mv.spice
+ninob calibration, 12 mV threshold shift on one input device
+.include build/faults/ninob_fault_one_12mv.spice
 .include benches/calibrate_rig.spice
-xtop vdd 0 vref vout clk rst_n done ck rstb cmp t0 t1 t2 t3 t4 t5 t6 cal strobe fin ninob_fault_one_13mv
+xtop vdd 0 vref vout clk rst_n done ck rstb cmp t0 t1 t2 t3 t4 t5 t6 cal strobe fin ninob_fault_one_12mv
 .end
