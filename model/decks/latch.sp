@@ -36,7 +36,8 @@ save v(vdd) v(q)
 let first_read = 0.1995u
 let trial_read = 0.5995u
 
-* 12 halvings of the logarithm of the difference between 1 nv and 5 mv, each side after the opposite decision
+* 12 halvings of the logarithm of the difference between 1 nv and 5 mv, each side after the opposite decision.
+* a side that turns over on every trial prints the bottom of the range, about 1 nv.
 let largest = 5e-3
 let smallest = 1e-9
 let steps = 12
