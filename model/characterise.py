@@ -180,7 +180,7 @@ def run(deck_path, run_dir, expect=()):
 
 # longest first, since two run at a time
 SIMULATIONS = [
-    ("trim_dac", "benches/trim_dac.sp", ["vout_64_v"]),
+    ("trim_dac", "benches/trim_dac.sp", ["vout_64_v", "centre_step_mv"]),
     ("settle", "model/decks/settle.sp", ["settle_from_low_ns", "settle_from_high_ns"]),
     ("amp_ac", "benches/amp_ac.sp", ["dc_gain_db", "phase_margin_deg", "ugb_mhz", "a1_db", "a2_db"]),
     ("slew", "model/decks/slew.sp", ["slew_rise_v_per_us", "slew_fall_v_per_us"]),
@@ -250,7 +250,7 @@ def linear(db):
 
 
 def parameters(figures, vdd, outdir):
-    ac, modes, slew = figures["amp_ac"], figures["amp_modes"], figures["slew"]
+    ac, modes, slew, trim = figures["amp_ac"], figures["amp_modes"], figures["slew"], figures["trim_dac"]
     clamps, settle, latch = figures["clamps"], figures["settle"], figures["latch"]
     if abs(modes["decision_offset_mv"]) >= 1000:
         raise SimulationError("amp_modes: the decision does not turn over between its two trials")
@@ -277,6 +277,7 @@ def parameters(figures, vdd, outdir):
         "output_low_v": clamps["output_low_v"],  # clamps
         "output_high_v": clamps["output_high_v"],  # clamps
         "decision_offset_v": modes["decision_offset_mv"] * 1e-3,  # amp_modes, decision trials
+        "centre_step_v": trim["centre_step_mv"] * 1e-3,  # trim_dac, centre unit held until done
         "latch_threshold_up_v": latch["latch_threshold_up_mv"] * 1e-3,  # latch, after a low decision
         "latch_threshold_down_v": latch["latch_threshold_down_mv"] * 1e-3,  # latch, after a high decision
         "settle_from_low_s": settle["settle_from_low_ns"] * 1e-9,  # settle

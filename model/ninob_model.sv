@@ -8,6 +8,7 @@ module ninob_buffer_model #(
     input  logic [6:0] trim,
     input  logic       cal,
     input  logic       strobe,
+    input  logic       done,
     input  real        input_offset,
     output real        out,
     output logic       cmp
@@ -24,6 +25,7 @@ module ninob_buffer_model #(
     real output_low, output_high;
     real decision_offset;
     real latch_threshold_up, latch_threshold_down;
+    real centre_step;
     real recovery_low, recovery_low_time, recovery_high, recovery_high_time;
     real dac_offset [0:127];
 
@@ -74,6 +76,7 @@ module ninob_buffer_model #(
             else if (name == "output_low_v") output_low = value;
             else if (name == "output_high_v") output_high = value;
             else if (name == "decision_offset_v") decision_offset = value;
+            else if (name == "centre_step_v") centre_step = value;
             else if (name == "latch_threshold_up_v") latch_threshold_up = value;
             else if (name == "latch_threshold_down_v") latch_threshold_down = value;
             else if (name == "recovery_low_v") recovery_low = value;
@@ -83,7 +86,7 @@ module ninob_buffer_model #(
             else count--;
         end
         $fclose(fd);
-        if (count != 22) $fatal(1, "%s holds %0d of the 22 model parameters", file, count);
+        if (count != 23) $fatal(1, "%s holds %0d of the 23 model parameters", file, count);
 
         if (!$value$plusargs("dac_offsets=%s", file)) $fatal(1, "no +dac_offsets= file");
         fd = $fopen(file, "r");
@@ -100,9 +103,15 @@ module ninob_buffer_model #(
         if (count != 128) $fatal(1, "%s holds %0d of the 128 codes", file, count);
     endtask
 
+    // the table holds the settled output at each code with done high. until done the dac's centre
+    // unit also draws from trim_down, which lowers the output by half a step.
+    function automatic real dac;
+        return dac_offset[trim] + (done ? 0.0 : centre_step);
+    endfunction
+
     // start settled in the closed loop
     task automatic settle;
-        out = vref + input_offset + dac_offset[trim];
+        out = vref + input_offset + dac();
         miller = out;
         first_stage = stage1_balance - (out - vref) / stage2_gain;
         recovery = 0.0;
@@ -123,7 +132,7 @@ module ninob_buffer_model #(
         if (!cal) begin
             // closed loop, miller capacitor in
             // the table holds the settled output at each code, so the dac enters as an input offset
-            error = vref + input_offset + dac_offset[trim] + recovery - out;
+            error = vref + input_offset + dac() + recovery - out;
             drive = clamp(2.0 * PI * ugb_hz * error, -slew_fall, slew_rise);
             miller = miller + STEP * (drive - 2.0 * PI * ugb_hz / loop_gain * (miller - vref));
             miller = clamp(miller, output_low, output_high);
@@ -132,7 +141,7 @@ module ninob_buffer_model #(
         end else begin
             // calibration phase: inputs tied to vref, loop open, miller capacitor out
             // the capacitor keeps its charge, so miller holds until the loop closes again
-            error = input_offset + dac_offset[trim] + recovery - decision_offset;
+            error = input_offset + dac() + recovery - decision_offset;
             target = stage1_balance - stage1_gain * error;
             first_stage = clamp(follow(first_stage, target, stage1_pole_hz), stage1_low, stage1_high);
             target = clamp(vref + stage2_gain * (stage1_balance - first_stage), output_low, output_high);
@@ -189,6 +198,7 @@ module ninob_model (
         .trim         (trim),
         .cal          (cal),
         .strobe       (strobe),
+        .done         (done),
         .input_offset (input_offset),
         .out          (out),
         .cmp          (cmp)

@@ -50,6 +50,7 @@ module ninob_search_tb;
         .trim         (sweep_trim),
         .cal          (sweep_cal),
         .strobe       (1'b0),
+        .done         (1'b1),
         .input_offset (input_offset),
         .out          (sweep_out),
         .cmp          (sweep_cmp)

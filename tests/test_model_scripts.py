@@ -122,6 +122,7 @@ def block_figures():
                    "output_high_v": 1.79},
         "settle": {"settle_from_low_ns": 363.0, "settle_from_high_ns": 95.0},
         "latch": {"latch_threshold_up_mv": 2e-6, "latch_threshold_down_mv": 1e-3},
+        "trim_dac": {"vout_64_v": 0.8998, "centre_step_mv": -0.199},
     }
 
 
@@ -132,6 +133,24 @@ def test_latch_thresholds_go_into_volts_each_on_its_side(tmp_path):
     model = characterise.parameters(block_figures(), 1.8, tmp_path)
     assert model["latch_threshold_up_v"] == pytest.approx(2e-9)
     assert model["latch_threshold_down_v"] == pytest.approx(1e-6)
+
+
+def test_centre_step_goes_into_volts_with_its_sign(tmp_path):
+    (tmp_path / "settle").mkdir()
+    settle_wave(tmp_path / "settle" / "settle_from_low.txt", 0.0, 4e-3, 120e-9)
+    settle_wave(tmp_path / "settle" / "settle_from_high.txt", 1.786, 0.0, 120e-9)
+    model = characterise.parameters(block_figures(), 1.8, tmp_path)
+    assert model["centre_step_v"] == pytest.approx(-0.199e-3)
+
+
+def test_parameters_need_the_centre_step(tmp_path):
+    (tmp_path / "settle").mkdir()
+    settle_wave(tmp_path / "settle" / "settle_from_low.txt", 0.0, 4e-3, 120e-9)
+    settle_wave(tmp_path / "settle" / "settle_from_high.txt", 1.786, 0.0, 120e-9)
+    figures = block_figures()
+    del figures["trim_dac"]["centre_step_mv"]
+    with pytest.raises(KeyError):
+        characterise.parameters(figures, 1.8, tmp_path)
 
 
 def test_parameters_need_the_latch_run(tmp_path):
