@@ -26,6 +26,6 @@ curves-blocks: layout curves-python
 	done
 	$(CURVES_PLOT) loop_gain trim_codes offset_samples noise
 
-curves-calibration: build/ninob_cal_cosim.so layout curves-python
+curves-calibration: build/ninob_cal_cosim.so faults layout curves-python
 	$(SIGNOFF) sim $(CURVES_CONFIG) model --corner tt --out $(CURVES_OUT)/model
 	$(CURVES_PLOT) calibration
