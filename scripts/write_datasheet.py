@@ -23,6 +23,10 @@ CONFIGS = {"ninob": "signoff/ninob.toml", "ninob_amp": "signoff/ninob_amp.toml"}
 ROW_SOURCES = {
     "model_search": "model",
     "model_agreement": "model against one transistor calibration (schematic, amplifier extracted)",
+    "model_code_agreement": "model against two transistor calibrations (schematic, amplifier extracted)",
+    "model_decision_agreement": "model against amp_modes (schematic, amplifier extracted)",
+    "model_residual": "model",
+    "amplifier_headroom": "schematic copy at the extracted amplifier's ports",
 }
 SOURCES = {
     "logic": "RTL, Verilator and Icarus",
