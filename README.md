@@ -159,7 +159,9 @@ Every package named by the specification was available, so none was replaced.
 
 In normal mode (cal low) the switch network closes the feedback gate from out to inm and connects the Miller capacitor to the output, so the amplifier is a unity-gain buffer of vref. The trim DAC draws a steady current difference from the two first-stage nodes, which is the stored correction. The latch is not clocked, so nothing disturbs the reference pin.
 
-Reset holds trim code 64. When rst_n rises, the controller synchronises it and waits 100 cycles in normal mode, so that the bias and the trim reference settle. It then decides one bit per 10 cycles from the MSB down: the trial bit is set with the loop closed for 4 cycles, then cal is raised for 6 cycles (feedback gate open, inm tied to vref, the Miller capacitor's output plate floating), and the latch is strobed in the last of them. cmp is high when the output is above vref, and the controller then clears the trial bit. After the LSB it waits 20 cycles and raises done, which stays high until the next reset. The sequence takes 192 cycles (19.2 µs at 10 MHz). vout is valid only while done is high, and clk must run until done rises.
+Reset holds trim code 64. When rst_n rises, the controller synchronises it and waits 100 cycles in normal mode, so that the bias and the trim reference settle. It then decides one bit per 13 cycles from the MSB down: the trial bit is set with the loop closed for 5 cycles, then cal is raised for 8 cycles (feedback gate open, inm tied to vref, the Miller capacitor's output plate floating), and the latch is strobed in the last of them, 0.7 µs after cal rises. cmp is high when the output is above vref, and the controller then clears the trial bit. After the LSB it waits 10 cycles and raises done, which stays high until the next reset. The sequence takes 203 cycles (20.3 µs at 10 MHz). vout is valid only while done is high, and clk must run until done rises.
+
+While done is low, the DAC's centre unit draws one unit's current from trim_down, which lowers the output by half a step. The search therefore ends on the code whose output lies within half a step of the reference, and when done rises the unit is steered to vdd and the output moves back by that half step. The offset after trim lies within about half a step either side of zero, not within one step below it.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -170,7 +172,7 @@ Reset holds trim code 64. When rst_n rises, the controller synchronises it and w
 | rst_n | input | active-low reset, held low until vdd is in range |
 | done | output | calibration finished |
 | ck, rstb, cmp | output | buffered clock, reset and decision towards the controller |
-| t0 to t6, cal, strobe, fin | input | controller outputs (trim code, calibration mode, latch strobe, done) |
+| t0 to t6, cal, strobe, fin | input | controller outputs (trim code, calibration mode, latch strobe, done); done also releases the DAC's centre unit |
 
 The controller, rtl/ninob_cal.sv, is synthesisable SystemVerilog. In the benches it runs in ngspice through d_cosim as a Verilator library built by `ngspice vlnggen` (rtl/ninob_cal_cosim.sv gives it one input and one output vector).
 

@@ -61,15 +61,17 @@ Sign-off corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high re
 
 ## Operation
 
-Reset holds trim code 64 with the buffer in normal mode, in which the switch network closes the loop from vout to inm and connects the Miller capacitor. When rst_n rises the controller synchronises it in two cycles and waits 100 cycles for the bias and the trim reference to settle. It then decides one bit per 10 cycles, from the MSB down.
+Reset holds trim code 64 with the buffer in normal mode, in which the switch network closes the loop from vout to inm and connects the Miller capacitor. When rst_n rises the controller synchronises it in two cycles and waits 100 cycles for the bias and the trim reference to settle. It then decides one bit per 13 cycles, from the MSB down.
 
 | Cycles of a decision | cal | strobe | State of the buffer |
 |---|---|---|---|
-| 1 to 4 | low | low | trial code applied, loop closed |
-| 5 to 9 | high | low | loop open, inm tied to vref, Miller capacitor out, output runs towards a rail |
-| 10 | high | high | latch compares vout with vref; the trial bit is cleared when vout is above vref |
+| 1 to 5 | low | low | trial code applied, loop closed |
+| 6 to 12 | high | low | loop open, inm tied to vref, Miller capacitor out, output runs towards a rail |
+| 13 | high | high | latch compares vout with vref, 0.7 µs after cal rises; the trial bit is cleared when vout is above vref |
 
-After the LSB the controller waits 20 cycles and raises done, which stays high until the next reset. A calibration therefore ends 192 cycles (19.2 µs) after rst_n rises. A reset during the search restarts it from code 64.
+After the LSB the controller waits 10 cycles and raises done, which stays high until the next reset. A calibration therefore ends 203 cycles (20.3 µs) after rst_n rises. A reset during the search restarts it from code 64.
+
+Until done rises, the DAC's centre unit draws one unit's current from trim_down and lowers the output by half a step, so the search ends on the code nearest the reference. When done rises the unit is steered to vdd, and the output moves back by that half step.
 
 ## Electrical characteristics
 

@@ -8,6 +8,10 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **First-stage gain of 33.7 dB at ff_hot with a W/L = 16 load.** The second-stage driver's source-gate voltage (0.39 V) set the mirror output device's source-drain voltage right at its knee (vdsat 0.29 V). The load was widened to W/L = 32, close to the driver's current density, which also cut the systematic first-stage imbalance to about 10 mV. Longer loads gained only about 1 dB and cost 4° of phase margin.
 
+**First-stage gain of 32.6 dB at fs, 1.62 V, 125 °C.** The skewed corners were not in the crossings, and there amp_ac gave 59.6 dB of total gain with high passives and 60.7 dB with low (schematic). The mirror's output device sits at the driver's source-gate voltage, which falls to 0.33 V where the pfets are fast and hot (0.63 V at tt), so the load worked at its knee with 6 to 7 µS of gds against 1.9 µS at tt. Three attempts were run over the 40 combinations of process, supply, temperature and passives (raw ngspice decks of amp_ac and amp_modes, schematic). A longer or wider load alone gained about 1.2 dB. A longer driver (l = 1.2 µm) raised the source-gate voltage by 60 mV and the gain by 5.8 dB, but its gate capacitance lowered the decision margin at ff, 1.98 V, 125 °C with high passives from 42.9 to 40.8 mV. A narrower driver (w = 176 µm) raises the source-gate voltage without adding capacitance, a load at a lower density (w = 80 µm) keeps out of the knee, and 51 sink fingers in place of 41 give gm2 back. The worst gain over the 40 combinations rose from 59.6 to 66.2 dB, with 64.6° of phase margin and 1.97 mS of gm2 (schematic). The bias mirror that feeds the cascode gates had 41 mV of headroom at fs, 1.62 V, 125 °C, and its devices were doubled in width to 112 mV.
+
+**Closed-phase settling stretched by the larger sink (every corner).** With 51 sink fingers, settle.sp gave 418 to 454 ns from the low rail to within 0.2 mV, against 360 ns with 41 fingers at tt (extracted amplifier). The sink's larger gate takes a larger share of the kick on nbias when the output leaves the low rail, and the bias block restores it with the same 120 ns time constant. The closed phase of each decision was lengthened from 4 to 5 cycles, which keeps at least 46 ns of the 500 ns in hand.
+
 **Total gain of 63.4 dB at ff_hot with a bare sink.** The second stage into 20 kΩ could not make up the first stage's loss hot. Cascoding the sink added about 1.7 dB.
 
 **Cascoded sink 8% short of its current (tt).** With only 0.2 V across it, the sink ran below the bias diode's 0.53 V and gm2 fell to 2.34 mS. The cascode gate is now biased by a copy of the bias diode in series with a diode at the cascode's density, so the sink sees the bias diode's own vds, and the driver was widened from 240 to 264 µm.
@@ -34,6 +38,12 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Cold start time of 9.1 µs (ss_cold).** The supply ramp coupled the start-up sense node up, and the weak stack could not hold it low. A 0.2 pF capacitor on the sense node brought bias_start to 4.8 µs. The start from the zero-current state with the supply up is a DC path and needs no capacitor.
 
+**Offset after trim one-sided (every corner).** The search keeps a trial bit while the output is below the reference, so it ended on the highest code below it, and the residual lay between one step below zero and zero (−0.459 to −0.007 mV over the 90 samples of make sweeps on 038cfaf). A centre unit in ninob_dac draws from trim_down while done is low, which lowers the output by half a step during the search, and is steered to vdd when done rises, so the search ends on the code nearest the reference. Steering it to vdd rather than cutting it off keeps the load on the unit gates unchanged.
+
+**Half unit giving a quarter step (tt).** The first centre unit was half a unit (twelve segments in series) on trim_down, and trim_dac gave centre_step_mv = −0.098 mV against a step of 0.394 mV (signoff sim, schematic). A trim bit moves its units from one side to the other, so each unit counts twice in a step, while the centre unit draws from one side only. A whole unit of six segments gives −0.199 mV, half the step.
+
+**A start-up case that was not a dead start.** crossings/bias_start_zero.sp started every node at 0 V through uic, which put pbias at 0 V and gave the pmos mirror full gate drive, so it showed a start with the core already driven. It now starts from pbias at vdd and nbias at 0 V with every other node at 0 V, and starts in 0.97 µs at ss_cold (schematic).
+
 ## Switch network
 
 **Miller-gate charge kick shifted each decision (every corner).** When cal rises, the Miller gate's nfet opens last and leaves its channel charge on the floating ccout plate (about −14 mV there). The 3 pF capacitor carries about 72% of that step onto the first-stage node, where it decays only with τ1 and added 40 to 140 mV of common excursion at the strobe. A remaining offset of −0.1 LSB was then decided with the wrong sign at tt and ss_cold (amp_modes, decision_down_mv +55.5 mV at tt). A shorted nfet_01v8_lvt dummy on ccout, a quarter of the Miller nfet's width and driven one inverter after calb, takes the charge back. amp_modes now gives decision_min_mv = 56.0 mV at tt and 41.7 mV at ff_hot, against the 40 mV budget.
@@ -42,9 +52,15 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 A 6 µm pfet_01v8_lvt hold gate now keeps ccout on out for 13 to 28 ns after cal rises, delayed by 50 kΩ of res_high_po, 0.5 pF and two inverters. While it conducts, the second stage takes up every charge of the edge through the Miller capacitor, and only the hold's own charge reaches the floating plate. A 2.25 µm pfet dummy on ccout, driven one inverter later, takes that back. The nfet dummy and its inverter were removed. A half-size pfet dummy added to the old scheme gave −125 µV at ss with 125 °C, and an nfet hold had 55 kΩ of on-resistance at ss_cold. Over tt, ss_cold and ff_hot at −40 and 125 °C, ff at 1.62 V and 125 °C and ss at 1.98 V and −40 °C, decision_min_mv is 44.2 to 84.2 mV and decision_offset_mv within ±2.6 µV (extracted amplifier). The excursion is within 0.2 mV of that with ideal switches, so the remaining margin is set by the amplifier's τ1 (about 1.0 µs as drawn) and A1.
 
-**Decision margin of 36.1 mV at ff, 1.98 V, 125 °C with high passives (not mended).** After the hold gate, amp_modes at that crossing gives decision_min_mv = 36.1 mV against the project's 40 mV (make crossings on 7c2b0c6, extracted amplifier), while every other crossing and locked corner gives 44.2 mV or more. The decision offset is under 3 µV there, so the loss is not charge but the open-loop excursion itself: A1 is about 37 dB at ff and 125 °C, below its own 44 dB budget, and the excursion of 0.1 LSB after 0.5 µs is smaller with it. Raising A1 hot means a change of the drawn amplifier, so the case stands in signoff/pending with its figure.
+**Decision margin of 36.1 mV at ff, 1.98 V, 125 °C with high passives.** After the hold gate, amp_modes at that crossing gave decision_min_mv = 36.1 mV against the project's 40 mV (make crossings on 7c2b0c6, extracted amplifier), and 29.9 mV at fs, 1.62 V, 125 °C with high passives (schematic). The decision offset is under 3 µV there, so the loss is not charge but the open-loop excursion itself. High passives cut the beta multiplier's current from 7.1 to 5.1 µA, so gm1 falls and τ1 grows to 0.36 µs, while A1 stays near 37 dB; at fs and 125 °C A1 is 32.6 dB, and 0.5 µs after cal rises the excursion is limited by the gain itself. The amplifier change above raises A1 hot by 4 to 7 dB, and the strobe now comes 0.7 µs after cal rises (8 cycles with cal high instead of 6), which alone took the case from 42.9 to 53.1 mV (schematic). The bias current was left to follow the resistor corner, because the trim step rests on gm tracking 1/R_b.
 
 **Decision figure moved 6.5 mV by line order.** At ngspice's default relative tolerance of 1e-3, amp_modes gave 25.8 mV instead of 32.3 mV for the same netlist with its lines reordered (schematic amplifier, ss with 125 °C), because the decision rests on a few fC at the cal edge. The bench now runs at reltol = 1e-4, which agrees with 1e-5 within 0.3 mV and takes no longer.
+
+## Layout
+
+**Quad guard ring tied to vss only through the substrate.** A metal-only connectivity trace of the GDS (KLayout, taps up to metal 4, no substrate) found the input quad's p-tap ring and its four dummies on a net of their own, which Magic's extraction and LVS cannot see because they merge every p-tap into one substrate node. Both sides of the ring are now tied to the tails' ring in metal 1, and the trace shows one vss net and one vdd net.
+
+**Schematic fingers unlike the drawn ones.** The quad devices and their cascodes were single fingers of 16 and 32 µm in the schematic but are drawn as 4 µm fingers, and the kit's models depend on the finger width. With nf = 4 and nf = 8 in the schematic the two views use the same model, which moved the quad's headroom at ss_cold from 92 to 84 mV (schematic). It matters because amp_ac reads every device's headroom on a schematic copy held at the drawn amplifier's ports.
 
 ## Simulation time
 
@@ -60,5 +76,15 @@ A 6 µm pfet_01v8_lvt hold gate now keeps ccout on out for 13 to 28 ns after cal
 ## Model and controller
 
 **Model settling from the low rail in 51 ns against 363 ns on transistors (tt).** The first model let the output return to the Miller capacitor's held value through the second pole alone. On transistors the output came back as fast, then overshot by 3.7 mV and decayed with a time constant of about 120 ns. model/decks/settle.sp showed the cause: when the output leaves 0 V the second stage's sink and its cascode come out of triode, kick nbias up by about 50 mV, and the bias block restores it slowly. The tail is the same with the code held at 64, so it is not the DAC. The model now carries an offset tail after each rail, fitted from settle.sp between 150 and 400 ns after the output leaves the rail, and settles from the low rail in 353 to 365 ns against 348 to 367 ns on transistors at the three corners. The tail leaves 33 to 52 ns of the 400 ns closed phase.
+
+**Model agreement blind to a wrong code.** The model's settled output at code k is the trim_dac table, so agreement_mv compared two transistor results whenever the codes matched. With the model's decision offset raised to 0.35 mV the model chose code 64 against the transistors' 63 and agreement_mv was +0.39 mV, inside its ±0.6 mV. The model bench now compares the codes of two calibrations, the nominal one and one of a copy with 12 mV on xq1, with the model's input offset for the second taken at the code where the transistors ended.
+
+**Shifted copy's offset taken at the reset code.** The threshold shift also moves the trim step by a fraction of a percent. Taken as the untrimmed offset less the table's code-64 entry, the model's input offset for the 12 mV copy was off by up to 0.077 mV (ff_hot), enough to change the code with no fault in the model's decisions. It is now taken at the transistors' end code.
+
+**Model latch an ideal sign detector, and its excursion not judged.** With A1 = 6, A2 = 2.5 and the first-stage pole ten times lower, the model's excursion at ±0.1 LSB fell from 62.6 mV to 0.06 mV and the model still found the right codes. model/decks/latch.sp now measures the smallest difference that ninob_latch turns over within the strobe cycle after the opposite decision, and the model holds its last decision below it. The threshold is 0.5 to 2.6 µV after a high decision and below 1 nV after a low one, so the latch is nearly ideal, and the model's own excursion at ±0.1 LSB is judged against amp_modes' instead.
+
+**Slew on the held Miller state only.** With the slew parameter at 1e12 and at 1e5 V/s the model settled from the high rail in 52 and 43 ns, against 95 ns on transistors. While cal is high the floating plate follows the first-stage node, and when the loop closes the node takes only about 0.65 of the step (0.68 on transistors, from settle.sp with trim_up and ccout saved). The model now loses the rest of the held charge and slews it back through the integrator. The best code of the sweep had come from a 150 ns transient at each code, so a slow slew gave a false code distance of 51; it now comes from the table.
+
+**make model on a fresh clone.** Verilator stopped with "Can't write file: build/model/Vninob_search_tb__Syms__Slow.cpp", because nothing created build/ before it wrote there, and a previous `make check` hid it. The rule now makes its folder first.
 
 **Model search bench too slow in Icarus.** 241 searches with their 128-code sweeps took 4 min in Icarus at a 0.25 ns step. The same bench compiled by Verilator takes about 6 s, so the model bench and the controller bench run in Verilator, and Icarus runs the four-state reset test, where the unknown values matter.
