@@ -348,21 +348,24 @@ def commit(output):
 
 
 def read_corners(path):
+    # a corner is the crossings' own when a configuration in the given one's folder defines it,
+    # and locked when it comes from a configuration elsewhere (signoff/)
     corners, seen = [], set()
+    folder = path.resolve().parent
 
-    def walk(file, own):
+    def walk(file):
         if file.resolve() in seen:
             return
         seen.add(file.resolve())
         settings = tomllib.loads(read_text(file))
         included = settings.get("include", [])
         for other in [included] if isinstance(included, str) else included:
-            walk(pathlib.Path(other), False)
+            walk(pathlib.Path(other))
         for corner in settings.get("corner", []):
-            corners.append((corner, own))
+            corners.append((corner, file.resolve().parent == folder))
 
     try:
-        walk(path, True)
+        walk(path)
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: {error}") from None
     return corners

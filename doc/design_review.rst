@@ -167,6 +167,94 @@ The third review ran the landed circuit outside CI, at the crossings of the spec
      - model bench at every corner (settle_from_low_ns on transistors and model_settle_from_low_ns on the model), and model_search.
      - Met in CI on 65c89ac: 348 to 367 ns on transistors, 353 to 365 ns on the model, and the searched code within one of the best at every corner.
 
+Findings of the fourth review
+-----------------------------
+
+The fourth review ran the landed circuit outside CI at every combination of the extremes of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high), and read the calibration's residuals and the real-number model against the transistor results. Unless an entry names another run, results are from CI on commit TBD_CI, and crossing results from `make crossings` on commit TBD_X (doc/crossings.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 21
+     - Gain at fs, 1.62 V, 125 °C: 59.96 dB against the 60 dB row, A1 32.7 dB. The mirror load's output device sits at the driver's source-gate voltage, which falls to about 0.35 V where the pfets are fast and hot, so the load works at its knee.
+     - serious
+     - The driver narrowed to w = 176 µm (its source-gate voltage rises without more gate capacitance), the load at a lower density (w = 80 µm, l = 2 µm), and the sink widened to 51 fingers to give gm2 back. The drawn amplifier was redrawn (147.0 µm × 69.7 µm).
+     - amp_ac dc_gain_db at the 40 combinations in doc/crossings.md, and the open_loop_gain row at the sign-off corners.
+     - TBD_F21
+   * - 22
+     - Decision margin at ff, 1.98 V, 125 °C with high passives: 36.1 mV against the project's 40 mV. High passives cut the bias current from 7.1 to 5.1 µA, so gm1 falls and τ1 grows to 0.36 µs.
+     - serious
+     - The gain change of finding 21 raises A1 hot, and the strobe comes 0.7 µs after cal rises (8 cycles with cal high in place of 6), which alone took the schematic case from 42.9 to 53.1 mV. The bias current still follows the resistor corner, because the trim step rests on gm tracking 1/R_b. The model, the logic bench and the datasheet follow the 13-cycle decision.
+     - calibration_decision (amp_modes decision_min_mv ≥ 40 mV) at the sign-off corners at −40 and 125 °C, and amp_modes at the 40 combinations in doc/crossings.md.
+     - TBD_F22
+   * - 23
+     - The closed phase after a rail with the wider sink: settle.sp gave 418 to 454 ns from the low rail to within 0.2 mV against a 400 ns closed phase, because the larger sink gate takes a larger share of the kick on nbias.
+     - serious
+     - Five closed cycles per decision in place of four; a calibration takes 203 cycles (20.3 µs).
+     - The model bench's settle_from_low_ns on transistors at every corner, and the logic bench, which checks 5 closed cycles (the planted fault short_closed_count makes them 4).
+     - TBD_F23
+   * - 24
+     - The trim residual is one-sided: the search ends on the highest code below the reference, so all 90 samples of make sweeps on 038cfaf lay between −0.459 and −0.007 mV.
+     - serious
+     - A centre unit in ninob_dac (one whole unit, six segments) draws from trim_down while done is low, lowering the output by half a step during the search, and is steered to vdd when done rises.
+     - trim_dac centre_step_mv and centre_unit_margin_mv at every corner, calibrate over mismatch in CI, and the calibrate sweep of make sweeps (doc/sweeps.md).
+     - TBD_F24
+   * - 25
+     - The model's agreement row could not see a wrong code: with the model's decision offset at 0.35 mV the model chose code 64 against the transistors' 63, and agreement_mv was +0.39 mV, inside ±0.6 mV.
+     - serious
+     - The model bench runs a second transistor calibration of a copy with 12 mV on one input device, and compares the model's code with the transistors' in both calibrations; the model's input offset for the copy is taken at the transistors' end code.
+     - model_code_agreement (model code_difference ≤ 0) at every corner. Recorded runs with the model's decision offset at 0.35 and 0.55 mV gave code_difference 1 and 3 (model bench at tt, outside CI).
+     - TBD_F25
+   * - 26
+     - The model's latch was an ideal sign detector: with A1 = 6, A2 = 2.5 and the first-stage pole ten times lower, the model's excursion at ±0.1 LSB fell from 62.6 to 0.06 mV and the search still found the right code.
+     - serious
+     - The model's latch holds its last decision below a resolving threshold measured on ninob_latch (model/decks/latch.sp), and the model bench prints the model's excursion at ±0.1 LSB beside amp_modes' decision_min_mv at the same corner. The untrue comment about the latch's offset went.
+     - model_decision_agreement (model decision_ratio 0.8 to 1.25) at every corner. A recorded run with the weak amplifier gave decision_ratio 0.0009 (model bench at tt, outside CI).
+     - TBD_F26
+   * - 27
+     - Slew acted only on the held Miller state: the model settled from the high rail in 43 to 52 ns with any slew rate, against 95 ns on transistors, and the best code came from a 150 ns transient per code, so a slow slew gave a false code distance of 51.
+     - minor
+     - When the loop closes, the first-stage node takes about 0.65 of the held step and the rest is slewed back through the integrator. The best code comes from the table (smallest |input offset + DAC offset|), and the bench prints the worst residual over the 241 offsets.
+     - model_search and model_residual (model residual_max_mv ≤ 1.5 mV) at every corner. Recorded runs: slew 1e5 V/s gave model_search 2, and an MSB of 68 units gave a residual of 1.77 mV (model bench at tt, outside CI).
+     - TBD_F27
+   * - 28
+     - make model stopped on a fresh clone, because nothing created build/ before Verilator wrote there.
+     - minor
+     - The rule makes its folder first.
+     - make model, make logic and make layout on a fresh clone.
+     - Met: each ran to the end on a fresh clone of f0a7abf.
+   * - 29
+     - Headroom was cited but printed by no bench, and the amplifier's comment gave the quad about 0.2 V at every corner where it has 0.16 V at ss_cold.
+     - minor
+     - amp_ac prints vds − vdsat of every device of the signal path (headroom_<device>_mv) from a schematic copy held at the drawn amplifier's ports, with gds2_us, gmsink_ms and gdssink_us. The schematic's quad and cascode fingers now match the drawn 4 µm fingers. The comment was corrected.
+     - amplifier_headroom (amp_ac headroom_min_mv ≥ 50 mV) at every corner.
+     - TBD_F29
+   * - 30
+     - crossings/bias_start_zero.sp started every node at 0 V through uic, which gives the PMOS mirror full gate drive and is not a dead start.
+     - minor
+     - It starts from pbias at vdd and nbias at 0 V with every other node at 0 V.
+     - bias_start_zero at the three sign-off and seven crossing corners (doc/crossings.md).
+     - TBD_F30
+   * - 31
+     - The input quad's p-tap guard ring and its dummies were tied to vss only through the substrate, which Magic's extraction and LVS cannot see, since they merge every p-tap into one node.
+     - minor
+     - Both sides of the ring are tied to the tails' ring in metal 1.
+     - A metal-only connectivity trace of the GDS (KLayout, taps to metal 4, no substrate), run once outside CI; LVS in signoff/ninob_amp.toml.
+     - Met: the trace shows one vss net and one vdd net; LVS matches in CI.
+   * - 32
+     - Style: scripts/write_dac.py opened with a stale summary docstring (64 reference units against 16), and netlist/ninob_latch.spice repeated one comment beside ten devices.
+     - minor
+     - The docstring went, and the latch's devices carry group labels.
+     - Reading the two files.
+     - Done.
+
 Architecture changes
 --------------------
 

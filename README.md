@@ -95,7 +95,7 @@ model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch n
 
 ### Controller
 
-tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 192 cycles after reset release, that every decision keeps 4 closed cycles, 6 with cal high and the strobe in the last, that the code moves only at the end of a decision, that nothing moves after done, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, and two asynchronous resets, and counts the outputs that are ever unknown at a clock edge after release. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 78.0 ns of setup slack (the 20 ns port budgets set it), 0.13 ns of hold slack, and no routing or DRC violation.
+tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 203 cycles after reset release, that every decision keeps 5 closed cycles, 8 with cal high and the strobe in the last, that the code moves only at the end of a decision, that nothing moves after done, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, and two asynchronous resets, and counts the outputs that are ever unknown at a clock edge after release. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 78.0 ns of setup slack (the 20 ns port budgets set it), 0.13 ns of hold slack, and no routing or DRC violation.
 
 ### Drawn amplifier
 

@@ -4,10 +4,10 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 
 | Run | |
 |---|---|
-| Commit | 7c2b0c6 + uncommitted changes |
-| Command | `make crossings JOBS=5` |
+| Commit | f0a7abf + uncommitted changes |
+| Command | `make crossings JOBS=4` |
 | Netlists | the amplifier extracted from its layout, the other blocks from their schematics |
-| signoff sim runs | 82 |
+| signoff sim runs | 162 |
 
 ## Corners
 
@@ -23,73 +23,193 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 | tt_rc_low | tt | 1.8 | 27 | low | no |
 | ss_cold_rc_low | ss | 1.62 | -40 | low | no |
 | ff_hot_rc_high | ff | 1.98 | 125 | high | no |
+| ss_1v62_cold_rc_low | ss | 1.62 | -40 | low | no |
+| ss_1v62_cold_rc_high | ss | 1.62 | -40 | high | no |
+| ss_1v62_hot_rc_low | ss | 1.62 | 125 | low | no |
+| ss_1v62_hot_rc_high | ss | 1.62 | 125 | high | no |
+| ss_1v98_cold_rc_low | ss | 1.98 | -40 | low | no |
+| ss_1v98_cold_rc_high | ss | 1.98 | -40 | high | no |
+| ss_1v98_hot_rc_low | ss | 1.98 | 125 | low | no |
+| ss_1v98_hot_rc_high | ss | 1.98 | 125 | high | no |
+| tt_1v62_cold_rc_low | tt | 1.62 | -40 | low | no |
+| tt_1v62_cold_rc_high | tt | 1.62 | -40 | high | no |
+| tt_1v62_hot_rc_low | tt | 1.62 | 125 | low | no |
+| tt_1v62_hot_rc_high | tt | 1.62 | 125 | high | no |
+| tt_1v98_cold_rc_low | tt | 1.98 | -40 | low | no |
+| tt_1v98_cold_rc_high | tt | 1.98 | -40 | high | no |
+| tt_1v98_hot_rc_low | tt | 1.98 | 125 | low | no |
+| tt_1v98_hot_rc_high | tt | 1.98 | 125 | high | no |
+| ff_1v62_cold_rc_low | ff | 1.62 | -40 | low | no |
+| ff_1v62_cold_rc_high | ff | 1.62 | -40 | high | no |
+| ff_1v62_hot_rc_low | ff | 1.62 | 125 | low | no |
+| ff_1v62_hot_rc_high | ff | 1.62 | 125 | high | no |
+| ff_1v98_cold_rc_low | ff | 1.98 | -40 | low | no |
+| ff_1v98_cold_rc_high | ff | 1.98 | -40 | high | no |
+| ff_1v98_hot_rc_low | ff | 1.98 | 125 | low | no |
+| ff_1v98_hot_rc_high | ff | 1.98 | 125 | high | no |
+| sf_1v62_cold_rc_low | sf | 1.62 | -40 | low | no |
+| sf_1v62_cold_rc_high | sf | 1.62 | -40 | high | no |
+| sf_1v62_hot_rc_low | sf | 1.62 | 125 | low | no |
+| sf_1v62_hot_rc_high | sf | 1.62 | 125 | high | no |
+| sf_1v98_cold_rc_low | sf | 1.98 | -40 | low | no |
+| sf_1v98_cold_rc_high | sf | 1.98 | -40 | high | no |
+| sf_1v98_hot_rc_low | sf | 1.98 | 125 | low | no |
+| sf_1v98_hot_rc_high | sf | 1.98 | 125 | high | no |
+| fs_1v62_cold_rc_low | fs | 1.62 | -40 | low | no |
+| fs_1v62_cold_rc_high | fs | 1.62 | -40 | high | no |
+| fs_1v62_hot_rc_low | fs | 1.62 | 125 | low | no |
+| fs_1v62_hot_rc_high | fs | 1.62 | 125 | high | no |
+| fs_1v98_cold_rc_low | fs | 1.98 | -40 | low | no |
+| fs_1v98_cold_rc_high | fs | 1.98 | -40 | high | no |
+| fs_1v98_hot_rc_low | fs | 1.98 | 125 | low | no |
+| fs_1v98_hot_rc_high | fs | 1.98 | 125 | high | no |
 
 ## Misses and failures
 
-- amp_modes at ff_hot_rc_high temp=125, row calibration_decision: 36.105 mV against at least 40, missed.
+Every row is met in every run, and every run gave its values.
 
 ## bias_start
 
 | Corner | Condition | bias_startup (us), at most 10 | bias_start_from_zero_current (us), at most 10 |
 |---|---|---|---|
-| ss_hot | nominal | 3.971 | 0.91096 |
-| ff_hot_low_supply | nominal | 3.8256 | 0.60559 |
-| ff_cold | nominal | 3.4108 | 0.61128 |
-| tt_rc_high | nominal | 3.4977 | 0.8837 |
-| tt_rc_low | nominal | 3.783 | 0.64601 |
-| ss_cold_rc_low | nominal | 4.1944 | 0.73886 |
-| ff_hot_rc_high | nominal | 3.2684 | 0.86843 |
+| ss_hot | nominal | 4.1572 | 0.97718 |
+| ff_hot_low_supply | nominal | 4.0403 | 0.64283 |
+| ff_cold | nominal | 3.5146 | 0.64328 |
+| tt_rc_high | nominal | 3.5889 | 0.91939 |
+| tt_rc_low | nominal | 3.9479 | 0.70559 |
+| ss_cold_rc_low | nominal | 4.3237 | 0.80877 |
+| ff_hot_rc_high | nominal | 3.4729 | 0.91288 |
 
 ## amp_ac
 
-| Corner | Condition | dc_gain (dB), at least 60 | phase_margin (deg), at least 55 | unity_gain_bandwidth (MHz), at least 10, stretch | second_stage_transconductance (mS), at least 1.6 |
-|---|---|---|---|---|---|
-| tt | code=0 | 73.014 | 74.595 | 14.167 | 2.5169 |
-| tt | code=127 | 73.132 | 74.951 | 14.471 | 2.5355 |
-| ss_cold | code=0 | 72.465 | 84.66 | 12.025 | 2.5882 |
-| ss_cold | code=127 | 72.693 | 84.905 | 12.252 | 2.6145 |
-| ff_hot | code=0 | 65.452 | 66.337 | 16.703 | 2.5485 |
-| ff_hot | code=127 | 65.602 | 66.452 | 16.954 | 2.5609 |
-| ss_hot | nominal | 71.119 | 79.594 | 11.378 | 2.181 |
-| ss_hot | code=0 | 70.91 | 79.558 | 11.049 | 2.1735 |
-| ss_hot | code=127 | 70.972 | 79.998 | 11.235 | 2.1883 |
-| ff_hot_low_supply | nominal | 65.339 | 65.93 | 16.703 | 2.4874 |
-| ff_hot_low_supply | code=0 | 65.169 | 66.14 | 16.322 | 2.4818 |
-| ff_hot_low_supply | code=127 | 65.214 | 66.27 | 16.598 | 2.493 |
-| ff_cold | nominal | 74.877 | 68.943 | 19.667 | 3.0029 |
-| ff_cold | code=0 | 74.465 | 69.509 | 18.745 | 2.9931 |
-| ff_cold | code=127 | 74.598 | 69.649 | 19.187 | 3.0126 |
-| tt_rc_high | nominal | 72.806 | 79.604 | 12.133 | 2.3232 |
-| tt_rc_high | code=0 | 72.462 | 79.671 | 11.629 | 2.3134 |
-| tt_rc_high | code=127 | 72.596 | 80.136 | 11.867 | 2.3329 |
-| tt_rc_low | nominal | 73.927 | 68.2 | 18.318 | 2.8096 |
-| tt_rc_low | code=0 | 73.648 | 68.533 | 17.683 | 2.8008 |
-| tt_rc_low | code=127 | 73.748 | 68.762 | 18.059 | 2.8181 |
-| ss_cold_rc_low | nominal | 74.288 | 73.073 | 19.831 | 3.1217 |
-| ss_cold_rc_low | code=0 | 73.824 | 73.742 | 18.795 | 3.1099 |
-| ss_cold_rc_low | code=127 | 73.982 | 73.764 | 19.177 | 3.1332 |
-| ff_hot_rc_high | nominal | 64.686 | 77.738 | 11.56 | 2.1244 |
-| ff_hot_rc_high | code=0 | 64.424 | 77.806 | 11.242 | 2.1173 |
-| ff_hot_rc_high | code=127 | 64.608 | 78.089 | 11.419 | 2.1312 |
+| Corner | Condition | dc_gain (dB), at least 60 | phase_margin (deg), at least 55 | unity_gain_bandwidth (MHz), at least 10, stretch | second_stage_transconductance (mS), at least 1.6 | amplifier_headroom (mV), at least 50 |
+|---|---|---|---|---|---|---|
+| tt | code=0 | 72.72 | 74.67 | 14.064 | 2.4711 | 117.94 |
+| tt | code=127 | 72.834 | 74.96 | 14.392 | 2.4842 | 118.37 |
+| ss_cold | code=0 | 71.812 | 84.592 | 11.96 | 2.549 | 69.583 |
+| ss_cold | code=127 | 72.018 | 84.618 | 12.225 | 2.5673 | 69.792 |
+| ff_hot | code=0 | 70.011 | 66.451 | 16.637 | 2.4744 | 190.85 |
+| ff_hot | code=127 | 70.121 | 66.514 | 16.931 | 2.4833 | 192.12 |
+| ss_hot | nominal | 71.325 | 79.513 | 11.29 | 2.1288 | 151.42 |
+| ss_hot | code=0 | 71.144 | 79.481 | 10.966 | 2.1238 | 135.92 |
+| ss_hot | code=127 | 71.143 | 79.852 | 11.164 | 2.1334 | 136.75 |
+| ff_hot_low_supply | nominal | 69.365 | 66.108 | 16.616 | 2.4079 | 146.93 |
+| ff_hot_low_supply | code=0 | 69.259 | 66.311 | 16.224 | 2.4047 | 158.76 |
+| ff_hot_low_supply | code=127 | 69.163 | 66.425 | 16.523 | 2.4108 | 134.12 |
+| ff_cold | nominal | 74.363 | 68.999 | 19.503 | 2.9216 | 123.11 |
+| ff_cold | code=0 | 73.942 | 69.574 | 18.562 | 2.9143 | 108.71 |
+| ff_cold | code=127 | 74.086 | 69.645 | 19.052 | 2.9285 | 108.79 |
+| tt_rc_high | nominal | 72.519 | 79.556 | 12.064 | 2.2863 | 123.75 |
+| tt_rc_high | code=0 | 72.175 | 79.638 | 11.549 | 2.2791 | 109.09 |
+| tt_rc_high | code=127 | 72.305 | 80.04 | 11.815 | 2.2932 | 109.52 |
+| tt_rc_low | nominal | 73.625 | 68.438 | 18.184 | 2.7439 | 145.99 |
+| tt_rc_low | code=0 | 73.348 | 68.766 | 17.552 | 2.7377 | 130.61 |
+| tt_rc_low | code=127 | 73.439 | 68.919 | 17.944 | 2.7498 | 131.04 |
+| ss_cold_rc_low | nominal | 73.516 | 73.125 | 19.702 | 3.0407 | 98.973 |
+| ss_cold_rc_low | code=0 | 73.064 | 73.878 | 18.655 | 3.0328 | 84.107 |
+| ss_cold_rc_low | code=127 | 73.187 | 73.535 | 19.067 | 3.0482 | 84.285 |
+| ff_hot_rc_high | nominal | 69.003 | 77.529 | 11.536 | 2.0722 | 175.34 |
+| ff_hot_rc_high | code=0 | 68.758 | 77.607 | 11.203 | 2.0671 | 159.97 |
+| ff_hot_rc_high | code=127 | 68.903 | 77.845 | 11.417 | 2.0773 | 161.19 |
+| ss_1v62_cold_rc_low | nominal | 73.516 | 73.125 | 19.702 | 3.0407 | 98.973 |
+| ss_1v62_cold_rc_high | nominal | 72.369 | 84.305 | 12.79 | 2.5583 | 83.669 |
+| ss_1v62_hot_rc_low | nominal | 72.137 | 68.578 | 16.968 | 2.5568 | 155.25 |
+| ss_1v62_hot_rc_high | nominal | 71.325 | 79.513 | 11.29 | 2.1288 | 151.42 |
+| ss_1v98_cold_rc_low | nominal | 74.277 | 72.368 | 19.775 | 3.1482 | 118.58 |
+| ss_1v98_cold_rc_high | nominal | 73.118 | 83.352 | 12.961 | 2.6475 | 102.1 |
+| ss_1v98_hot_rc_low | nominal | 73.033 | 68.362 | 17.214 | 2.6243 | 165.83 |
+| ss_1v98_hot_rc_high | nominal | 72.027 | 79.313 | 11.524 | 2.1856 | 172.25 |
+| tt_1v62_cold_rc_low | nominal | 73.662 | 70.928 | 19.277 | 2.9459 | 101.98 |
+| tt_1v62_cold_rc_high | nominal | 72.514 | 82.283 | 12.603 | 2.4798 | 87.225 |
+| tt_1v62_hot_rc_low | nominal | 71.233 | 67.367 | 16.796 | 2.4864 | 152.32 |
+| tt_1v62_hot_rc_high | nominal | 70.371 | 78.412 | 11.217 | 2.071 | 152.69 |
+| tt_1v98_cold_rc_low | nominal | 74.386 | 70.775 | 19.673 | 3.0469 | 120.84 |
+| tt_1v98_cold_rc_high | nominal | 73.219 | 82.113 | 12.965 | 2.5636 | 104.99 |
+| tt_1v98_hot_rc_low | nominal | 72.104 | 67.338 | 17.121 | 2.5548 | 185.27 |
+| tt_1v98_hot_rc_high | nominal | 71.052 | 78.452 | 11.524 | 2.1305 | 173.25 |
+| ff_1v62_cold_rc_low | nominal | 73.664 | 68.833 | 18.979 | 2.8269 | 104.92 |
+| ff_1v62_cold_rc_high | nominal | 72.524 | 80.474 | 12.507 | 2.3824 | 90.687 |
+| ff_1v62_hot_rc_low | nominal | 69.365 | 66.108 | 16.616 | 2.4079 | 146.93 |
+| ff_1v62_hot_rc_high | nominal | 68.362 | 77.291 | 11.161 | 2.0085 | 154.84 |
+| ff_1v98_cold_rc_low | nominal | 74.363 | 68.999 | 19.503 | 2.9216 | 123.11 |
+| ff_1v98_cold_rc_high | nominal | 73.199 | 80.705 | 12.942 | 2.462 | 107.89 |
+| ff_1v98_hot_rc_low | nominal | 70.207 | 66.233 | 17.02 | 2.4789 | 204.17 |
+| ff_1v98_hot_rc_high | nominal | 69.003 | 77.529 | 11.536 | 2.0722 | 175.34 |
+| sf_1v62_cold_rc_low | nominal | 73.182 | 73.638 | 19.756 | 3.093 | 98.438 |
+| sf_1v62_cold_rc_high | nominal | 72.078 | 84.549 | 12.883 | 2.6037 | 84.212 |
+| sf_1v62_hot_rc_low | nominal | 72.215 | 69.264 | 17.108 | 2.5907 | 131.84 |
+| sf_1v62_hot_rc_high | nominal | 71.452 | 80.168 | 11.404 | 2.1603 | 148.27 |
+| sf_1v98_cold_rc_low | nominal | 74.009 | 73.49 | 20.187 | 3.2045 | 118.2 |
+| sf_1v98_cold_rc_high | nominal | 72.879 | 84.388 | 13.261 | 2.6965 | 102.79 |
+| sf_1v98_hot_rc_low | nominal | 73.174 | 69.365 | 17.465 | 2.6614 | 201.33 |
+| sf_1v98_hot_rc_high | nominal | 72.198 | 80.305 | 11.723 | 2.2217 | 169.18 |
+| fs_1v62_cold_rc_low | nominal | 73.687 | 67.043 | 18.485 | 2.7241 | 105.11 |
+| fs_1v62_cold_rc_high | nominal | 72.531 | 78.844 | 12.199 | 2.2961 | 89.902 |
+| fs_1v62_hot_rc_low | nominal | 67.348 | 64.927 | 16.377 | 2.3562 | 116.58 |
+| fs_1v62_hot_rc_high | nominal | 66.096 | 76.182 | 11.02 | 1.9636 | 159.13 |
+| fs_1v98_cold_rc_low | nominal | 74.375 | 67.013 | 18.927 | 2.8132 | 123.3 |
+| fs_1v98_cold_rc_high | nominal | 73.185 | 78.87 | 12.537 | 2.3699 | 107.01 |
+| fs_1v98_hot_rc_low | nominal | 68.189 | 64.885 | 16.696 | 2.4221 | 158.57 |
+| fs_1v98_hot_rc_high | nominal | 66.678 | 76.223 | 11.3 | 2.0209 | 179.79 |
 
 ## amp_modes
 
 | Corner | Condition | calibration_decision (mV), at least 40 |
 |---|---|---|
-| ss_hot | temp=-40 | 61.053 |
-| ss_hot | temp=125 | 48.549 |
-| ff_hot_low_supply | temp=-40 | 77.733 |
-| ff_hot_low_supply | temp=125 | 44.247 |
-| ff_cold | temp=-40 | 84.162 |
-| ff_cold | temp=125 | 47.585 |
-| tt_rc_high | temp=-40 | 62.005 |
-| tt_rc_high | temp=125 | 44.232 |
-| tt_rc_low | temp=-40 | 80.879 |
-| tt_rc_low | temp=125 | 57.998 |
-| ss_cold_rc_low | temp=-40 | 74.117 |
-| ss_cold_rc_low | temp=125 | 61.939 |
-| ff_hot_rc_high | temp=-40 | 62.265 |
-| ff_hot_rc_high | temp=125 | **36.105, missed** |
+| ss_hot | temp=-40 | 93.634 |
+| ss_hot | temp=125 | 76.986 |
+| ff_hot_low_supply | temp=-40 | 114.93 |
+| ff_hot_low_supply | temp=125 | 79.992 |
+| ff_cold | temp=-40 | 125.06 |
+| ff_cold | temp=125 | 86.305 |
+| tt_rc_high | temp=-40 | 97.232 |
+| tt_rc_high | temp=125 | 74.557 |
+| tt_rc_low | temp=-40 | 122.51 |
+| tt_rc_low | temp=125 | 94.103 |
+| ss_cold_rc_low | temp=-40 | 112.56 |
+| ss_cold_rc_low | temp=125 | 94.61 |
+| ff_hot_rc_high | temp=-40 | 97.808 |
+| ff_hot_rc_high | temp=125 | 67.676 |
+| ss_1v62_cold_rc_low | temp=-40 | 112.56 |
+| ss_1v62_cold_rc_high | temp=-40 | 93.634 |
+| ss_1v62_hot_rc_low | temp=125 | 94.61 |
+| ss_1v62_hot_rc_high | temp=125 | 76.986 |
+| ss_1v98_cold_rc_low | temp=-40 | 106.18 |
+| ss_1v98_cold_rc_high | temp=-40 | 96.555 |
+| ss_1v98_hot_rc_low | temp=125 | 105.11 |
+| ss_1v98_hot_rc_high | temp=125 | 80.646 |
+| tt_1v62_cold_rc_low | temp=-40 | 116.27 |
+| tt_1v62_cold_rc_high | temp=-40 | 92.564 |
+| tt_1v62_hot_rc_low | temp=125 | 89.958 |
+| tt_1v62_hot_rc_high | temp=125 | 71.819 |
+| tt_1v98_cold_rc_low | temp=-40 | 124.72 |
+| tt_1v98_cold_rc_high | temp=-40 | 99.548 |
+| tt_1v98_hot_rc_low | temp=125 | 97.616 |
+| tt_1v98_hot_rc_high | temp=125 | 76.208 |
+| ff_1v62_cold_rc_low | temp=-40 | 114.93 |
+| ff_1v62_cold_rc_high | temp=-40 | 91.691 |
+| ff_1v62_hot_rc_low | temp=125 | 79.992 |
+| ff_1v62_hot_rc_high | temp=125 | 63.255 |
+| ff_1v98_cold_rc_low | temp=-40 | 125.06 |
+| ff_1v98_cold_rc_high | temp=-40 | 97.808 |
+| ff_1v98_hot_rc_low | temp=125 | 86.305 |
+| ff_1v98_hot_rc_high | temp=125 | 67.676 |
+| sf_1v62_cold_rc_low | temp=-40 | 96.329 |
+| sf_1v62_cold_rc_high | temp=-40 | 91.669 |
+| sf_1v62_hot_rc_low | temp=125 | 94.931 |
+| sf_1v62_hot_rc_high | temp=125 | 77.067 |
+| sf_1v98_cold_rc_low | temp=-40 | 87.971 |
+| sf_1v98_cold_rc_high | temp=-40 | 90.738 |
+| sf_1v98_hot_rc_low | temp=125 | 101.16 |
+| sf_1v98_hot_rc_high | temp=125 | 81.337 |
+| fs_1v62_cold_rc_low | temp=-40 | 110.09 |
+| fs_1v62_cold_rc_high | temp=-40 | 88.395 |
+| fs_1v62_hot_rc_low | temp=125 | 70.245 |
+| fs_1v62_hot_rc_high | temp=125 | 55.01 |
+| fs_1v98_cold_rc_low | temp=-40 | 120.72 |
+| fs_1v98_cold_rc_high | temp=-40 | 94.609 |
+| fs_1v98_hot_rc_low | temp=125 | 75.085 |
+| fs_1v98_hot_rc_high | temp=125 | 58.946 |
 
 ## trim_ref
 
@@ -100,62 +220,62 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 | ff_cold | nominal | 69.153 |
 | tt_rc_high | nominal | 72.7 |
 | tt_rc_low | nominal | 70.723 |
-| ss_cold_rc_low | nominal | 65.705 |
+| ss_cold_rc_low | nominal | 65.872 |
 | ff_hot_rc_high | nominal | 72.163 |
 
 ## trim_dac
 
 | Corner | Condition | trim_range_down (mV), at least 20 | trim_range_up (mV), at least 20 | trim_step (mV), at most 0.5 |
 |---|---|---|---|---|
-| ss_hot | nominal | 25.502 | 24.996 | 0.405 |
-| ff_hot_low_supply | nominal | 26.121 | 25.598 | 0.414 |
-| ff_cold | nominal | 25.577 | 25.04 | 0.412 |
-| tt_rc_high | nominal | 25.426 | 24.911 | 0.407 |
-| tt_rc_low | nominal | 26.38 | 25.843 | 0.421 |
-| ss_cold_rc_low | nominal | 26.941 | 26.357 | 0.435 |
-| ff_hot_rc_high | nominal | 24.992 | 24.516 | 0.396 |
+| ss_hot | nominal | 25.567 | 25.034 | 0.406 |
+| ff_hot_low_supply | nominal | 26.233 | 25.678 | 0.416 |
+| ff_cold | nominal | 25.671 | 25.097 | 0.414 |
+| tt_rc_high | nominal | 25.501 | 24.951 | 0.408 |
+| tt_rc_low | nominal | 26.448 | 25.879 | 0.422 |
+| ss_cold_rc_low | nominal | 26.99 | 26.367 | 0.436 |
+| ff_hot_rc_high | nominal | 25.101 | 24.575 | 0.399 |
 
 ## calibrate
 
 | Corner | Condition | function_typical (mV), at least -1.5, at most 1.5 | supply_current (uA), at most 600 |
 |---|---|---|---|
-| ss_hot | nominal | -0.1663 | 342.24 |
-| ff_hot_low_supply | nominal | -0.3963 | 469.29 |
-| ff_cold | nominal | -0.0529 | 372.46 |
-| tt_rc_high | nominal | -0.1099 | 306.38 |
-| tt_rc_low | nominal | -0.091 | 410.1 |
-| ss_cold_rc_low | nominal | -0.1026 | 351.65 |
-| ff_hot_rc_high | nominal | -0.3758 | 368.81 |
+| ss_hot | nominal | -0.0171 | 391.34 |
+| ff_hot_low_supply | nominal | 0.0385 | 536.68 |
+| ff_cold | nominal | -0.0718 | 426.21 |
+| tt_rc_high | nominal | -0.1964 | 349.34 |
+| tt_rc_low | nominal | -0.1992 | 470.35 |
+| ss_cold_rc_low | nominal | -0.1008 | 402.11 |
+| ff_hot_rc_high | nominal | 0.049 | 418.86 |
 
 ## bias_start_slow
 
 | Corner | Condition | bias_startup_slow_ramp (us), at most 10 | bias_startup_slow_ramp_from_start (us), no limit, stretch |
 |---|---|---|---|
-| tt | nominal | 0 | 620.78 |
-| ss_cold | nominal | 0 | 695.73 |
+| tt | nominal | 0 | 620.9 |
+| ss_cold | nominal | 0 | 696.22 |
 | ff_hot | nominal | 0 | 562.28 |
-| ss_hot | nominal | 0 | 565.28 |
+| ss_hot | nominal | 0 | 565.15 |
 | ff_hot_low_supply | nominal | 0 | 558.28 |
-| ff_cold | nominal | 0 | 680.84 |
-| tt_rc_high | nominal | 0 | 625.89 |
-| tt_rc_low | nominal | 0 | 616.01 |
-| ss_cold_rc_low | nominal | 0 | 688.6 |
+| ff_cold | nominal | 0 | 680.99 |
+| tt_rc_high | nominal | 0 | 625.42 |
+| tt_rc_low | nominal | 0 | 615.83 |
+| ss_cold_rc_low | nominal | 0 | 688.7 |
 | ff_hot_rc_high | nominal | 0 | 597.28 |
 
 ## bias_start_zero
 
 | Corner | Condition | bias_startup_from_zero (us), at most 10 |
 |---|---|---|
-| tt | nominal | 0.18069 |
-| ss_cold | nominal | 0.37756 |
-| ff_hot | nominal | 0.18049 |
-| ss_hot | nominal | 0.27047 |
-| ff_hot_low_supply | nominal | 0.35104 |
-| ff_cold | nominal | 0.097748 |
-| tt_rc_high | nominal | 0.38983 |
-| tt_rc_low | nominal | 0.34637 |
-| ss_cold_rc_low | nominal | 0.68009 |
-| ff_hot_rc_high | nominal | 0.5108 |
+| tt | nominal | 0.79875 |
+| ss_cold | nominal | 0.98819 |
+| ff_hot | nominal | 0.65723 |
+| ss_hot | nominal | 0.9411 |
+| ff_hot_low_supply | nominal | 0.63309 |
+| ff_cold | nominal | 0.64203 |
+| tt_rc_high | nominal | 0.91864 |
+| tt_rc_low | nominal | 0.67487 |
+| ss_cold_rc_low | nominal | 0.78121 |
+| ff_hot_rc_high | nominal | 0.89346 |
 
 ## Rows
 
@@ -167,6 +287,7 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 | phase_margin | amp_ac | Phase margin as a unity-gain buffer into the load, extracted |
 | unity_gain_bandwidth | amp_ac | Unity-gain bandwidth into the load, extracted |
 | second_stage_transconductance | amp_ac | Second-stage gm, whose lvt sink tracks the tails over corners |
+| amplifier_headroom | amp_ac | Smallest vds less vdsat of the amplifier's devices that are not diode-connected |
 | calibration_decision | amp_modes | Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way |
 | trim_reference_stability | trim_ref | Phase margin of the trim reference loop |
 | trim_range_down | trim_dac | Trim range below the reset code, input-referred |
@@ -176,4 +297,4 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 | supply_current | calibrate | Supply current including the load current |
 | bias_startup_slow_ramp | bias_start_slow | Bias start-up from a 1 ms supply ramp, counted from the supply reaching 1.62 V |
 | bias_startup_slow_ramp_from_start | bias_start_slow | Bias start-up from a 1 ms supply ramp, counted from the start of the ramp |
-| bias_startup_from_zero | bias_start_zero | Bias start-up from every node at 0 V with the supply up |
+| bias_startup_from_zero | bias_start_zero | Bias start-up from pbias at vdd, nbias and every other node at 0 V, with the supply up |
