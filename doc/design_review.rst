@@ -25,9 +25,9 @@ Findings of the first review
    * - 2
      - Decision at ss_cold after a railed trial: τ1 is 0.3 to 0.8 µs, not 75 ns, so a 0.9 µs wait repeats the previous decision.
      - serious
-     - Each decision starts 4 cycles closed, then 5 open and 1 strobed. A hold gate keeps the Miller capacitor on out for the first 13 to 28 ns of each open phase, so the second stage takes up the gates' charge (finding 18 and design_notes.md).
-     - calibrate at ss_cold with 5 samples. amp_modes tau1_us and decision_min_mv at every corner. The model's code-step run is not built yet.
-     - Met: offset after trim −0.37 to −0.004 mV over the ss_cold samples. tau1 0.31 to 0.72 µs. decision_min_mv 41.5 mV (ff_hot) against 40 mV.
+     - Each decision starts 5 cycles closed, then 7 open and 1 strobed, the strobe 0.7 µs after cal rises (findings 22 and 23). A hold gate keeps the Miller capacitor on out for the first 13 to 28 ns of each open phase, so the second stage takes up the gates' charge (finding 18 and design_notes.md).
+     - calibrate at ss_cold with 5 samples. amp_modes tau1_us and decision_min_mv at every corner. The model bench's search at 241 offsets (model_search).
+     - TBD_R2
    * - 3
      - No block bench measured the amplifier with cal high, so a model could not take its open-loop poles from a block run.
      - serious
@@ -43,9 +43,9 @@ Findings of the first review
    * - 5
      - Gain at ff_hot: a short second-stage driver gives 59 to 64 dB against the 60 dB row.
      - serious
-     - Cascoded quad drains and a cascoded lvt sink, long loads, A2 near 28 dB into 20 kΩ.
+     - Cascoded quad drains and a cascoded lvt sink, long loads at a low current density, a driver narrow enough that the loads stay out of their knee hot (finding 21), A2 near 28 dB into 20 kΩ.
      - amp_ac dc_gain_db with a1_db, a2_db, gm2_ms, gds2_us, gmsink_ms and gdssink_us.
-     - Met: 65.6 dB at ff_hot (73.3 dB at tt). A1 is 37.3 dB at ff_hot, below its own 44 dB budget, which the total still covers.
+     - TBD_R5
    * - 6
      - ss_cold power-up with rst_n released within the supply ramp: the first trials run before the bias and trim reference are up, and the code ends near 120.
      - serious
@@ -56,8 +56,8 @@ Findings of the first review
      - ss_cold: a pfet_01v8 diode needs about 1.26 V, leaving the quad's drains out of saturation.
      - serious
      - Every PMOS in the analog path is pfet_01v8_lvt. Every device keeps Vds − Vdsat ≥ 50 mV at ss_cold.
-     - amp_ac vds_q*_mv and vdsat_q*_mv at ss_cold, amp_offset over 30 samples.
-     - Met: quad 162 mV against 69 mV of vdsat at ss_cold.
+     - amplifier_headroom (amp_ac headroom_min_mv ≥ 50 mV, the smallest vds − vdsat of the devices that are not diode-connected) at every corner, with headroom_<device>_mv for each (finding 29), and amp_offset over 30 samples.
+     - TBD_R7
    * - 8
      - ss_cold: a pfet_01v8 pass device needs its gate near 0.25 V and carried 16 pF of unit sources, so I_ref collapses and the range falls to about ±5 mV.
      - serious
@@ -153,7 +153,7 @@ The third review ran the landed circuit outside CI, at the crossings of the spec
      - serious
      - A 6 µm pfet hold gate keeps the Miller capacitor on out for 13 to 28 ns after cal rises, with a pfet dummy of its own; the nfet dummy was removed. amp_modes runs at reltol 1e-4.
      - calibration_decision (amp_modes decision_min_mv ≥ 40 mV) at every corner and at −40 °C and 125 °C, and the planted fault hold_dummy_phase. The other crossings in doc/crossings.md.
-     - Met in CI on 8ed3abd: 47.6 to 84.2 mV over tt, ss_cold and ff_hot at −40 °C and 125 °C, worst at ff_hot and 125 °C (extracted amplifier), and the fault is caught. At the crossings (make crossings on 7c2b0c6) 44.2 mV or more except ff, 1.98 V, 125 °C with high passives at 36.1 mV, which stands in the pending list.
+     - TBD_R18
    * - 19
      - The controller in d_cosim draws no current, so supply_current (348 µA at tt) counts only the analog blocks and the kit buffers.
      - minor
@@ -163,14 +163,14 @@ The third review ran the landed circuit outside CI, at the crossings of the spec
    * - 20
      - One decision's closed phase after the output has sat at the low rail: out is back within 10 mV in 20 ns but then carries a 4 mV tail with a time constant near 120 ns, because the second stage's sink leaves triode and kicks nbias. It settles within 0.2 mV in 348 to 367 ns of the 400 ns closed phase.
      - minor
-     - None in the circuit. About 0.14 mV of the tail is left when cal rises, and the first stage integrates it during the open phase, which is worth roughly 0.1 LSB at the strobe near a threshold. The model carries the tail in both phases, fitted from model/decks/settle.sp, so that its search sees the same effect.
+     - None in the circuit at first; with the 51-finger sink of finding 21 the closed phase became 5 cycles (finding 23). About 0.14 mV of the tail was left when cal rose, and the first stage integrates it during the open phase, which is worth roughly 0.1 LSB at the strobe near a threshold. The model carries the tail in both phases, fitted from model/decks/settle.sp, so that its search sees the same effect.
      - model bench at every corner (settle_from_low_ns on transistors and model_settle_from_low_ns on the model), and model_search.
-     - Met in CI on 65c89ac: 348 to 367 ns on transistors, 353 to 365 ns on the model, and the searched code within one of the best at every corner.
+     - TBD_R20
 
 Findings of the fourth review
 -----------------------------
 
-The fourth review ran the landed circuit outside CI at every combination of the extremes of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high), and read the calibration's residuals and the real-number model against the transistor results. Unless an entry names another run, results are from CI on commit TBD_CI, and crossing results from `make crossings` on commit TBD_X (doc/crossings.md).
+The fourth review ran the landed circuit outside CI at every combination of the extremes of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high), and read the calibration's residuals and the real-number model against the transistor results. Unless an entry names another run, results are from CI on commit TBD_CI, and crossing results from `make crossings JOBS=4` on commit f0a7abf (doc/crossings.md; the one uncommitted change then was to the Locked column of crossings/write_tables.py).
 
 .. list-table::
    :header-rows: 1
@@ -187,13 +187,13 @@ The fourth review ran the landed circuit outside CI at every combination of the 
      - serious
      - The driver narrowed to w = 176 µm (its source-gate voltage rises without more gate capacitance), the load at a lower density (w = 80 µm, l = 2 µm), and the sink widened to 51 fingers to give gm2 back. The drawn amplifier was redrawn (147.0 µm × 69.7 µm).
      - amp_ac dc_gain_db at the 40 combinations in doc/crossings.md, and the open_loop_gain row at the sign-off corners.
-     - TBD_F21
+     - Met at all 40 combinations: 66.1 dB worst, at fs, 1.62 V, 125 °C with high passives, against 59.96 dB before (extracted amplifier). Over the same runs the phase margin is 64.9° or more, the bandwidth 11.0 MHz or more and gm2 1.96 mS or more. TBD_F21CI
    * - 22
      - Decision margin at ff, 1.98 V, 125 °C with high passives: 36.1 mV against the project's 40 mV. High passives cut the bias current from 7.1 to 5.1 µA, so gm1 falls and τ1 grows to 0.36 µs.
      - serious
      - The gain change of finding 21 raises A1 hot, and the strobe comes 0.7 µs after cal rises (8 cycles with cal high in place of 6), which alone took the schematic case from 42.9 to 53.1 mV. The bias current still follows the resistor corner, because the trim step rests on gm tracking 1/R_b. The model, the logic bench and the datasheet follow the 13-cycle decision.
      - calibration_decision (amp_modes decision_min_mv ≥ 40 mV) at the sign-off corners at −40 and 125 °C, and amp_modes at the 40 combinations in doc/crossings.md.
-     - TBD_F22
+     - Met at all 40 combinations: 55.0 mV worst, at fs, 1.62 V, 125 °C with high passives, and 67.7 mV at ff, 1.98 V, 125 °C with high passives against 36.1 mV before (extracted amplifier). The pending row went. TBD_F22CI
    * - 23
      - The closed phase after a rail with the wider sink: settle.sp gave 418 to 454 ns from the low rail to within 0.2 mV against a 400 ns closed phase, because the larger sink gate takes a larger share of the kick on nbias.
      - serious
@@ -241,7 +241,7 @@ The fourth review ran the landed circuit outside CI at every combination of the 
      - minor
      - It starts from pbias at vdd and nbias at 0 V with every other node at 0 V.
      - bias_start_zero at the three sign-off and seven crossing corners (doc/crossings.md).
-     - TBD_F30
+     - Met: 0.63 to 0.99 µs at the ten corners (make crossings).
    * - 31
      - The input quad's p-tap guard ring and its dummies were tied to vss only through the substrate, which Magic's extraction and LVS cannot see, since they merge every p-tap into one node.
      - minor

@@ -101,22 +101,22 @@ tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical para
 
 ![ninob_amp layout](doc/ninob_amp_layout.png)
 
-layout/ninob_amp.tcl draws ninob_amp with Magic and the kit's device generators into build/layout/ninob_amp.gds at build time (147.0 µm × 59.5 µm, 8,746 µm²). The input quad sits in the centre in two rows, A B B A over B A A B, so that the centroids of inp's and inm's devices and of both pairs fall on the array's centre, with a dummy at each row end and the cascodes above their drains. The tails and cascode diodes, and the mirror loads, are interdigitated with dummies. The second stage is to the right with the Miller capacitor's two halves beside it, and nothing but the plates is on metal 3 under them. In the same CI run `signoff run signoff/ninob_amp.toml` gave zero DRC errors, an LVS match, 841 fF of extracted wiring capacitance and 66.1° of phase margin at the worst corner (ff_hot).
+layout/ninob_amp.tcl draws ninob_amp with Magic and the kit's device generators into build/layout/ninob_amp.gds at build time (147.0 µm × 69.7 µm, 10,246 µm²). The input quad sits in the centre in two rows, A B B A over B A A B, so that the centroids of inp's and inm's devices and of both pairs fall on the array's centre, with a dummy at each row end and the cascodes above their drains. The tails and cascode diodes, and the mirror loads, are interdigitated with dummies. The second stage is to the right, its 51-finger sink in four rows, with the Miller capacitor's two halves beside it, and nothing but the plates is on metal 3 under them. The quad's guard ring is tied to the tails' ring in metal, not only through the substrate. In the same CI run `signoff run signoff/ninob_amp.toml` gave zero DRC errors, an LVS match, TBD_WIRE fF of extracted wiring capacitance and TBD_PM° of phase margin at the worst corner (ff_hot).
 
 ### Crossings and sweeps
 
-doc/crossings.md holds `make crossings` on commit 7c2b0c6 (the uncommitted changes then were to README.md and a comment of crossings/write_tables.py only). At the seven crossing corners (ss at 1.62 V and 125 °C, ff at 1.62 V and 125 °C, ff at 1.98 V and −40 °C, tt with high and with low passives, ss_cold with low passives and ff_hot with high passives) every row is met but one: the calibration decision at ff, 1.98 V, 125 °C with high passives gives 36.1 mV against the project's 40 mV, and stands in the pending list. The worst crossing figures are 64.4 dB of gain and 2.12 mS of gm2 (ff_hot with high passives, code 0), 65.9° of phase margin (ff at 1.62 V, 125 °C), 11.05 MHz of bandwidth (ss hot, code 0), 65.7° in the trim reference loop and a 0.435 mV step (ss_cold with low passives), 24.5 mV of trim range, a bias start of 4.19 µs from the 5 µs ramp, 0.68 µs from every node at 0 V, a start already settled when a 1 ms ramp reaches 1.62 V, and a nominal calibration within −0.40 mV drawing up to 469 µA (ff at 1.62 V, 125 °C).
+doc/crossings.md holds `make crossings JOBS=4` on commit f0a7abf (the one uncommitted change then was to the Locked column of crossings/write_tables.py), 162 signoff sim runs. Every row is met at the seven crossing corners (ss at 1.62 V and 125 °C, ff at 1.62 V and 125 °C, ff at 1.98 V and −40 °C, tt with high and with low passives, ss_cold with low passives and ff_hot with high passives) and, for amp_ac and amp_modes, at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high). The worst figures are 66.1 dB of gain and 55.0 mV of decision margin (both at fs, 1.62 V, 125 °C with high passives), 64.9° of phase margin (fs, 1.98 V, 125 °C with low passives), 10.97 MHz of bandwidth (ss hot, code 0), 1.96 mS of gm2, 69.6 mV of headroom (ss_cold, code 0), 65.9° in the trim reference loop and a 0.436 mV step (ss_cold with low passives), 24.6 mV of trim range, a bias start of 4.32 µs from the 5 µs ramp and 0.99 µs from pbias at vdd and nbias at 0 (ss_cold), a start already settled when a 1 ms ramp reaches 1.62 V, and a nominal calibration within −0.20 to +0.05 mV drawing up to 537 µA (ff at 1.62 V, 125 °C).
 
-doc/sweeps.md holds `make sweeps JOBS=8` on commit 038cfaf (the uncommitted changes then were to README.md, doc/design_review.rst and signoff/pending only), which took 57.7 min of wall time on 8 cores (430 core-minutes). Every row is met over 30 mismatch samples. The largest trim step is 0.47 mV at ss_cold and 0.44 mV at ff_hot, with at least 22.3 mV of trim range either way. The offset after trim lies within −0.46 to −0.007 mV at tt, ss_cold and ff_hot, with a spread of at most 0.45 mV, and every calibration is done within 19.2 µs.
+doc/sweeps.md holds `make sweeps JOBS=4` on commit f0a7abf, which took 150 min of wall time on 4 cores, with `make crossings JOBS=4` (60 min) beside it for its first hour. Every row is met over 30 mismatch samples. The largest trim step is 0.475 mV at ss_cold and 0.443 mV at ff_hot, with at least 22.1 mV of trim range either way. With the DAC's centre unit the offset after trim lies within −0.242 to +0.188 mV over the 90 calibrations at tt, ss_cold and ff_hot, about half of the worst before it (−0.459 mV, all below zero, make sweeps on 038cfaf); its spread at each corner, 0.36 to 0.40 mV, is still one trim step, as the search's resolution sets it. Every calibration is done within 20.2 µs.
 
 ### Pending
 
-signoff/pending holds what is not met or not built yet, and CI prints it. Every row and part of the specification is built, and no limit of the specification is missed in CI or at the crossings. The one row left is the project's own calibration-decision row, missed at one crossing outside CI (above).
+signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met, in CI and at the crossings, and so is every row of the project's own. The list holds the three blocks that are still schematics with estimated wire loads, whose layouts and configurations are to come (their one-row limits are already copied from the lock).
 
 The list as CI printed it:
 
 ```
-crossings:spec:calibration_decision   36.1 mV against at least 40 mV at ff, 1.98 V, 125 C with high resistors and capacitors (make crossings on 7c2b0c6, doc/crossings.md), the only miss at the crossings; the margin hot is set by the amplifier's first-stage gain (37 dB at ff_hot against its 44 dB budget) and tau1, not by gate charge (decision offset under 3 uV), and is not mended yet
+PENDING_LIST
 ```
 
 ## Commands
@@ -131,7 +131,7 @@ crossings:spec:calibration_decision   36.1 mV against at least 40 mV at ff, 1.98
 
 `make layout` draws the amplifier core into build/layout/ninob_amp.gds, and `make layout_plot` redraws doc/ninob_amp_layout.png from it.
 
-`make crossings` and `make sweeps` run outside CI. The first runs each block's shortest bench at the crossings of the specification's ranges that the three sign-off corners leave out, the bias start-up variants and amp_ac at codes 0 and 127 at every corner. The second runs trim_dac with 30 mismatch samples at ff_hot and ss_cold and calibrate with 30 samples at every corner. Both take `JOBS=N` (default 8) and write doc/crossings.md and doc/sweeps.md through crossings/write_tables.py.
+`make crossings` and `make sweeps` run outside CI. The first runs each block's shortest bench at the crossings of the specification's ranges that the three sign-off corners leave out, the bias start-up variants and amp_ac at codes 0 and 127 at every corner, and amp_ac and amp_modes at all 40 combinations of the extremes of process, supply, temperature and passives. The second runs trim_dac with 30 mismatch samples at ff_hot and ss_cold and calibrate with 30 samples at every corner. Both take `JOBS=N` (default 8) and write doc/crossings.md and doc/sweeps.md through crossings/write_tables.py.
 
 `make curves` redraws the datasheet's plots in doc/curves from amp_ac, trim_dac, amp_noise and the model bench at the sign-off corners and from the runs of `make sweeps`, which it reads and does not rerun. `python3 scripts/write_datasheet.py --run "..."` rewrites the table of results in doc/datasheet.md and in this file from the values that `signoff run` leaves in build/signoff.
 

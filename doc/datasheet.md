@@ -139,7 +139,7 @@ Offset before trim is input-referred at code 64, and offset after trim is the cl
 
 ## Crossings
 
-Outside CI each block's shortest bench and one nominal calibration run at the seven crossings of the specification's ranges that the sign-off corners leave out (doc/crossings.md, `make crossings JOBS=5` on commit 7c2b0c6, schematic with the amplifier extracted). The worst cases there are 64.4 dB of gain, 65.9° of phase margin, 11.05 MHz of bandwidth, 24.5 mV of trim range, a 0.435 mV trim step, a bias start of 4.19 µs from the 5 µs ramp, and a nominal calibration within −0.40 mV drawing up to 469 µA. Every row of the specification holds there. The project's own calibration-decision row gives 36.1 mV against its 40 mV at ff, 1.98 V, 125 °C with high passives, and stands in the pending list.
+Outside CI each block's shortest bench and one nominal calibration run at the seven crossings of the specification's ranges that the sign-off corners leave out, and amp_ac and amp_modes at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high) (doc/crossings.md, `make crossings JOBS=4` on commit f0a7abf, schematic with the amplifier extracted). Every row holds there. The worst cases are 66.1 dB of gain and 55.0 mV of decision margin (fs, 1.62 V, 125 °C with high passives), 64.9° of phase margin, 10.97 MHz of bandwidth, 69.6 mV of headroom, 24.6 mV of trim range, a 0.436 mV trim step, a bias start of 4.32 µs from the 5 µs ramp, and a nominal calibration within −0.20 to +0.05 mV drawing up to 537 µA.
 
 ## Noise
 
@@ -167,8 +167,11 @@ model/ninob_model.sv is a real-number SystemVerilog model of the buffer, DAC, sw
 | slew rate up and down | model/decks/slew.sp, 0.4 V step on the reference |
 | clamps of the first-stage node and the output | model/decks/clamps.sp, cal high, 20 mV either way |
 | offset tail after each rail | model/decks/settle.sp, one decision's closed phase after 600 ns at code 0 or 127 |
+| share of the held step that the first-stage node takes when the loop closes | model/decks/settle.sp, trim_up and ccout saved |
+| latch resolving threshold after each decision | model/decks/latch.sp, ninob_latch strobed after the opposite decision |
+| centre step while done is low | benches/trim_dac.sp, centre_step_mv |
 
-In normal mode the model is a two-pole loop whose integrator (the Miller capacitor's charge) is slew limited. With cal high the first-stage node moves towards its gain times the remaining offset with its own pole and clamps, and the output follows through the second stage into its rails while the Miller capacitor holds its charge. When the output leaves the low rail, the second stage's sink comes out of triode and kicks nbias, which the bias block restores in about 120 ns. The model carries this as an offset tail, which sets the 360 ns settling from the low rail on transistors and on the model alike. From the high rail the model settles in 50 to 78 ns against 95 to 118 ns on transistors, because it leaves out the second stage's own recovery. The latch decides on vout against vref at the strobe.
+In normal mode the model is a two-pole loop whose integrator (the Miller capacitor's charge) is slew limited. With cal high the first-stage node moves towards its gain times the remaining offset with its own pole and clamps, and the output follows through the second stage into its rails while the Miller capacitor holds its charge. When the loop closes, the first-stage node takes about 0.65 of the held step at once, as on transistors, and the rest returns through the slew-limited integrator, so the output's return from a rail is limited by the slew rate. When the output leaves the low rail, the second stage's sink comes out of triode and kicks nbias, which the bias block restores in about 120 ns; the model carries this as an offset tail. The latch decides on vout against vref at the strobe, and holds its last decision when the difference is below the resolving threshold measured on ninob_latch (0.5 to 2.6 µV after a high decision, below 1 nV after a low one). While done is low the DAC's centre unit lowers the output by centre_step, half a step.
 
 The model bench's figures at the three corners (CI on commit 65c89ac), against the transistors of the same run:
 
@@ -196,4 +199,4 @@ The curves are made by `make curves` (doc/curves.mk and scripts/plot_curves.py) 
 
 ## Layout
 
-The amplifier core is drawn by layout/ninob_amp.tcl with Magic and the kit's device generators (147.0 µm × 59.5 µm). The input quad is placed in common centroid, A B B A over B A A B, with dummies at each row end, and the tails and mirror loads are interdigitated with dummies. It passes DRC (KLayout and Magic) and LVS (Netgen) in signoff/ninob_amp.toml, and every bench that holds the amplifier simulates its extracted netlist. The other blocks are schematics with estimated wire loads.
+The amplifier core is drawn by layout/ninob_amp.tcl with Magic and the kit's device generators (147.0 µm × 69.7 µm, 10,246 µm²). The input quad is placed in common centroid, A B B A over B A A B, with dummies at each row end, and the tails and mirror loads are interdigitated with dummies. It passes DRC (KLayout and Magic) and LVS (Netgen) in signoff/ninob_amp.toml, and every bench that holds the amplifier simulates its extracted netlist. The other blocks are schematics with estimated wire loads.

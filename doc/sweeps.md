@@ -4,8 +4,8 @@ The sign-off configuration runs five mismatch samples of trim_dac and calibrate 
 
 | Run | |
 |---|---|
-| Commit | 038cfaf + uncommitted changes |
-| Command | `make sweeps JOBS=8` |
+| Commit | f0a7abf |
+| Command | `make sweeps JOBS=4` |
 | Netlists | the amplifier extracted from its layout, the other blocks from their schematics |
 | signoff sim runs | 5 |
 
@@ -25,21 +25,21 @@ Every row is met in every run, and every run gave its values.
 
 | Corner | Condition | trim_range_down (mV), at least 20 | trim_range_up (mV), at least 20 | trim_step (mV), at most 0.5 | trim_step_over_mismatch (mV), at most 0.5 | trim_range_down_over_mismatch (mV), at least 20 | trim_range_up_over_mismatch (mV), at least 20 |
 |---|---|---|---|---|---|---|---|
-| ss_cold | nominal | 26.065 | 25.502 | 0.423 |  |  |  |
-| ss_cold | 30 samples |  |  |  | 0.47 at sample 9 (0.372 to 0.47) | 22.834 at sample 15 (22.834 to 28.468) | 22.311 at sample 15 (22.311 to 27.762) |
-| ff_hot | nominal | 26.11 | 25.608 | 0.413 |  |  |  |
-| ff_hot | 30 samples |  |  |  | 0.44 at sample 9 (0.387 to 0.44) | 24.411 at sample 5 (24.411 to 27.505) | 23.936 at sample 5 (23.936 to 26.943) |
+| ss_cold | nominal | 26.118 | 25.51 | 0.424 |  |  |  |
+| ss_cold | 30 samples |  |  |  | 0.475 at sample 23 (0.367 to 0.475) | 22.623 at sample 15 (22.623 to 28.679) | 22.078 at sample 15 (22.078 to 27.997) |
+| ff_hot | nominal | 26.207 | 25.661 | 0.415 |  |  |  |
+| ff_hot | 30 samples |  |  |  | 0.443 at sample 9 (0.389 to 0.443) | 24.389 at sample 15 (24.389 to 27.705) | 23.886 at sample 15 (23.886 to 27.11) |
 
 ## calibrate
 
 | Corner | Condition | function_typical (mV), at least -1.5, at most 1.5 | offset_after_trim (mV), at least -1.5, at most 1.5 | calibration_time (us), at most 40 | supply_current (uA), at most 600 | offset_after_trim spread (mV) |
 |---|---|---|---|---|---|---|
-| tt | nominal | -0.1009 |  |  | 348.11 |  |
-| tt | 30 samples |  | -0.4544 at sample 2 (-0.4544 to -0.0188) | 19.102 at sample 1 (19.102 to 19.102) |  | 0.4356 |
-| ss_cold | nominal | -0.118 |  |  | 265.97 |  |
-| ss_cold | 30 samples |  | -0.4594 at sample 2 (-0.4594 to -0.0066) | 19.102 at sample 8 (19.102 to 19.102) |  | 0.4528 |
-| ff_hot | nominal | -0.349 |  |  | 489.96 |  |
-| ff_hot | 30 samples |  | -0.4547 at sample 25 (-0.4547 to -0.0512) | 19.202 at sample 5 (19.102 to 19.202) |  | 0.4035 |
+| tt | nominal | -0.1957 |  |  | 398.02 |  |
+| tt | 30 samples |  | -0.1874 at sample 29 (-0.1874 to 0.1751) | 20.202 at sample 1 (20.202 to 20.202) |  | 0.3625 |
+| ss_cold | nominal | -0.1104 |  |  | 302.21 |  |
+| ss_cold | 30 samples |  | -0.209 at sample 28 (-0.209 to 0.188) | 20.202 at sample 1 (20.202 to 20.202) |  | 0.397 |
+| ff_hot | nominal | 0.0544 |  |  | 560.28 |  |
+| ff_hot | 30 samples |  | -0.2416 at sample 23 (-0.2416 to 0.1575) | 20.202 at sample 1 (20.202 to 20.202) |  | 0.3991 |
 
 ## Rows
 
