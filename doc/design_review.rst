@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any circuit was designed: once for ordinary operation, limits, mode changes and budgets, and once more on the plan and the specification alone. Each finding is a failing case worked through the plan. The table gives the fix that the circuit or benches carry, the test or run that covers it, and its current result. Results of the first two reviews are schematic figures from `signoff run signoff/ninob.toml` in CI on commit b627557 unless the entry names another run. The third review's results are from CI on commit 8ed3abd, where the amplifier is extracted.
+The plan was reviewed twice by reading and hand calculation, before any circuit was designed: once for ordinary operation, limits, mode changes and budgets, and once more on the plan and the specification alone. Each finding is a failing case worked through the plan. The table gives the fix that the circuit or benches carry, the test or run that covers it, and its current result. Results of the first two reviews are schematic figures from `signoff run signoff/ninob.toml` in CI on commit b627557 unless the entry names another run. The third review's results are from CI on commit 8ed3abd, where the amplifier is extracted, and the fourth review's from CI on caba58d, which also gives the results of entries 2, 5, 7, 18 and 20 now.
 
 Findings of the first review
 ----------------------------
@@ -27,7 +27,7 @@ Findings of the first review
      - serious
      - Each decision starts 5 cycles closed, then 7 open and 1 strobed, the strobe 0.7 µs after cal rises (findings 22 and 23). A hold gate keeps the Miller capacitor on out for the first 13 to 28 ns of each open phase, so the second stage takes up the gates' charge (finding 18 and design_notes.md).
      - calibrate at ss_cold with 5 samples. amp_modes tau1_us and decision_min_mv at every corner. The model bench's search at 241 offsets (model_search).
-     - TBD_R2
+     - Met in CI on caba58d: offset after trim −0.184 to +0.158 mV over the 15 samples of the three corners. tau1 0.55 to 0.85 µs. decision_min_mv 77.0 mV or more.
    * - 3
      - No block bench measured the amplifier with cal high, so a model could not take its open-loop poles from a block run.
      - serious
@@ -45,7 +45,7 @@ Findings of the first review
      - serious
      - Cascoded quad drains and a cascoded lvt sink, long loads at a low current density, a driver narrow enough that the loads stay out of their knee hot (finding 21), A2 near 28 dB into 20 kΩ.
      - amp_ac dc_gain_db with a1_db, a2_db, gm2_ms, gds2_us, gmsink_ms and gdssink_us.
-     - TBD_R5
+     - Met in CI on caba58d: 70.2 dB at ff_hot (73.0 dB at tt), with A1 at 42.1 dB at ff_hot, and 66.1 dB or more at all 40 combinations of the extremes (make crossings on f0a7abf).
    * - 6
      - ss_cold power-up with rst_n released within the supply ramp: the first trials run before the bias and trim reference are up, and the code ends near 120.
      - serious
@@ -57,7 +57,7 @@ Findings of the first review
      - serious
      - Every PMOS in the analog path is pfet_01v8_lvt. Every device keeps Vds − Vdsat ≥ 50 mV at ss_cold.
      - amplifier_headroom (amp_ac headroom_min_mv ≥ 50 mV, the smallest vds − vdsat of the devices that are not diode-connected) at every corner, with headroom_<device>_mv for each (finding 29), and amp_offset over 30 samples.
-     - TBD_R7
+     - Met in CI on caba58d: amplifier_headroom 83.7 mV worst (the quad at ss_cold).
    * - 8
      - ss_cold: a pfet_01v8 pass device needs its gate near 0.25 V and carried 16 pF of unit sources, so I_ref collapses and the range falls to about ±5 mV.
      - serious
@@ -153,7 +153,7 @@ The third review ran the landed circuit outside CI, at the crossings of the spec
      - serious
      - A 6 µm pfet hold gate keeps the Miller capacitor on out for 13 to 28 ns after cal rises, with a pfet dummy of its own; the nfet dummy was removed. amp_modes runs at reltol 1e-4.
      - calibration_decision (amp_modes decision_min_mv ≥ 40 mV) at every corner and at −40 °C and 125 °C, and the planted fault hold_dummy_phase. The other crossings in doc/crossings.md.
-     - TBD_R18
+     - Met in CI on caba58d: 77.0 to 125.1 mV over tt, ss_cold and ff_hot at −40 °C and 125 °C (extracted amplifier), and 55.0 mV or more at all 40 combinations (make crossings on f0a7abf). The fault hold_dummy_phase is no longer caught at the locked corners (finding 33).
    * - 19
      - The controller in d_cosim draws no current, so supply_current (348 µA at tt) counts only the analog blocks and the kit buffers.
      - minor
@@ -165,12 +165,12 @@ The third review ran the landed circuit outside CI, at the crossings of the spec
      - minor
      - None in the circuit at first; with the 51-finger sink of finding 21 the closed phase became 5 cycles (finding 23). About 0.14 mV of the tail was left when cal rose, and the first stage integrates it during the open phase, which is worth roughly 0.1 LSB at the strobe near a threshold. The model carries the tail in both phases, fitted from model/decks/settle.sp, so that its search sees the same effect.
      - model bench at every corner (settle_from_low_ns on transistors and model_settle_from_low_ns on the model), and model_search.
-     - TBD_R20
+     - Met in CI on caba58d: 418 to 442 ns on transistors and 426 to 451 ns on the model, within the 500 ns closed phase, and the searched code within one of the best at every corner.
 
 Findings of the fourth review
 -----------------------------
 
-The fourth review ran the landed circuit outside CI at every combination of the extremes of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high), and read the calibration's residuals and the real-number model against the transistor results. Unless an entry names another run, results are from CI on commit TBD_CI, and crossing results from `make crossings JOBS=4` on commit f0a7abf (doc/crossings.md; the one uncommitted change then was to the Locked column of crossings/write_tables.py).
+The fourth review ran the landed circuit outside CI at every combination of the extremes of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high), and read the calibration's residuals and the real-number model against the transistor results. Unless an entry names another run, results are from CI on commit caba58d, and crossing results from `make crossings JOBS=4` on commit f0a7abf (doc/crossings.md; the one uncommitted change then was to the Locked column of crossings/write_tables.py).
 
 .. list-table::
    :header-rows: 1
@@ -187,43 +187,43 @@ The fourth review ran the landed circuit outside CI at every combination of the 
      - serious
      - The driver narrowed to w = 176 µm (its source-gate voltage rises without more gate capacitance), the load at a lower density (w = 80 µm, l = 2 µm), and the sink widened to 51 fingers to give gm2 back. The drawn amplifier was redrawn (147.0 µm × 69.7 µm).
      - amp_ac dc_gain_db at the 40 combinations in doc/crossings.md, and the open_loop_gain row at the sign-off corners.
-     - Met at all 40 combinations: 66.1 dB worst, at fs, 1.62 V, 125 °C with high passives, against 59.96 dB before (extracted amplifier). Over the same runs the phase margin is 64.9° or more, the bandwidth 11.0 MHz or more and gm2 1.96 mS or more. TBD_F21CI
+     - Met at all 40 combinations: 66.1 dB worst, at fs, 1.62 V, 125 °C with high passives, against 59.96 dB before (extracted amplifier). Over the same runs the phase margin is 64.9° or more, the bandwidth 11.0 MHz or more and gm2 1.96 mS or more. The wider sink raised the nominal supply current at ff_hot to 560 µA (make sweeps), within the 600 µA limit. In CI the gain is 70.2 dB at ff_hot (65.7 dB on 65c89ac), with A1 at 42.1 dB there (37.3 dB before), and the drawn amplifier passes DRC and LVS.
    * - 22
      - Decision margin at ff, 1.98 V, 125 °C with high passives: 36.1 mV against the project's 40 mV. High passives cut the bias current from 7.1 to 5.1 µA, so gm1 falls and τ1 grows to 0.36 µs.
      - serious
      - The gain change of finding 21 raises A1 hot, and the strobe comes 0.7 µs after cal rises (8 cycles with cal high in place of 6), which alone took the schematic case from 42.9 to 53.1 mV. The bias current still follows the resistor corner, because the trim step rests on gm tracking 1/R_b. The model, the logic bench and the datasheet follow the 13-cycle decision.
      - calibration_decision (amp_modes decision_min_mv ≥ 40 mV) at the sign-off corners at −40 and 125 °C, and amp_modes at the 40 combinations in doc/crossings.md.
-     - Met at all 40 combinations: 55.0 mV worst, at fs, 1.62 V, 125 °C with high passives, and 67.7 mV at ff, 1.98 V, 125 °C with high passives against 36.1 mV before (extracted amplifier). The pending row went. TBD_F22CI
+     - Met at all 40 combinations: 55.0 mV worst, at fs, 1.62 V, 125 °C with high passives, and 67.7 mV at ff, 1.98 V, 125 °C with high passives against 36.1 mV before (extracted amplifier). The pending row went. In CI: 77.0 to 125.1 mV over tt, ss_cold and ff_hot at −40 and 125 °C.
    * - 23
      - The closed phase after a rail with the wider sink: settle.sp gave 418 to 454 ns from the low rail to within 0.2 mV against a 400 ns closed phase, because the larger sink gate takes a larger share of the kick on nbias.
      - serious
      - Five closed cycles per decision in place of four; a calibration takes 203 cycles (20.3 µs).
      - The model bench's settle_from_low_ns on transistors at every corner, and the logic bench, which checks 5 closed cycles (the planted fault short_closed_count makes them 4).
-     - TBD_F23
+     - Met in CI: 418 to 442 ns from the low rail on transistors at the three corners, within the 500 ns closed phase; the logic bench passes, and the planted fault short_closed_count is caught.
    * - 24
      - The trim residual is one-sided: the search ends on the highest code below the reference, so all 90 samples of make sweeps on 038cfaf lay between −0.459 and −0.007 mV.
      - serious
      - A centre unit in ninob_dac (one whole unit, six segments) draws from trim_down while done is low, lowering the output by half a step during the search, and is steered to vdd when done rises.
      - trim_dac centre_step_mv and centre_unit_margin_mv at every corner, calibrate over mismatch in CI, and the calibrate sweep of make sweeps (doc/sweeps.md).
-     - TBD_F24
+     - Met: over 30 samples at each of tt, ss_cold and ff_hot the offset after trim lies within −0.242 to +0.188 mV, with means of +0.022, −0.017 and −0.055 mV (make sweeps JOBS=4 on f0a7abf), against −0.459 to −0.007 mV before. The worst residual is about half of what it was; the spread at each corner (0.36 to 0.40 mV) is one trim step, as the search's resolution sets it. In CI: −0.184 to +0.158 mV over the 15 samples; trim_dac centre_step_mv −0.199 mV at tt against a step of 0.414 mV.
    * - 25
      - The model's agreement row could not see a wrong code: with the model's decision offset at 0.35 mV the model chose code 64 against the transistors' 63, and agreement_mv was +0.39 mV, inside ±0.6 mV.
      - serious
      - The model bench runs a second transistor calibration of a copy with 12 mV on one input device, and compares the model's code with the transistors' in both calibrations; the model's input offset for the copy is taken at the transistors' end code.
      - model_code_agreement (model code_difference ≤ 0) at every corner. Recorded runs with the model's decision offset at 0.35 and 0.55 mV gave code_difference 1 and 3 (model bench at tt, outside CI).
-     - TBD_F25
+     - Met in CI: code_difference 0 at every corner (codes 64 and 79 at tt, 64 and 79 at ss_cold, 66 and 81 at ff_hot, on the model and on transistors alike).
    * - 26
      - The model's latch was an ideal sign detector: with A1 = 6, A2 = 2.5 and the first-stage pole ten times lower, the model's excursion at ±0.1 LSB fell from 62.6 to 0.06 mV and the search still found the right code.
      - serious
      - The model's latch holds its last decision below a resolving threshold measured on ninob_latch (model/decks/latch.sp), and the model bench prints the model's excursion at ±0.1 LSB beside amp_modes' decision_min_mv at the same corner. The untrue comment about the latch's offset went.
      - model_decision_agreement (model decision_ratio 0.8 to 1.25) at every corner. A recorded run with the weak amplifier gave decision_ratio 0.0009 (model bench at tt, outside CI).
-     - TBD_F26
+     - Met in CI: decision_ratio 0.992 to 0.997 (model 85.6 to 97.6 mV against amp_modes 86.3 to 98.4 mV at the corner's own temperature). The latch's threshold is 0.5 to 2.6 µV after a high decision.
    * - 27
      - Slew acted only on the held Miller state: the model settled from the high rail in 43 to 52 ns with any slew rate, against 95 ns on transistors, and the best code came from a 150 ns transient per code, so a slow slew gave a false code distance of 51.
      - minor
      - When the loop closes, the first-stage node takes about 0.65 of the held step and the rest is slewed back through the integrator. The best code comes from the table (smallest |input offset + DAC offset|), and the bench prints the worst residual over the 241 offsets.
      - model_search and model_residual (model residual_max_mv ≤ 1.5 mV) at every corner. Recorded runs: slew 1e5 V/s gave model_search 2, and an MSB of 68 units gave a residual of 1.77 mV (model bench at tt, outside CI).
-     - TBD_F27
+     - Met in CI: code distance 1 and residual_max_mv 0.209 to 0.225 mV at every corner; from the high rail the model settles in 58 to 86 ns against 82 to 113 ns on transistors.
    * - 28
      - make model stopped on a fresh clone, because nothing created build/ before Verilator wrote there.
      - minor
@@ -235,7 +235,7 @@ The fourth review ran the landed circuit outside CI at every combination of the 
      - minor
      - amp_ac prints vds − vdsat of every device of the signal path (headroom_<device>_mv) from a schematic copy held at the drawn amplifier's ports, with gds2_us, gmsink_ms and gdssink_us. The schematic's quad and cascode fingers now match the drawn 4 µm fingers. The comment was corrected.
      - amplifier_headroom (amp_ac headroom_min_mv ≥ 50 mV) at every corner.
-     - TBD_F29
+     - Met in CI: 83.7 mV worst, the quad at ss_cold, with the quad cascodes at 312 and 362 mV, the loads at 724 mV, the sink cascode at 271 mV and the sink-bias pfet at 240 mV there.
    * - 30
      - crossings/bias_start_zero.sp started every node at 0 V through uic, which gives the PMOS mirror full gate drive and is not a dead start.
      - minor
@@ -254,6 +254,18 @@ The fourth review ran the landed circuit outside CI at every combination of the 
      - The docstring went, and the latch's devices carry group labels.
      - Reading the two files.
      - Done.
+   * - 33
+     - The planted fault hold_dummy_phase (the hold gate's dummy driven from the wrong phase) is no longer caught: after findings 21 and 22 it leaves 42.3 mV of decision margin at ss_cold and 125 °C, the worst locked corner, above the 40 mV bar. At fs, 1.62 V, 125 °C with high passives, the worst crossing, it leaves 27.6 mV against 55.0 mV without it, so the slip still matters where CI does not look.
+     - serious
+     - None yet. The fault stays in the configuration and stands in signoff/pending as a listed miss. A row that judges the decision at the worst crossing needs a corner that every other row would then also run at, and CI is already over its 30-minute aim, so it is not added yet.
+     - The faults check of signoff/ninob.toml, which runs the patched copy at the locked corners; signoff sim amp_modes on a patched copy at fs, 1.62 and 1.98 V, 125 °C with high passives, run once outside CI.
+     - Open: not caught in CI (margins 42.3 to 102.1 mV on the patched copy at the locked corners, CI on 552757a); 27.6 and 34.5 mV at the two fs crossings.
+   * - 34
+     - CI time: the whole of CI took 42.4 min on 8 cores on caba58d, against the specification's aim of 30 min (28.8 min on 65c89ac). The model bench now runs a second transistor calibration at each corner, and every calibration runs 13-cycle decisions.
+     - minor
+     - None yet; it stands in signoff/pending.
+     - The time of `.ci/run` on a clean clone.
+     - Open: 42.4 min on caba58d (the sign-off rows 1627 s, the faults 731 s, of which short_msb_units 730 s) and 41.3 min on 552757a, stated in README.md and signoff/pending.
 
 Architecture changes
 --------------------

@@ -40,58 +40,62 @@ The buffer is verified in three views. The transistors run in ngspice with the c
 
 ## Results
 
-The table holds every row of signoff/ninob.toml and signoff/ninob_amp.toml as `signoff run` gave it in `.ci/run` on a clean clone. Source says what each figure was simulated on. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads (schematic, amplifier extracted). The fault benches use renamed schematic copies of the amplifier. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with one transistor calibration. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The four rows before the last are the project's own review rows, and the last is the drawn amplifier's own configuration.
+The table holds every row of signoff/ninob.toml and signoff/ninob_amp.toml as `signoff run` gave it in `.ci/run` on a clean clone. Source says what each figure was simulated on. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads (schematic, amplifier extracted). The fault benches use renamed schematic copies of the amplifier. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with one transistor calibration. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The eight rows before the last are the project's own review rows, and the last is the drawn amplifier's own configuration.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 65c89ac (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
+Values from CI on commit caba58d (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain into 5 pF and 20 kohm, extracted | ≥ 60 | 65.67 | 73.33 | 73.33 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Phase margin as a unity-gain buffer into the load, extracted | ≥ 55 | 66.13 | 74.38 | 84.41 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Unity-gain bandwidth into the load, extracted | ≥ 10 | 12.85 | 14.75 | 17.07 | MHz | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
-| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 41.82 | 43.65 | 45.45 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
-| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -1.882 |  | 2.883 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | schematic, amplifier extracted | met |
-| Trim range below the reset code, input-referred | ≥ 20 | 25.82 | 25.82 | 26.11 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Trim range above the reset code, input-referred | ≥ 20 | 25.3 | 25.3 | 25.61 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Largest trim step of the 127, input-referred | ≤ 0.5 | 0.413 | 0.413 | 0.423 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Open-loop DC gain into 5 pF and 20 kohm, extracted | ≥ 60 | 70.21 | 73.03 | 73.03 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Phase margin as a unity-gain buffer into the load, extracted | ≥ 55 | 66.23 | 74.45 | 84.3 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Unity-gain bandwidth into the load, extracted | ≥ 10 | 12.79 | 14.65 | 17.02 | MHz | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
+| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 41.88 | 43.73 | 45.63 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
+| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -3.754 |  | 1.815 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | schematic, amplifier extracted | met |
+| Trim range below the reset code, input-referred | ≥ 20 | 25.89 | 25.89 | 26.21 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Trim range above the reset code, input-referred | ≥ 20 | 25.34 | 25.34 | 25.66 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Largest trim step of the 127, input-referred | ≤ 0.5 | 0.414 | 0.414 | 0.424 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
 | Phase margin of the trim reference loop | ≥ 55 | 70.34 | 71.76 | 71.76 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.401 | 3.681 | 4.324 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Offset after trim, nominal typical run | ≥ -1.5, ≤ 1.5 | -0.1009 | -0.1009 | -0.1009 | mV | tt | schematic, amplifier extracted | met |
-| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.4594 |  | -0.0512 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Calibration done after reset release | ≤ 40 | 19.1 |  | 19.2 | us | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Supply current including the load current | ≤ 600 | 348.1 | 348.1 | 348.1 | uA | tt | schematic, amplifier extracted | met |
-| Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | -0.1166 | -0.1166 | -0.1166 | mV | tt | schematic | met |
-| Offset before trim, 20 mV shift on one input device | none | -9.722 | -9.722 | -9.722 | mV | tt | schematic | measured (stretch) |
-| Offset before trim, 20 mV shift on two devices of one branch | none | -19.85 | -19.85 | -19.85 | mV | tt | schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices of one branch | none | -0.2087 | -0.2087 | -0.2087 | mV | tt | schematic | measured (stretch) |
-| Offset before trim, 20 mV shift on two devices in opposite branches | none | 0.2918 | 0.2918 | 0.2918 | mV | tt | schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices in opposite branches | none | -0.1093 | -0.1093 | -0.1093 | mV | tt | schematic | measured (stretch) |
+| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.602 | 3.811 | 4.495 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Offset after trim, nominal typical run | ≥ -1.5, ≤ 1.5 | -0.1957 | -0.1957 | -0.1957 | mV | tt | schematic, amplifier extracted | met |
+| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.1835 |  | 0.1575 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
+| Calibration done after reset release | ≤ 40 | 20.2 |  | 20.2 | us | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
+| Supply current including the load current | ≤ 600 | 398 | 398 | 398 | uA | tt | schematic, amplifier extracted | met |
+| Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | -0.135 | -0.135 | -0.135 | mV | tt | schematic | met |
+| Offset before trim, 20 mV shift on one input device | none | -10.39 | -10.39 | -10.39 | mV | tt | schematic | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices of one branch | none | -20.5 | -20.5 | -20.5 | mV | tt | schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices of one branch | none | -0.1587 | -0.1587 | -0.1587 | mV | tt | schematic | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices in opposite branches | none | -0.4031 | -0.4031 | -0.4031 | mV | tt | schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices in opposite branches | none | -0.1997 | -0.1997 | -0.1997 | mV | tt | schematic | measured (stretch) |
 | Searched code against the best of all 128, on the model | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model | met |
-| Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0001 | -0.0001 | 0.0002 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (schematic, amplifier extracted) | met |
+| Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0004 | -0.0003 | 0.0004 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (schematic, amplifier extracted) | met |
 | Failures of the self-checking controller bench | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
 | Unknown controller outputs after reset | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
-| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 78 | 78 | 78 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
-| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.1295 | 0.1295 | 0.1295 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 77.55 | 77.55 | 77.55 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.139 | 0.139 | 0.139 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Routing and DRC violations of the controller | ≤ 0 | 0 | 0 | 0 |  | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
-| Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.526 | 2.526 | 2.601 | mS | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6212 | 0.7676 | 0.9552 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 47.58 |  | 84.16 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | schematic, amplifier extracted | met |
-| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.374 |  | 0.463 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 66.13 | 74.38 | 84.41 | deg | ff_hot, ss_cold, tt | extracted | met |
+| Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.478 | 2.478 | 2.558 | mS | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Smallest vds less vdsat of the amplifier's devices that are not diode-connected | ≥ 50 | 83.67 | 132.9 | 204.2 | mV | ff_hot, ss_cold, tt | schematic copy at the extracted amplifier's ports | met |
+| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6621 | 0.8064 | 1.003 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 76.99 |  | 125.1 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | schematic, amplifier extracted | met |
+| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.376 |  | 0.456 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
+| Searched code on the model less on transistors, nominal and with 12 mV on one input device | ≤ 0 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model against two transistor calibrations (schematic, amplifier extracted) | met |
+| Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.992 | 0.9921 | 0.997 |  | ff_hot, ss_cold, tt | model against amp_modes (schematic, amplifier extracted) | met |
+| Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2093 | 0.2237 | 0.2253 | mV | ff_hot, ss_cold, tt | model | met |
+| Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 66.23 | 74.45 | 84.3 | deg | ff_hot, ss_cold, tt | extracted | met |
 <!-- end of the table of results -->
 
-At the typical corner the nominal calibration ends at code 63 and 19.10 µs after reset release, with −0.10 mV of offset after trim, and the model ends at the same code with the same offset within 0.1 µV. At ff_hot both end at code 62 (−0.35 mV). The 20 mV threshold shift moves the untrimmed offset by −9.7 mV on one input device, by −19.8 mV on two in one branch and by +0.3 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.21 mV.
+At the typical corner the nominal calibration ends at code 64 and 20.20 µs after reset release, with −0.196 mV of offset after trim, and the model ends at the same code with the same offset within 0.3 µV. At ff_hot both end at code 66 (+0.054 mV). The 20 mV threshold shift moves the untrimmed offset by −10.4 mV on one input device, by −20.5 mV on two in one branch and by −0.4 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.20 mV. Over the 15 mismatch samples of CI the offset after trim lies within −0.184 to +0.158 mV, on both sides of zero, because the DAC's centre unit holds the output half a step low during the search.
 
-The supply current row, 348 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 10.4 µA during a calibration and 9.1 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in the same CI run). With it the typical supply current after done is 357 µA, against the specification's 600 µA.
+The supply current row, 398 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 12.2 µA during a calibration and 10.7 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in the same CI run). With it the typical supply current after done is 409 µA, against the specification's 600 µA. The 51-finger sink of the second stage raised the nominal figure at ff_hot to 560 µA (make sweeps, below).
 
-Each planted fault is caught in the same run, on a patched copy: crossed_gate_straps (the quad's gate straps crossed in the layout) fails LVS in signoff/ninob_amp.toml, hold_dummy_phase (the hold gate's dummy driven from the wrong phase) fails the calibration-decision row, short_msb_units (four units missing from the DAC's most significant bit) gives a code distance of 4 to 5 on the model, and short_closed_count (the closed phase of each decision one cycle short) gives 5730 failures in the controller bench.
+Three of the four planted faults are caught in the same run, on a patched copy: crossed_gate_straps (the quad's gate straps crossed in the layout) fails LVS in signoff/ninob_amp.toml, short_msb_units (four units missing from the DAC's most significant bit) gives a code distance of 4 on the model at every corner, and short_closed_count (the closed phase of each decision one cycle short) gives 5730 failures in the controller bench. hold_dummy_phase (the hold gate's dummy driven from the wrong phase) is no longer caught: since the amplifier's gain was raised hot and the strobe moved to 0.7 µs after cal rises, the patched copy keeps 42.3 mV or more of decision margin at the locked corners, above the 40 mV bar. At fs, 1.62 V, 125 °C with high passives, the worst crossing, it leaves 27.6 mV against 55.0 mV without it (signoff sim on a patched copy, outside CI), so the slip still matters, but no CI row runs at that corner. The fault stays in the configuration as a listed miss in signoff/pending (doc/design_review.rst, finding 33).
 
-Both configurations ended in SIGNOFF PASS. The whole of CI on that commit took 28 min 49 s of wall time on 8 cores, of which the three faults of signoff/ninob.toml took 395 s.
+signoff/ninob_amp.toml ended in SIGNOFF PASS and signoff/ninob.toml in SIGNOFF OPEN, whose one open item is the fault above; every row of both passed. The whole of CI on that commit took 42 min 26 s of wall time on 8 cores, over the specification's aim of 30 minutes (28 min 49 s on 65c89ac): the sign-off rows of signoff/ninob.toml took 1627 s, with the model bench's second transistor calibration and the 13-cycle decisions, and its three faults 731 s, set by short_msb_units (730 s). It stands in the pending list.
 
 ### Model
 
-model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch network and the latch under the unchanged controller RTL. The model bench (model/bench.py) simulates the blocks at each corner (model/characterise.py: amp_ac and amp_modes for the loop and the two stages with cal high, trim_dac for the 128 codes, and the decks slew, clamps and settle in model/decks), writes the parameters, builds the model with Verilator and runs one calibration of the whole circuit on transistors. On the model the searched code lies within one code of the best of all 128 for every one of 241 input offsets from −40 mV to +40 mV at each corner, and the model's settled offset after trim agrees with the transistors' within 0.2 µV. The model settles from the low rail in 353 to 365 ns against 348 to 367 ns on transistors, and from the high rail in 50 to 78 ns against 95 to 118 ns. The bench takes about 4 minutes of wall time per corner, most of it in trim_dac and the transistor calibration. doc/datasheet.md describes the model's equations and parameters.
+model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch network and the latch under the unchanged controller RTL. The model bench (model/bench.py) simulates the blocks at each corner (model/characterise.py: amp_ac and amp_modes for the loop and the two stages with cal high, trim_dac for the 128 codes, and the decks slew, clamps and settle in model/decks), writes the parameters, builds the model with Verilator and runs one calibration of the whole circuit on transistors. The model bench also runs a second transistor calibration, of a copy with 12 mV on one input device, and the model must end on the transistors' code in both (model_code_agreement). The model's latch holds its last decision below a resolving threshold measured on ninob_latch (model/decks/latch.sp), and the model's output excursion at ±0.1 LSB is held within 0.8 to 1.25 times amp_modes' at the same corner (model_decision_agreement). In CI on caba58d the model ends on the transistors' code in both calibrations at every corner (64 and 79 at tt), its settled offset after trim agrees within 0.4 µV, its excursion is 0.992 to 0.997 times the transistors', the searched code lies within one code of the best of all 128 for every one of 241 input offsets from −40 mV to +40 mV, and the largest residual within the trim range is 0.225 mV. The model settles from the low rail in 426 to 451 ns against 418 to 442 ns on transistors, and from the high rail in 58 to 86 ns against 82 to 113 ns. The bench takes about 4 minutes of wall time per corner, most of it in trim_dac and the transistor calibration. doc/datasheet.md describes the model's equations and parameters.
 
 ### Controller
 
@@ -101,7 +105,7 @@ tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical para
 
 ![ninob_amp layout](doc/ninob_amp_layout.png)
 
-layout/ninob_amp.tcl draws ninob_amp with Magic and the kit's device generators into build/layout/ninob_amp.gds at build time (147.0 µm × 69.7 µm, 10,246 µm²). The input quad sits in the centre in two rows, A B B A over B A A B, so that the centroids of inp's and inm's devices and of both pairs fall on the array's centre, with a dummy at each row end and the cascodes above their drains. The tails and cascode diodes, and the mirror loads, are interdigitated with dummies. The second stage is to the right, its 51-finger sink in four rows, with the Miller capacitor's two halves beside it, and nothing but the plates is on metal 3 under them. The quad's guard ring is tied to the tails' ring in metal, not only through the substrate. In the same CI run `signoff run signoff/ninob_amp.toml` gave zero DRC errors, an LVS match, TBD_WIRE fF of extracted wiring capacitance and TBD_PM° of phase margin at the worst corner (ff_hot).
+layout/ninob_amp.tcl draws ninob_amp with Magic and the kit's device generators into build/layout/ninob_amp.gds at build time (147.0 µm × 69.7 µm, 10,246 µm²). The input quad sits in the centre in two rows, A B B A over B A A B, so that the centroids of inp's and inm's devices and of both pairs fall on the array's centre, with a dummy at each row end and the cascodes above their drains. The tails and cascode diodes, and the mirror loads, are interdigitated with dummies. The second stage is to the right, its 51-finger sink in four rows, with the Miller capacitor's two halves beside it, and nothing but the plates is on metal 3 under them. The quad's guard ring is tied to the tails' ring in metal, not only through the substrate. In the same CI run `signoff run signoff/ninob_amp.toml` gave zero DRC errors, an LVS match, 890 fF of extracted wiring capacitance (841 fF before the resizing) and 66.2° of phase margin at the worst corner (ff_hot).
 
 ### Crossings and sweeps
 
@@ -111,12 +115,16 @@ doc/sweeps.md holds `make sweeps JOBS=4` on commit f0a7abf, which took 150 min o
 
 ### Pending
 
-signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met, in CI and at the crossings, and so is every row of the project's own. The list holds the three blocks that are still schematics with estimated wire loads, whose layouts and configurations are to come (their one-row limits are already copied from the lock).
+signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met, in CI and at the crossings, and so is every row of the project's own. The list holds the three blocks that are still schematics with estimated wire loads, whose layouts and configurations are to come (their one-row limits are already copied from the lock), the planted fault that the locked corners no longer catch, and CI's time over its aim.
 
-The list as CI printed it:
+The list as it stands (CI on caba58d printed it with the CI time of the run before, 41.3 min):
 
 ```
-PENDING_LIST
+ninob_bias    not drawn yet: the bias block's layout and its configuration signoff/ninob_bias.toml, which is to include the locked one-row limits signoff/ninob_bias.limits.toml (bias start-up of the drawn block)
+ninob_latch   not drawn yet: the latch's layout and its configuration signoff/ninob_latch.toml, which is to include the locked one-row limits signoff/ninob_latch.limits.toml (typical calibration with the drawn latch)
+ninob_switch  not drawn yet: the switch network's layout and its configuration signoff/ninob_switch.toml, which is to include the locked one-row limits signoff/ninob_switch.limits.toml (typical calibration with the drawn switch network)
+ninob:faults:hold_dummy_phase   planted fault no longer caught at the locked corners: with the amplifier's higher gain hot and the strobe 0.7 us after cal rises, the hold dummy driven from the wrong phase leaves 42.3 mV of decision margin at ss_cold and 125 C (CI on 552757a), above the 40 mV bar, while at fs, 1.62 V, 125 C with high resistors and capacitors, the worst crossing, it leaves 27.6 mV against 55.0 mV without it (signoff sim amp_modes on a patched copy of 552757a); no CI row runs at that corner yet
+ci:time   CI took 42.4 min on 8 cores on caba58d (41.3 min on 552757a) against the specification's aim of 30 min; the model bench's second transistor calibration and the longer 13-cycle calibrations added most of it, and the planted fault short_msb_units alone takes 730 s
 ```
 
 ## Commands

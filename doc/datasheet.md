@@ -78,62 +78,66 @@ Until done rises, the DAC's centre unit draws one unit's current from trim_down 
 Every row of the specification, over the three sign-off corners. Typ is the nominal run at tt, and Min and Max cover every corner, temperature and mismatch sample of the row. Source says what was simulated: the model, the schematic with the amplifier extracted from its layout (capacitance only), the extracted amplifier alone, RTL, or the routed controller. The fault rows run on renamed schematic copies of the amplifier.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 65c89ac (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
+Values from CI on commit caba58d (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain into 5 pF and 20 kohm, extracted | ≥ 60 | 65.67 | 73.33 | 73.33 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Phase margin as a unity-gain buffer into the load, extracted | ≥ 55 | 66.13 | 74.38 | 84.41 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Unity-gain bandwidth into the load, extracted | ≥ 10 | 12.85 | 14.75 | 17.07 | MHz | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
-| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 41.82 | 43.65 | 45.45 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
-| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -1.882 |  | 2.883 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | schematic, amplifier extracted | met |
-| Trim range below the reset code, input-referred | ≥ 20 | 25.82 | 25.82 | 26.11 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Trim range above the reset code, input-referred | ≥ 20 | 25.3 | 25.3 | 25.61 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Largest trim step of the 127, input-referred | ≤ 0.5 | 0.413 | 0.413 | 0.423 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Open-loop DC gain into 5 pF and 20 kohm, extracted | ≥ 60 | 70.21 | 73.03 | 73.03 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Phase margin as a unity-gain buffer into the load, extracted | ≥ 55 | 66.23 | 74.45 | 84.3 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Unity-gain bandwidth into the load, extracted | ≥ 10 | 12.79 | 14.65 | 17.02 | MHz | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
+| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 41.88 | 43.73 | 45.63 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
+| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -3.754 |  | 1.815 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | schematic, amplifier extracted | met |
+| Trim range below the reset code, input-referred | ≥ 20 | 25.89 | 25.89 | 26.21 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Trim range above the reset code, input-referred | ≥ 20 | 25.34 | 25.34 | 25.66 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Largest trim step of the 127, input-referred | ≤ 0.5 | 0.414 | 0.414 | 0.424 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
 | Phase margin of the trim reference loop | ≥ 55 | 70.34 | 71.76 | 71.76 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.401 | 3.681 | 4.324 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Offset after trim, nominal typical run | ≥ -1.5, ≤ 1.5 | -0.1009 | -0.1009 | -0.1009 | mV | tt | schematic, amplifier extracted | met |
-| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.4594 |  | -0.0512 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Calibration done after reset release | ≤ 40 | 19.1 |  | 19.2 | us | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Supply current including the load current | ≤ 600 | 348.1 | 348.1 | 348.1 | uA | tt | schematic, amplifier extracted | met |
-| Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | -0.1166 | -0.1166 | -0.1166 | mV | tt | schematic | met |
-| Offset before trim, 20 mV shift on one input device | none | -9.722 | -9.722 | -9.722 | mV | tt | schematic | measured (stretch) |
-| Offset before trim, 20 mV shift on two devices of one branch | none | -19.85 | -19.85 | -19.85 | mV | tt | schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices of one branch | none | -0.2087 | -0.2087 | -0.2087 | mV | tt | schematic | measured (stretch) |
-| Offset before trim, 20 mV shift on two devices in opposite branches | none | 0.2918 | 0.2918 | 0.2918 | mV | tt | schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices in opposite branches | none | -0.1093 | -0.1093 | -0.1093 | mV | tt | schematic | measured (stretch) |
+| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.602 | 3.811 | 4.495 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Offset after trim, nominal typical run | ≥ -1.5, ≤ 1.5 | -0.1957 | -0.1957 | -0.1957 | mV | tt | schematic, amplifier extracted | met |
+| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.1835 |  | 0.1575 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
+| Calibration done after reset release | ≤ 40 | 20.2 |  | 20.2 | us | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
+| Supply current including the load current | ≤ 600 | 398 | 398 | 398 | uA | tt | schematic, amplifier extracted | met |
+| Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | -0.135 | -0.135 | -0.135 | mV | tt | schematic | met |
+| Offset before trim, 20 mV shift on one input device | none | -10.39 | -10.39 | -10.39 | mV | tt | schematic | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices of one branch | none | -20.5 | -20.5 | -20.5 | mV | tt | schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices of one branch | none | -0.1587 | -0.1587 | -0.1587 | mV | tt | schematic | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices in opposite branches | none | -0.4031 | -0.4031 | -0.4031 | mV | tt | schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices in opposite branches | none | -0.1997 | -0.1997 | -0.1997 | mV | tt | schematic | measured (stretch) |
 | Searched code against the best of all 128, on the model | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model | met |
-| Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0001 | -0.0001 | 0.0002 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (schematic, amplifier extracted) | met |
+| Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0004 | -0.0003 | 0.0004 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (schematic, amplifier extracted) | met |
 | Failures of the self-checking controller bench | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
 | Unknown controller outputs after reset | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
-| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 78 | 78 | 78 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
-| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.1295 | 0.1295 | 0.1295 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 77.55 | 77.55 | 77.55 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.139 | 0.139 | 0.139 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Routing and DRC violations of the controller | ≤ 0 | 0 | 0 | 0 |  | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
-| Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.526 | 2.526 | 2.601 | mS | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6212 | 0.7676 | 0.9552 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 47.58 |  | 84.16 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | schematic, amplifier extracted | met |
-| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.374 |  | 0.463 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 66.13 | 74.38 | 84.41 | deg | ff_hot, ss_cold, tt | extracted | met |
+| Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.478 | 2.478 | 2.558 | mS | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Smallest vds less vdsat of the amplifier's devices that are not diode-connected | ≥ 50 | 83.67 | 132.9 | 204.2 | mV | ff_hot, ss_cold, tt | schematic copy at the extracted amplifier's ports | met |
+| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6621 | 0.8064 | 1.003 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
+| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 76.99 |  | 125.1 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | schematic, amplifier extracted | met |
+| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.376 |  | 0.456 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
+| Searched code on the model less on transistors, nominal and with 12 mV on one input device | ≤ 0 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model against two transistor calibrations (schematic, amplifier extracted) | met |
+| Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.992 | 0.9921 | 0.997 |  | ff_hot, ss_cold, tt | model against amp_modes (schematic, amplifier extracted) | met |
+| Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2093 | 0.2237 | 0.2253 | mV | ff_hot, ss_cold, tt | model | met |
+| Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 66.23 | 74.45 | 84.3 | deg | ff_hot, ss_cold, tt | extracted | met |
 <!-- end of the table of results -->
 
 ## Supply current
 
-The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 18.8 µW (10.4 µA) during a calibration and 16.4 µW (9.1 µA) after done, almost all of it the clock tree, which keeps running (flow bench, flow/report.py, in CI on commit 65c89ac). With the controller the typical supply current is 357 µA after done, against the specification's 600 µA. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
+The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 12.2 µA during a calibration and 10.7 µA after done, almost all of it the clock tree, which keeps running (flow bench, flow/report.py, in CI on commit caba58d). With the controller the typical supply current is 409 µA after done, against the specification's 600 µA. The nominal calibration draws 560 µA at ff_hot and 537 µA at ff, 1.62 V, 125 °C, the most of any corner run (make sweeps and make crossings on f0a7abf), mostly in the 51-finger second-stage sink. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
 
 ## Offset before and after trim
 
-Over 30 mismatch samples at each corner (`make sweeps JOBS=8` on commit 038cfaf, schematic with the amplifier extracted):
+Over 30 mismatch samples at each corner (`make sweeps JOBS=4` on commit f0a7abf, schematic with the amplifier extracted; the statistics from scripts/plot_curves.py in `make curves JOBS=8` on the same commit):
 
 | Corner | Offset | Min (mV) | Mean (mV) | Max (mV) | Std. dev. (mV) |
 |---|---|---|---|---|---|
-| tt | before trim | −2.688 | 0.184 | 4.202 | 1.614 |
-| tt | after trim | −0.454 | −0.208 | −0.019 | 0.128 |
-| ss_cold | before trim | −2.867 | 0.171 | 4.343 | 1.732 |
-| ss_cold | after trim | −0.459 | −0.211 | −0.007 | 0.116 |
-| ff_hot | before trim | −2.428 | 0.346 | 4.278 | 1.548 |
-| ff_hot | after trim | −0.455 | −0.302 | −0.051 | 0.112 |
+| tt | before trim | −2.391 | −0.458 | 1.485 | 1.014 |
+| tt | after trim | −0.187 | 0.022 | 0.175 | 0.115 |
+| ss_cold | before trim | −2.434 | −0.359 | 1.829 | 1.089 |
+| ss_cold | after trim | −0.209 | −0.017 | 0.188 | 0.116 |
+| ff_hot | before trim | −2.885 | −1.034 | 0.781 | 0.977 |
+| ff_hot | after trim | −0.242 | −0.055 | 0.158 | 0.108 |
 
-Offset before trim is input-referred at code 64, and offset after trim is the closed-loop output's error from the reference. The search stops at the last code whose output lies below the reference, so the trimmed offset lies within one step (about 0.42 mV) below zero.
+Offset before trim is input-referred at code 64, and offset after trim is the closed-loop output's error from the reference. During the search the DAC's centre unit lowers the output by half a step, so the search ends on the code nearest the reference, and the trimmed offset lies within about half a step (0.21 mV) either side of zero.
 
 ![offset before and after trim](curves/offset_samples.png)
 
@@ -143,15 +147,15 @@ Outside CI each block's shortest bench and one nominal calibration run at the se
 
 ## Noise
 
-The output noise of the closed-loop buffer at code 64 is an estimate from `.noise` (benches/amp_noise.sp in `make curves JOBS=4` on commit 1a567e3, schematic with the amplifier extracted), because ngspice has no periodic noise analysis and the clocked calibration cannot be analysed for noise. After calibration nothing switches, so the estimate describes the buffer in use.
+The output noise of the closed-loop buffer at code 64 is an estimate from `.noise` (benches/amp_noise.sp in `make curves JOBS=8` on commit f0a7abf, schematic with the amplifier extracted), because ngspice has no periodic noise analysis and the clocked calibration cannot be analysed for noise. After calibration nothing switches, so the estimate describes the buffer in use.
 
 | Corner | Density at 100 kHz (nV/√Hz) | 1 kHz to 100 MHz (µV rms) |
 |---|---|---|
-| tt | 17.4 | 121.8 |
-| ss_cold | 15.9 | 111.0 |
-| ff_hot | 20.0 | 151.1 |
+| tt | 17.5 | 123.3 |
+| ss_cold | 16.0 | 111.7 |
+| ff_hot | 20.2 | 153.6 |
 
-At tt the nulling resistor is the largest single contributor, with about 9.5 % of the noise power in ngspice's per-device totals of the same deck. Below about 10 kHz the noise is mostly 1/f, so the integrated figure depends on its lower limit.
+At tt the nulling resistor was the largest single contributor, with about 9.5 % of the noise power in ngspice's per-device totals of the same deck on commit 1a567e3; that breakdown was not run again after the amplifier's resizing. Below about 10 kHz the noise is mostly 1/f, so the integrated figure depends on its lower limit.
 
 ![output noise density](curves/noise.png)
 
@@ -173,15 +177,15 @@ model/ninob_model.sv is a real-number SystemVerilog model of the buffer, DAC, sw
 
 In normal mode the model is a two-pole loop whose integrator (the Miller capacitor's charge) is slew limited. With cal high the first-stage node moves towards its gain times the remaining offset with its own pole and clamps, and the output follows through the second stage into its rails while the Miller capacitor holds its charge. When the loop closes, the first-stage node takes about 0.65 of the held step at once, as on transistors, and the rest returns through the slew-limited integrator, so the output's return from a rail is limited by the slew rate. When the output leaves the low rail, the second stage's sink comes out of triode and kicks nbias, which the bias block restores in about 120 ns; the model carries this as an offset tail. The latch decides on vout against vref at the strobe, and holds its last decision when the difference is below the resolving threshold measured on ninob_latch (0.5 to 2.6 µV after a high decision, below 1 nV after a low one). While done is low the DAC's centre unit lowers the output by centre_step, half a step.
 
-The model bench's figures at the three corners (CI on commit 65c89ac), against the transistors of the same run:
+The model bench's figures at the three corners (CI on commit caba58d), against the transistors of the same run. The second calibration runs a copy with a 12 mV threshold shift on one input device, and the model takes its input offset at the code where the transistors ended.
 
-| Corner | Searched code, model | Searched code, transistors | Offset after trim, model (mV) | Offset after trim, transistors (mV) | Largest code distance | Settling from the low rail, model / transistors (ns) | Settling from the high rail, model / transistors (ns) |
-|---|---|---|---|---|---|---|---|
-| tt | 63 | 63 | −0.1010 | −0.1009 | 1 | 365 / 363 | 50 / 95 |
-| ss_cold | 63 | 63 | −0.1180 | −0.1180 | 1 | 356 / 367 | 56 / 102 |
-| ff_hot | 62 | 62 | −0.3488 | −0.3490 | 1 | 353 / 348 | 78 / 118 |
+| Corner | Code, model / transistors | Code with 12 mV, model / transistors | Offset after trim, model / transistors (mV) | Excursion at ±0.1 LSB, model / amp_modes (mV) | Largest code distance | Largest residual (mV) | Settling from the low rail, model / transistors (ns) | Settling from the high rail, model / transistors (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 64 / 64 | 79 / 79 | −0.196 / −0.1957 | 97.6 / 98.4 | 1 | 0.224 | 443 / 435 | 58 / 84 |
+| ss_cold | 64 / 64 | 79 / 79 | −0.110 / −0.1104 | 93.4 / 93.6 | 1 | 0.209 | 451 / 442 | 86 / 82 |
+| ff_hot | 66 / 66 | 81 / 81 | +0.054 / +0.0544 | 85.6 / 86.3 | 1 | 0.225 | 426 / 418 | 74 / 113 |
 
-The largest code distance is taken over 241 input offsets from −40 mV to +40 mV, which covers the trim range of about ±26 mV and beyond it on both sides. The search ends on the last code whose output lies below the reference, which is one code from the code nearest zero for some offsets, so a distance of one is the search's own resolution. With four units missing from the most significant bit (the planted fault tests/faults/short_msb_units.patch, which CI runs on a patched copy) the distance is 4 to 5 codes at the three corners, while the model still agrees with the transistors, because both see the same faulty DAC.
+The largest code distance and the largest residual are taken over 241 input offsets from −40 mV to +40 mV, which covers the trim range of about ±26 mV and beyond it on both sides; the residual counts the offsets within the trim range, and the best code is the one with the smallest |input offset + DAC offset| in the trim_dac table. A distance of one is the search's own resolution, since an offset near the middle of two codes may end on either. The latch's resolving threshold from model/decks/latch.sp is 0.5 to 2.6 µV after a high decision and 1 pV after a low one at the three corners. With four units missing from the most significant bit (the planted fault tests/faults/short_msb_units.patch, which CI runs on a patched copy) the model's search misses the best code by more than one, while the model still agrees with the transistors, because both see the same faulty DAC.
 
 `make model` runs the model alone at the typical parameters in tests/cases/model_tt in a few seconds. `make model-parameters` rewrites those files from the model bench at tt.
 
@@ -195,7 +199,7 @@ The largest code distance is taken over 241 input offsets from −40 mV to +40 m
 
 ![ninob_amp layout](ninob_amp_layout.png)
 
-The curves are made by `make curves` (doc/curves.mk and scripts/plot_curves.py) with `JOBS=4` on commit 1a567e3 (the uncommitted changes then were to documents and scripts/write_datasheet.py only). The loop gain comes from benches/amp_ac.sp and the offset against code from benches/trim_dac.sp at the three sign-off corners, the histograms from the runs of `make sweeps`, and the calibration from the model bench at tt.
+The curves are made by `make curves` (doc/curves.mk and scripts/plot_curves.py) with `JOBS=8` on commit f0a7abf, after `make sweeps` on the same commit, which took 10.5 min of wall time on 8 cores. The loop gain comes from benches/amp_ac.sp and the offset against code from benches/trim_dac.sp at the three sign-off corners, the histograms from the runs of `make sweeps`, and the calibration from the model bench at tt.
 
 ## Layout
 
