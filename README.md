@@ -33,14 +33,15 @@ The buffer is verified in three views. The transistors run in ngspice with the c
                                                │ model_params.txt, dac_offsets.txt
                                                ▼
  model/ninob_model.sv + rtl/ninob_cal.sv ─► tb/ninob_search_tb.sv (Verilator): code_distance,
-                                            agreement with one transistor calibration
+                                            residual, codes of two transistor calibrations,
+                                            excursion against amp_modes
  rtl/ninob_cal.sv ─► tb/ninob_cal_reset_tb.sv (Icarus, four-state): unknown_outputs
  rtl/ninob_cal.sv ─► flow/ (OpenROAD-flow-scripts, sky130hd): slack at slow and fast, DRC, power
 ```
 
 ## Results
 
-The table holds every row of signoff/ninob.toml and signoff/ninob_amp.toml as `signoff run` gave it in `.ci/run` on a clean clone. Source says what each figure was simulated on. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads (schematic, amplifier extracted). The fault benches use renamed schematic copies of the amplifier. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with one transistor calibration. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The eight rows before the last are the project's own review rows, and the last is the drawn amplifier's own configuration.
+The table holds every row of signoff/ninob.toml and signoff/ninob_amp.toml as `signoff run` gave it in `.ci/run` on a clean clone. Source says what each figure was simulated on. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads (schematic, amplifier extracted). The fault benches use renamed schematic copies of the amplifier. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with two transistor calibrations (the nominal circuit and a copy with 12 mV on one input device) and with amp_modes' excursion at the strobe. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The eight rows before the last are the project's own review rows, and the last is the drawn amplifier's own configuration.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
 Values from CI on commit caba58d (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
