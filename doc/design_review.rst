@@ -186,7 +186,7 @@ The fourth review ran the landed circuit outside CI at every combination of the 
      - Gain at fs, 1.62 V, 125 °C: 59.96 dB against the 60 dB row, A1 32.7 dB. The mirror load's output device sits at the driver's source-gate voltage, which falls to about 0.35 V where the pfets are fast and hot, so the load works at its knee.
      - serious
      - The driver narrowed to w = 176 µm (its source-gate voltage rises without more gate capacitance), the load at a lower density (w = 80 µm, l = 2 µm), and the sink widened to 51 fingers to give gm2 back. The drawn amplifier was redrawn (147.0 µm × 69.7 µm).
-     - amp_ac dc_gain_db at the 40 combinations in doc/crossings.md, and the open_loop_gain row at the sign-off corners.
+     - amp_ac dc_gain_db at the 40 combinations in doc/crossings.md, and the dc_gain row at the sign-off corners.
      - Met at all 40 combinations: 66.1 dB worst, at fs, 1.62 V, 125 °C with high passives, against 59.96 dB before (extracted amplifier). Over the same runs the phase margin is 64.9° or more, the bandwidth 11.0 MHz or more and gm2 1.96 mS or more. The wider sink raised the nominal supply current at ff_hot to 560 µA (make sweeps), within the 600 µA limit. In CI the gain is 70.2 dB at ff_hot (65.7 dB on 65c89ac), with A1 at 42.1 dB there (37.3 dB before), and the drawn amplifier passes DRC and LVS.
    * - 22
      - Decision margin at ff, 1.98 V, 125 °C with high passives: 36.1 mV against the project's 40 mV. High passives cut the bias current from 7.1 to 5.1 µA, so gm1 falls and τ1 grows to 0.36 µs.
