@@ -143,7 +143,8 @@ echo "a2_db = $&a2_db"
 wrdata loop_gain.txt loop_db loop_deg
 
 * closed-loop small step
-tran 1n 6u
+* steps up to 10 ns, since nothing moves for the first 3 us and the step settles in about 100 ns
+tran 1n 6u 0 10n
 meas tran out_before avg v(out) from=2.5u to=3u
 meas tran out_after avg v(out) from=5.5u to=6u
 meas tran out_peak max v(out) from=3u to=5u

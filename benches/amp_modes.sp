@@ -104,9 +104,9 @@ alter @vinject[acmag] = 0
 alter @vcal[dc] = 0
 
 * decision trials, each from the closed-loop operating point
-* settle time is 1000 us when the error never reaches 40 mV within the run
+* each trial ends 0.1 us after the strobe. settle time is 1000 us when the error never reaches 40 mV by then
 alter @vinject[dc] = $up_value
-tran 1n 2.4u 0 2n
+tran 1n 1.2u 0 2n
 let half = $supply_value / 2
 meas tran cal_rise when v(calb)=$&half rise=1
 let strobe_time = cal_rise + 0.7u
@@ -130,7 +130,7 @@ echo "settle_up_us = $&settle_up_us"
 set decision_up_value = "$&decision_up_mv"
 
 alter @vinject[dc] = $down_value
-tran 1n 2.4u 0 2n
+tran 1n 1.2u 0 2n
 let half = $supply_value / 2
 meas tran cal_rise when v(calb)=$&half rise=1
 let strobe_time = cal_rise + 0.7u

@@ -1,4 +1,4 @@
-ninob_dac trim transfer of the closed-loop buffer, operating point at each of the 128 codes
+ninob_dac trim transfer of the closed-loop buffer, settled output at each of the 128 codes
 vdd vdd 0 {vdd}
 
 * reference through 1 kohm
@@ -17,15 +17,15 @@ xlatch vdd 0 out vref 0 q ninob_latch
 rload out 0 20k
 cload out 0 5p
 
-* trim bits from the code, 0 or {vdd} at each point of the sweep below
-vcode code 0 dc 64
-bt0 t0 0 v={vdd}*(floor((v(code)+0.5)/1)-2*floor((v(code)+0.5)/2))
-bt1 t1 0 v={vdd}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
-bt2 t2 0 v={vdd}*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
-bt3 t3 0 v={vdd}*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
-bt4 t4 0 v={vdd}*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
-bt5 t5 0 v={vdd}*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))
-bt6 t6 0 v={vdd}*(floor((v(code)+0.5)/64)-2*floor((v(code)+0.5)/128))
+* trim bits as a staircase of the 128 codes, code k held from k to k + 1 s with 0.1 s edges
+* the dc values set code 64 for the operating points below
+vt0 t0 0 dc 0 pulse(0 {vdd} 0.95 0.1 0.1 0.9 2)
+vt1 t1 0 dc 0 pulse(0 {vdd} 1.95 0.1 0.1 1.9 4)
+vt2 t2 0 dc 0 pulse(0 {vdd} 3.95 0.1 0.1 3.9 8)
+vt3 t3 0 dc 0 pulse(0 {vdd} 7.95 0.1 0.1 7.9 16)
+vt4 t4 0 dc 0 pulse(0 {vdd} 15.95 0.1 0.1 15.9 32)
+vt5 t5 0 dc 0 pulse(0 {vdd} 31.95 0.1 0.1 31.9 64)
+vt6 t6 0 dc {vdd} pulse(0 {vdd} 63.95 0.1 0.1 63.9 128)
 
 .control
 save v(vdd) v(out) v(xdac.gate) v(trim_up) v(trim_down)
@@ -62,16 +62,20 @@ let centre_step_mv = (v(out) - $vout_64_value) * 1e3
 echo "centre_step_mv = $&centre_step_mv"
 alter @vdone[dc] = $supply_value
 
-* one operating point per code, each from the last
-dc vcode 0 127 1
-set sweep = $curplot
+* one point per code, each from the last
+* a dc sweep of the code fell back to a whole gmin-stepping operating point at every code.
+* steps of 1 s are far longer than any time constant here, so with gear each code's point is
+* its operating point, reached from the last in a few newton iterations.
+option method=gear
+tran 0.1 128 0 1
 
-* one line per code, the post script reads the file from the run folder
+* one line per code, 50 ms before the next edge starts, from the run on a 0.1 s grid.
+* the post script reads the file from the run folder
+linearize v(out)
 echo "# code vout_v" > trim_codes.txt
-setplot const
 let code = 0
 while code < 128
-  let value = {$sweep}.v(out)[code]
+  let value = v(out)[10 * code + 9]
   echo "$&code $&value" >> trim_codes.txt
   let code = code + 1
 end

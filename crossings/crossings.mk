@@ -11,7 +11,7 @@ CROSSINGS_TABLES := $(PYTHON) crossings/write_tables.py --config $(GRID_CONFIG)
 
 LOCKED_CORNERS := tt ss_cold ff_hot
 CROSSING_CORNERS := ss_hot ff_hot_low_supply ff_cold tt_rc_high tt_rc_low ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := bias_start amp_ac amp_modes trim_ref trim_dac calibrate
+CROSSING_BENCHES := bias_start amp_ac amp_modes cal_edge trim_ref trim_dac calibrate
 STARTUP_BENCHES := bias_start_slow bias_start_zero
 TRIM_CODES := 0 127
 GRID_PROCESSES := ss tt ff sf fs
@@ -48,13 +48,14 @@ $(foreach corner,$(LOCKED_CORNERS) $(CROSSING_CORNERS),\
     $(eval RUN_ARGS_crossings/$(corner)/amp_ac_code_$(code) := amp_ac --corner $(corner) --at code=$(code) --samples 0 -j 1)\
     $(eval CROSSING_RUNS += crossings/$(corner)/amp_ac_code_$(code))))
 
-# amp_ac and amp_modes at every combination of the extremes, amp_modes at the corner's own temperature
+# amp_ac, amp_modes and cal_edge at every combination of the extremes, the last two at the corner's own temperature
 $(foreach process,$(GRID_PROCESSES),$(foreach supply,$(GRID_SUPPLIES),$(foreach temperature,$(GRID_TEMPERATURES),\
   $(foreach passives,$(GRID_PASSIVES),\
     $(eval GRID_CORNER := $(process)_$(supply)_$(firstword $(subst =, ,$(temperature)))_rc_$(passives))\
     $(eval RUN_ARGS_crossings/$(GRID_CORNER)/amp_ac := amp_ac --corner $(GRID_CORNER) --samples 0 -j 1)\
     $(eval RUN_ARGS_crossings/$(GRID_CORNER)/amp_modes := amp_modes --corner $(GRID_CORNER) --at temp=$(lastword $(subst =, ,$(temperature))) --samples 0 -j 1)\
-    $(eval CROSSING_RUNS += crossings/$(GRID_CORNER)/amp_ac crossings/$(GRID_CORNER)/amp_modes)))))
+    $(eval RUN_ARGS_crossings/$(GRID_CORNER)/cal_edge := cal_edge --corner $(GRID_CORNER) --at temp=$(lastword $(subst =, ,$(temperature))) --samples 0 -j 1)\
+    $(eval CROSSING_RUNS += crossings/$(GRID_CORNER)/amp_ac crossings/$(GRID_CORNER)/amp_modes crossings/$(GRID_CORNER)/cal_edge)))))
 
 # mismatch sweeps, all cores for each call
 $(foreach corner,$(SWEEP_TRIM_CORNERS),\

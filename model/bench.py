@@ -11,6 +11,9 @@ Figures and the simulations that make them:
   agreement_mv        model_offset_after_trim_mv less the transistors' offset_after_trim_mv
   code_difference     the larger of the two calibrations' differences in code, model against transistors
   decision_ratio      model_decision_min_mv over amp_modes' decision_min_mv
+
+With --blocks, the bench runs the block simulations and the model alone, and prints the model's
+figures and decision_ratio without either transistor calibration.
 """
 
 import concurrent.futures
@@ -123,25 +126,50 @@ def build_model(out):
     return binary
 
 
+# offset None leaves out the model's calibration of the shifted circuit
 def run_model(binary, out, offset):
-    done = subprocess.run([str(binary), f"+model_params={out / 'model_params.txt'}",
-                           f"+dac_offsets={out / 'dac_offsets.txt'}", f"+vdd={os.environ.get('SIGNOFF_VDD', '1.8')}",
-                           f"+wave={out / 'calibration_model.txt'}", f"+shift_offset={offset:.9e}"],
-                          cwd=out, capture_output=True, text=True)
+    arguments = [str(binary), f"+model_params={out / 'model_params.txt'}", f"+dac_offsets={out / 'dac_offsets.txt'}",
+                 f"+vdd={os.environ.get('SIGNOFF_VDD', '1.8')}", f"+wave={out / 'calibration_model.txt'}"]
+    if offset is not None:
+        arguments.append(f"+shift_offset={offset:.9e}")
+    done = subprocess.run(arguments, cwd=out, capture_output=True, text=True)
     (out / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         fail("the model bench stopped")
     figures = characterise.parse(done.stdout)
-    for name in ["code_distance", "residual_max_mv", "model_offset_after_trim_mv", "model_code", "model_shift_code",
-                 "model_decision_min_mv", "failures"]:
+    names = ["code_distance", "residual_max_mv", "model_offset_after_trim_mv", "model_code", "model_decision_min_mv",
+             "failures"] + ["model_shift_code"] * (offset is not None)
+    for name in names:
         if name not in figures:
             fail(f"the model bench printed no {name}")
     return figures
 
 
+def blocks_alone(out):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        binary = pool.submit(build_model, out)
+        blocks = characterise_blocks(out)
+        print(blocks, end="", flush=True)
+        binary = binary.result()
+    model = run_model(binary, out, None)
+    for name, value in model.items():
+        print(f"{name} = {value:g}")
+    try:
+        ratio = decision_ratio(model["model_decision_min_mv"], characterise.parse(blocks)["decision_min_mv"])
+    except (KeyError, ValueError) as error:
+        fail(f"model against amp_modes: {error}")
+    print(f"decision_ratio = {ratio:.4f}")
+
+
 def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--blocks"]):
+        sys.exit("usage: bench.py [--blocks]")
     out = pathlib.Path(characterise.environment("SIGNOFF_DIR")).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    if arguments:
+        blocks_alone(out)
+        return
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         transistors = pool.submit(calibrate_transistors, out)

@@ -26,6 +26,7 @@ ROW_SOURCES = {
     "model_code_agreement": "model against two transistor calibrations (schematic, amplifier extracted)",
     "model_decision_agreement": "model against amp_modes (schematic, amplifier extracted)",
     "model_residual": "model",
+    "model_sweep_search": "model, from block runs alone",
     "amplifier_headroom": "schematic copy at the extracted amplifier's ports",
 }
 SOURCES = {

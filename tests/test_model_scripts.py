@@ -112,6 +112,42 @@ def test_decision_ratio_refuses_a_broken_input(model, transistors):
         bench.decision_ratio(model, transistors)
 
 
+MODEL_FIGURES = ["code_distance = 1", "residual_max_mv = 0.21", "model_offset_after_trim_mv = -0.196", "model_code = 64",
+                 "model_decision_min_mv = 97.6", "failures = 0"]
+
+
+# a stand-in for the Verilator binary, which writes its arguments and prints the given lines
+def fake_model(tmp_path, lines):
+    binary = tmp_path / "Vfake"
+    printed = "\n".join(lines)
+    binary.write_text(f"#!/bin/sh\necho \"$@\" > arguments.txt\ncat <<'END'\n{printed}\nEND\n")
+    binary.chmod(0o755)
+    return binary
+
+
+def test_model_without_a_shift_gets_no_shift_offset(tmp_path):
+    figures = bench.run_model(fake_model(tmp_path, MODEL_FIGURES), tmp_path, None)
+    assert figures["model_code"] == 64
+    assert "shift_offset" not in (tmp_path / "arguments.txt").read_text()
+
+
+def test_model_with_a_shift_gets_its_offset(tmp_path):
+    lines = MODEL_FIGURES + ["model_shift_code = 79"]
+    figures = bench.run_model(fake_model(tmp_path, lines), tmp_path, -6.3e-3)
+    assert figures["model_shift_code"] == 79
+    assert "+shift_offset=-6.300000000e-03" in (tmp_path / "arguments.txt").read_text()
+
+
+def test_model_with_a_shift_needs_its_code(tmp_path):
+    with pytest.raises(SystemExit):
+        bench.run_model(fake_model(tmp_path, MODEL_FIGURES), tmp_path, -6.3e-3)
+
+
+def test_model_needs_every_figure(tmp_path):
+    with pytest.raises(SystemExit):
+        bench.run_model(fake_model(tmp_path, MODEL_FIGURES[1:]), tmp_path, None)
+
+
 def block_figures():
     return {
         "amp_ac": {"dc_gain_db": 73.3, "phase_margin_deg": 74.4, "ugb_mhz": 14.7},

@@ -57,7 +57,7 @@ foreach code 0 127
   let runs = runs + 1
 
   * 2.5 us of closed loop after the cal fall
-  tran 0.5n 3.65u 0 1n
+  tran 0.5n 3.65u 0 2n
   meas tran supply find v(vdd) at=0.1u
   let half = supply / 2
   meas tran cal_fall when v(calb)=$&half fall=1

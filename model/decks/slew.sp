@@ -30,7 +30,7 @@ cw_cal calb 0 20f
 
 .control
 save v(out)
-tran 0.5n 5u 0 1n
+tran 0.5n 5u 0 2n
 wrdata slew_out.txt v(out)
 
 * mean slope from 20 to 80 % of each edge
