@@ -17,7 +17,7 @@ xbias vdd 0 pbias nbias ninob_bias
 xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd 0 trim_up trim_down ninob_dac
 
 * amplifier and switch network
-* vinject nulls the closed-loop error at the vref node, so the edge alone moves the floating plate
+* vinject holds the input on the latch's threshold, so that only the edge moves the output while cal is high
 vinject inp vref dc 0
 xamp vdd 0 inp inm out ccout trim_up trim_down nbias ninob_amp
 xswitch vdd 0 calb vref out inm ccout ninob_switch

@@ -21,6 +21,7 @@ abridgeout [dt6 dt5 dt4 dt3 dt2 dt1 dt0 dcal dstrobe dfin] [t6 t5 t4 t3 t2 t1 t0
 
 * reltol 2e-3 cut the run from 127 s to 87 s of one core at tt and moved no printed figure beyond its last digit
 .options reltol=2e-3
+* steps of up to 50 ns between clock edges moved no printed figure
 .tran 10n 26.5u 0 50n
 .control
 save v(vdd) v(vout) v(done) v(cal) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) i(vsup)

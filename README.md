@@ -41,10 +41,10 @@ The buffer is verified in three views. The transistors run in ngspice with the c
 
 ## Results
 
-The table holds every row of signoff/ninob.toml and signoff/ninob_amp.toml as `signoff run` gave it in `.ci/run` on a clean clone. Source says what each figure was simulated on. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads (schematic, amplifier extracted). The fault benches use renamed schematic copies of the amplifier. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with two transistor calibrations (the nominal circuit and a copy with 12 mV on one input device) and with amp_modes' excursion at the strobe. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The eight rows before the last are the project's own review rows, and the last is the drawn amplifier's own configuration.
+The table holds every row of signoff/ninob.toml and signoff/ninob_amp.toml as `signoff run` gave it in `.ci/run` on a clean clone. Source says what each figure was simulated on. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads (schematic, amplifier extracted). The fault benches use renamed schematic copies of the amplifier. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with two transistor calibrations (the nominal circuit and a copy with 12 mV on one input device) and with amp_modes' excursion at the strobe. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The ten rows before the last are the project's own review rows, and the last is the drawn amplifier's own configuration.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit caba58d (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
+Values from CI on commit 9e05d91 (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Values from CI on commit caba58d (`.ci/run` on a clean clone, `signoff run signo
 | Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | -0.135 | -0.135 | -0.135 | mV | tt | schematic | met |
 | Offset before trim, 20 mV shift on one input device | none | -10.39 | -10.39 | -10.39 | mV | tt | schematic | measured (stretch) |
 | Offset before trim, 20 mV shift on two devices of one branch | none | -20.5 | -20.5 | -20.5 | mV | tt | schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices of one branch | none | -0.1587 | -0.1587 | -0.1587 | mV | tt | schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices of one branch | none | -0.1588 | -0.1588 | -0.1588 | mV | tt | schematic | measured (stretch) |
 | Offset before trim, 20 mV shift on two devices in opposite branches | none | -0.4031 | -0.4031 | -0.4031 | mV | tt | schematic | measured (stretch) |
 | Offset after trim, 20 mV shift on two devices in opposite branches | none | -0.1997 | -0.1997 | -0.1997 | mV | tt | schematic | measured (stretch) |
 | Searched code against the best of all 128, on the model | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model | met |
@@ -82,6 +82,8 @@ Values from CI on commit caba58d (`.ci/run` on a clean clone, `signoff run signo
 | Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.376 |  | 0.456 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
 | Searched code on the model less on transistors, nominal and with 12 mV on one input device | ≤ 0 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model against two transistor calibrations (schematic, amplifier extracted) | met |
 | Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.992 | 0.9921 | 0.997 |  | ff_hot, ss_cold, tt | model against amp_modes (schematic, amplifier extracted) | met |
+| Searched code against the best of all 128, on the model from block runs alone | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
+| Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | 0.1778 |  | 3.071 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | schematic, amplifier extracted | met |
 | Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2093 | 0.2237 | 0.2253 | mV | ff_hot, ss_cold, tt | model | met |
 | Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 66.23 | 74.45 | 84.3 | deg | ff_hot, ss_cold, tt | extracted | met |
 <!-- end of the table of results -->
@@ -90,13 +92,38 @@ At the typical corner the nominal calibration ends at code 64 and 20.20 µs afte
 
 The supply current row, 398 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 12.2 µA during a calibration and 10.7 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in the same CI run). With it the typical supply current after done is 409 µA, against the specification's 600 µA. The 51-finger sink of the second stage raised the nominal figure at ff_hot to 560 µA (make sweeps, below).
 
-Three of the four planted faults are caught in the same run, on a patched copy: crossed_gate_straps (the quad's gate straps crossed in the layout) fails LVS in signoff/ninob_amp.toml, short_msb_units (four units missing from the DAC's most significant bit) gives a code distance of 4 on the model at every corner, and short_closed_count (the closed phase of each decision one cycle short) gives 5730 failures in the controller bench. hold_dummy_phase (the hold gate's dummy driven from the wrong phase) is no longer caught: since the amplifier's gain was raised hot and the strobe moved to 0.7 µs after cal rises, the patched copy keeps 42.3 mV or more of decision margin at the locked corners, above the 40 mV bar. At fs, 1.62 V, 125 °C with high passives, the worst crossing, it leaves 27.6 mV against 55.0 mV without it (signoff sim on a patched copy, outside CI), so the slip still matters, but no CI row runs at that corner. The fault stays in the configuration as a listed miss in signoff/pending (doc/design_review.rst, finding 33).
+Four of the five planted fault entries are caught in the same run, each on a patched copy: crossed_gate_straps (the quad's gate straps crossed in the layout) fails LVS in signoff/ninob_amp.toml, short_msb_units (four units missing from the DAC's most significant bit) gives a code distance of 4 at every corner on model_sweep, the model from block runs alone, short_closed_count (the closed phase of each decision one cycle short) gives 5730 failures in the controller bench, and hold_dummy_phase_edge (the hold gate's dummy driven from the wrong phase) fails cal_edge_charge at every corner and at both temperatures, with −11.7 to −34.8 mV at the strobe against 0.2 to 3.1 mV without it. The same patch under the entry hold_dummy_phase is not caught by the decision margin. Since the amplifier's gain was raised hot and the strobe moved to 0.7 µs after cal rises, the patched copy keeps 42.3 mV or more of margin at the locked corners, above the 40 mV bar, so that entry stays as a listed miss in signoff/pending (doc/design_review.rst, finding 33).
 
-signoff/ninob_amp.toml ended in SIGNOFF PASS and signoff/ninob.toml in SIGNOFF OPEN, whose one open item is the fault above; every row of both passed. The whole of CI on that commit took 42 min 26 s of wall time on 8 cores, over the specification's aim of 30 minutes (28 min 49 s on 65c89ac): the sign-off rows of signoff/ninob.toml took 1627 s, with the model bench's second transistor calibration and the 13-cycle decisions, and its three faults 731 s, set by short_msb_units (730 s). It stands in the pending list.
+cal_edge runs the switch network at the cal edge with the amplifier, the DAC at code 64 and the loads, with the input on the latch's threshold. It prints the step that the hold gate's turn-off leaves across the Miller capacitor and the output error at the strobe that the edge alone leaves, which the row cal_edge_charge holds within ±10 mV. That bar is two thirds of the 15 mV that the worst crossing leaves above the 40 mV decision budget, and the derivation is in doc/design_review.rst.
+
+signoff/ninob_amp.toml ended in SIGNOFF PASS and signoff/ninob.toml in SIGNOFF OPEN, whose one open item is the listed miss above; every row of both passed. `.ci/run` on a clean clone of 9e05d91, timed with `/usr/bin/time -v` with nothing else running, took 21 min 59 s of wall time and 8,763 s of user time (146 core-minutes) on 8 cores, within the specification's aim of 30 minutes, against 55 min 43 s and 22,766 s for e6d472d. The sign-off rows of signoff/ninob.toml took 1027 s and its faults 198 s. The commits after 9e05d91 change only documents, comments in two decks and the pending list.
+
+Each bench's core time in that run is the CPU time of its processes, read from /proc every half second while it ran: its ngspice runs and, for the command benches, the script, Verilator and the simulations that it starts.
+
+| Bench | Runs | ngspice runs | Core time (s) |
+|---|---|---|---|
+| calibrate | 16 | 16 | 3143 |
+| model | 3 | 27 | 1808 |
+| trim_dac | 18 | 18 | 1013 |
+| model_sweep | 3 | 21 | 690 |
+| fault_one, fault_same, fault_opposite | 3 | 3 | 500 |
+| amp_offset | 90 | 90 | 235 |
+| amp_modes | 6 | 6 | 171 |
+| bias_start | 3 | 3 | 131 |
+| cal_edge | 6 | 6 | 86 |
+| amp_ac | 3 | 3 | 50 |
+| trim_ref, amp_psrr | 6 | 6 | 25 |
+| logic | 1 | 0 | 10 |
+| faults: short_msb_units (model_sweep) | 3 | 21 | 565 |
+| faults: hold_dummy_phase (amp_modes) | 6 | 6 | 154 |
+| faults: hold_dummy_phase_edge (cal_edge) | 6 | 6 | 83 |
+| faults: short_closed_count (logic) | 1 | 0 | 10 |
+| signoff/ninob_amp.toml: amp_ac, extraction, DRC, LVS and its fault | 3 | 3 | 52 |
+| build and tests: controller flow, d_cosim library, layout, pytest | | 1 | 78 |
 
 ### Model
 
-model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch network and the latch under the unchanged controller RTL. The model bench (model/bench.py) simulates the blocks at each corner (model/characterise.py: amp_ac and amp_modes for the loop and the two stages with cal high, trim_dac for the 128 codes, and the decks slew, clamps and settle in model/decks), writes the parameters, builds the model with Verilator and runs one calibration of the whole circuit on transistors. The model bench also runs a second transistor calibration, of a copy with 12 mV on one input device, and the model must end on the transistors' code in both (model_code_agreement). The model's latch holds its last decision below a resolving threshold measured on ninob_latch (model/decks/latch.sp), and the model's output excursion at ±0.1 LSB is held within 0.8 to 1.25 times amp_modes' at the same corner (model_decision_agreement). In CI on caba58d the model ends on the transistors' code in both calibrations at every corner (64 and 79 at tt), its settled offset after trim agrees within 0.4 µV, its excursion is 0.992 to 0.997 times the transistors', the searched code lies within one code of the best of all 128 for every one of 241 input offsets from −40 mV to +40 mV, and the largest residual within the trim range is 0.225 mV. The model settles from the low rail in 426 to 451 ns against 418 to 442 ns on transistors, and from the high rail in 58 to 86 ns against 82 to 113 ns. The bench takes about 4 minutes of wall time per corner, most of it in trim_dac and the transistor calibration. doc/datasheet.md describes the model's equations and parameters.
+model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch network and the latch under the unchanged controller RTL. The model bench (model/bench.py) simulates the blocks at each corner (model/characterise.py: amp_ac and amp_modes for the loop and the two stages with cal high, trim_dac for the 128 codes, and the decks slew, clamps and settle in model/decks), writes the parameters, builds the model with Verilator and runs one calibration of the whole circuit on transistors. The model bench also runs a second transistor calibration, of a copy with 12 mV on one input device, and the model must end on the transistors' code in both (model_code_agreement). The model's latch holds its last decision below a resolving threshold measured on ninob_latch (model/decks/latch.sp), and the model's output excursion at ±0.1 LSB is held within 0.8 to 1.25 times amp_modes' at the same corner (model_decision_agreement). In CI on 9e05d91 the model ends on the transistors' code in both calibrations at every corner (64 and 79 at tt), its settled offset after trim agrees within 0.4 µV, its excursion is 0.992 to 0.997 times the transistors', the searched code lies within one code of the best of all 128 for every one of 241 input offsets from −40 mV to +40 mV, and the largest residual within the trim range is 0.225 mV. The model settles from the low rail in 426 to 453 ns against 418 to 441 ns on transistors, and from the high rail in 58 to 86 ns against 82 to 111 ns. The bench took 5.4 to 6.8 minutes of wall time per corner in that run, most of it in the two transistor calibrations. A second bench, model_sweep (model/bench.py --blocks), runs the block simulations and the model without the transistor calibrations, in 2.1 to 2.6 minutes per corner, and its row model_sweep_search holds the searched code within one of the best as model_search does; the planted DAC fault is aimed at it, so that the faults stage runs no calibration. doc/datasheet.md describes the model's equations and parameters.
 
 ### Controller
 
@@ -110,22 +137,22 @@ layout/ninob_amp.tcl draws ninob_amp with Magic and the kit's device generators 
 
 ### Crossings and sweeps
 
-doc/crossings.md holds `make crossings JOBS=4` on commit f0a7abf (the one uncommitted change then was to the Locked column of crossings/write_tables.py), 162 signoff sim runs. Every row is met at the seven crossing corners (ss at 1.62 V and 125 °C, ff at 1.62 V and 125 °C, ff at 1.98 V and −40 °C, tt with high and with low passives, ss_cold with low passives and ff_hot with high passives) and, for amp_ac and amp_modes, at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high). The worst figures are 66.1 dB of gain and 55.0 mV of decision margin (both at fs, 1.62 V, 125 °C with high passives), 64.9° of phase margin (fs, 1.98 V, 125 °C with low passives), 10.97 MHz of bandwidth (ss hot, code 0), 1.96 mS of gm2, 69.6 mV of headroom (ss_cold, code 0), 65.9° in the trim reference loop and a 0.436 mV step (ss_cold with low passives), 24.6 mV of trim range, a bias start of 4.32 µs from the 5 µs ramp and 0.99 µs from pbias at vdd and nbias at 0 (ss_cold), a start already settled when a 1 ms ramp reaches 1.62 V, and a nominal calibration within −0.20 to +0.05 mV drawing up to 537 µA (ff at 1.62 V, 125 °C).
+doc/crossings.md holds `make crossings JOBS=4` on commit f0a7abf (the one uncommitted change then was to the Locked column of crossings/write_tables.py), 162 signoff sim runs. Every row is met at the seven crossing corners (ss at 1.62 V and 125 °C, ff at 1.62 V and 125 °C, ff at 1.98 V and −40 °C, tt with high and with low passives, ss_cold with low passives and ff_hot with high passives) and, for amp_ac and amp_modes, at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high). cal_edge came later, and `make crossings` now runs it at the 40 combinations too. The worst figures are 66.1 dB of gain and 55.0 mV of decision margin (both at fs, 1.62 V, 125 °C with high passives), 64.9° of phase margin (fs, 1.98 V, 125 °C with low passives), 10.97 MHz of bandwidth (ss hot, code 0), 1.96 mS of gm2, 69.6 mV of headroom (ss_cold, code 0), 65.9° in the trim reference loop and a 0.436 mV step (ss_cold with low passives), 24.6 mV of trim range, a bias start of 4.32 µs from the 5 µs ramp and 0.99 µs from pbias at vdd and nbias at 0 (ss_cold), a start already settled when a 1 ms ramp reaches 1.62 V, and a nominal calibration within −0.20 to +0.05 mV drawing up to 537 µA (ff at 1.62 V, 125 °C).
 
 doc/sweeps.md holds `make sweeps JOBS=4` on commit f0a7abf, which took 150 min of wall time on 4 cores, with `make crossings JOBS=4` (60 min) beside it for its first hour. Every row is met over 30 mismatch samples. The largest trim step is 0.475 mV at ss_cold and 0.443 mV at ff_hot, with at least 22.1 mV of trim range either way. With the DAC's centre unit the offset after trim lies within −0.242 to +0.188 mV over the 90 calibrations at tt, ss_cold and ff_hot, about half of the worst before it (−0.459 mV, all below zero, make sweeps on 038cfaf); its spread at each corner, 0.36 to 0.40 mV, is still one trim step, as the search's resolution sets it. Every calibration is done within 20.2 µs.
 
 ### Pending
 
-signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met, in CI and at the crossings, and so is every row of the project's own. The list holds the three blocks that are still schematics with estimated wire loads, whose layouts and configurations are to come (their one-row limits are already copied from the lock), the planted fault that the locked corners no longer catch, and CI's time over its aim.
+signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met in CI and at the crossings. The list holds the three blocks that are still schematics with estimated wire loads, whose layouts and configurations are to come (their one-row limits are already copied from the lock), the planted fault entry that the decision margin does not catch, and the project's row cal_edge_charge at the four cold combinations of the extremes where the edge's share of the decision is over its bar.
 
-The list as it stands (CI on caba58d printed it with the CI time of the run before, 41.3 min):
+The list as it stands. CI on 9e05d91 printed it with one more row, for CI's time over its aim, which that run's 22.0 minutes took off the list, and with older figures in the last two rows:
 
 ```
 ninob_bias    not drawn yet: the bias block's layout and its configuration signoff/ninob_bias.toml, which is to include the locked one-row limits signoff/ninob_bias.limits.toml (bias start-up of the drawn block)
 ninob_latch   not drawn yet: the latch's layout and its configuration signoff/ninob_latch.toml, which is to include the locked one-row limits signoff/ninob_latch.limits.toml (typical calibration with the drawn latch)
 ninob_switch  not drawn yet: the switch network's layout and its configuration signoff/ninob_switch.toml, which is to include the locked one-row limits signoff/ninob_switch.limits.toml (typical calibration with the drawn switch network)
-ninob:faults:hold_dummy_phase   planted fault no longer caught at the locked corners: with the amplifier's higher gain hot and the strobe 0.7 us after cal rises, the hold dummy driven from the wrong phase leaves 42.3 mV of decision margin at ss_cold and 125 C (CI on 552757a), above the 40 mV bar, while at fs, 1.62 V, 125 C with high resistors and capacitors, the worst crossing, it leaves 27.6 mV against 55.0 mV without it (signoff sim amp_modes on a patched copy of 552757a); no CI row runs at that corner yet
-ci:time   CI took 42.4 min on 8 cores on caba58d (41.3 min on 552757a) against the specification's aim of 30 min; the model bench's second transistor calibration and the longer 13-cycle calibrations added most of it, and the planted fault short_msb_units alone takes 730 s
+ninob:faults:hold_dummy_phase   listed miss: the decision margin at the locked corners does not catch the hold dummy driven from the wrong phase (42.3 mV at ss_cold and 125 C in CI on 9e05d91, above the 40 mV bar; 27.6 mV against 55.0 mV at fs, 1.62 V, 125 C with high passives, signoff sim amp_modes on a patched copy of 552757a); the same patch is caught by the row cal_edge_charge as the fault hold_dummy_phase_edge
+crossings:cal_edge_charge   outside CI the cal edge's share of the decision exceeds the row's 10 mV at 4 of the 40 combinations of the extremes, all at -40 C with sf or ss: -40.9 mV at sf, 1.98 V, low passives, -22.5 mV at ss, 1.98 V, low passives, -20.1 mV at sf, 1.62 V, low passives and -13.0 mV at sf, 1.98 V, high passives (signoff sim cal_edge on crossings/grid.toml at the corner's own temperature, 9e05d91); amp_modes leaves 88.0 to 106.2 mV of decision margin there (make crossings on f0a7abf), so the decision holds, but the budget that the row takes from the worst crossing, which is hot and slow, does not
 ```
 
 ## Commands
@@ -140,7 +167,7 @@ ci:time   CI took 42.4 min on 8 cores on caba58d (41.3 min on 552757a) against t
 
 `make layout` draws the amplifier core into build/layout/ninob_amp.gds, and `make layout_plot` redraws doc/ninob_amp_layout.png from it.
 
-`make crossings` and `make sweeps` run outside CI. The first runs each block's shortest bench at the crossings of the specification's ranges that the three sign-off corners leave out, the bias start-up variants and amp_ac at codes 0 and 127 at every corner, and amp_ac and amp_modes at all 40 combinations of the extremes of process, supply, temperature and passives. The second runs trim_dac with 30 mismatch samples at ff_hot and ss_cold and calibrate with 30 samples at every corner. Both take `JOBS=N` (default 8) and write doc/crossings.md and doc/sweeps.md through crossings/write_tables.py.
+`make crossings` and `make sweeps` run outside CI. The first runs each block's shortest bench at the crossings of the specification's ranges that the three sign-off corners leave out, the bias start-up variants and amp_ac at codes 0 and 127 at every corner, and amp_ac, amp_modes and cal_edge at all 40 combinations of the extremes of process, supply, temperature and passives. The second runs trim_dac with 30 mismatch samples at ff_hot and ss_cold and calibrate with 30 samples at every corner. Both take `JOBS=N` (default 8) and write doc/crossings.md and doc/sweeps.md through crossings/write_tables.py.
 
 `make curves` redraws the datasheet's plots in doc/curves from amp_ac, trim_dac, amp_noise and the model bench at the sign-off corners and from the runs of `make sweeps`, which it reads and does not rerun. `python3 scripts/write_datasheet.py --run "..."` rewrites the table of results in doc/datasheet.md and in this file from the values that `signoff run` leaves in build/signoff.
 

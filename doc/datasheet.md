@@ -78,7 +78,7 @@ Until done rises, the DAC's centre unit draws one unit's current from trim_down 
 Every row of the specification, over the three sign-off corners. Typ is the nominal run at tt, and Min and Max cover every corner, temperature and mismatch sample of the row. Source says what was simulated: the model, the schematic with the amplifier extracted from its layout (capacitance only), the extracted amplifier alone, RTL, or the routed controller. The fault rows run on renamed schematic copies of the amplifier.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit caba58d (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
+Values from CI on commit 9e05d91 (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Values from CI on commit caba58d (`.ci/run` on a clean clone, `signoff run signo
 | Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | -0.135 | -0.135 | -0.135 | mV | tt | schematic | met |
 | Offset before trim, 20 mV shift on one input device | none | -10.39 | -10.39 | -10.39 | mV | tt | schematic | measured (stretch) |
 | Offset before trim, 20 mV shift on two devices of one branch | none | -20.5 | -20.5 | -20.5 | mV | tt | schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices of one branch | none | -0.1587 | -0.1587 | -0.1587 | mV | tt | schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices of one branch | none | -0.1588 | -0.1588 | -0.1588 | mV | tt | schematic | measured (stretch) |
 | Offset before trim, 20 mV shift on two devices in opposite branches | none | -0.4031 | -0.4031 | -0.4031 | mV | tt | schematic | measured (stretch) |
 | Offset after trim, 20 mV shift on two devices in opposite branches | none | -0.1997 | -0.1997 | -0.1997 | mV | tt | schematic | measured (stretch) |
 | Searched code against the best of all 128, on the model | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model | met |
@@ -116,6 +116,8 @@ Values from CI on commit caba58d (`.ci/run` on a clean clone, `signoff run signo
 | Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.376 |  | 0.456 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
 | Searched code on the model less on transistors, nominal and with 12 mV on one input device | ≤ 0 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model against two transistor calibrations (schematic, amplifier extracted) | met |
 | Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.992 | 0.9921 | 0.997 |  | ff_hot, ss_cold, tt | model against amp_modes (schematic, amplifier extracted) | met |
+| Searched code against the best of all 128, on the model from block runs alone | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
+| Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | 0.1778 |  | 3.071 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | schematic, amplifier extracted | met |
 | Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2093 | 0.2237 | 0.2253 | mV | ff_hot, ss_cold, tt | model | met |
 | Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 66.23 | 74.45 | 84.3 | deg | ff_hot, ss_cold, tt | extracted | met |
 <!-- end of the table of results -->
@@ -140,6 +142,18 @@ Over 30 mismatch samples at each corner (`make sweeps JOBS=4` on commit f0a7abf,
 Offset before trim is input-referred at code 64, and offset after trim is the closed-loop output's error from the reference. During the search the DAC's centre unit lowers the output by half a step, so the search ends on the code nearest the reference, and the trimmed offset lies within about half a step (0.21 mV) either side of zero.
 
 ![offset before and after trim](curves/offset_samples.png)
+
+## Calibration edge
+
+When cal rises the switch gates leave charge on inm and on the Miller capacitor's floating plate, and it moves the output at the strobe as an input offset would. benches/cal_edge.sp holds the input on the latch's threshold and prints the output error at the strobe that the edge alone leaves, and the step across the Miller capacitor at the hold gate's turn-off. The decision budget allows the edge at most 10 mV at the strobe (doc/design_review.rst, finding 33).
+
+| Corner | −40 °C (mV) | 125 °C (mV) | Plate step at −40 / 125 °C (mV) | Hold gate opens after cal (ns), −40 / 125 °C |
+|---|---|---|---|---|
+| tt | 2.36 | 3.00 | −0.005 / −0.418 | 18.0 / 19.7 |
+| ss_cold | 0.18 | 0.66 | −0.070 / −0.250 | 24.4 / 27.1 |
+| ff_hot | 0.74 | 3.07 | +0.034 / −0.231 | 13.0 / 14.0 |
+
+Values from CI on commit 9e05d91, schematic with the amplifier extracted. With the hold gate's dummy driven from the wrong phase (the planted fault) the error is −11.7 to −34.8 mV at the same six points. Over the 40 combinations of the extremes, each at its own temperature, the error lies within −6.2 to +6.5 mV at 36 of them and reaches −13.0 to −40.9 mV at four cold ones with sf or ss devices, where the amplifier's gain is high and amp_modes still leaves 88.0 to 106.2 mV of decision margin (signoff sim cal_edge on crossings/grid.toml, 9e05d91).
 
 ## Crossings
 
@@ -177,15 +191,15 @@ model/ninob_model.sv is a real-number SystemVerilog model of the buffer, DAC, sw
 
 In normal mode the model is a two-pole loop whose integrator (the Miller capacitor's charge) is slew limited. With cal high the first-stage node moves towards its gain times the remaining offset with its own pole and clamps, and the output follows through the second stage into its rails while the Miller capacitor holds its charge. When the loop closes, the first-stage node takes about 0.65 of the held step at once, as on transistors, and the rest returns through the slew-limited integrator, so the output's return from a rail is limited by the slew rate. When the output leaves the low rail, the second stage's sink comes out of triode and kicks nbias, which the bias block restores in about 120 ns; the model carries this as an offset tail. The latch decides on vout against vref at the strobe, and holds its last decision when the difference is below the resolving threshold measured on ninob_latch (0.5 to 2.6 µV after a high decision, below 1 nV after a low one). While done is low the DAC's centre unit lowers the output by centre_step, half a step.
 
-The model bench's figures at the three corners (CI on commit caba58d), against the transistors of the same run. The second calibration runs a copy with a 12 mV threshold shift on one input device, and the model takes its input offset at the code where the transistors ended.
+The model bench's figures at the three corners (CI on commit 9e05d91), against the transistors of the same run. The second calibration runs a copy with a 12 mV threshold shift on one input device, and the model takes its input offset at the code where the transistors ended.
 
 | Corner | Code, model / transistors | Code with 12 mV, model / transistors | Offset after trim, model / transistors (mV) | Excursion at ±0.1 LSB, model / amp_modes (mV) | Largest code distance | Largest residual (mV) | Settling from the low rail, model / transistors (ns) | Settling from the high rail, model / transistors (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 64 / 64 | 79 / 79 | −0.196 / −0.1957 | 97.6 / 98.4 | 1 | 0.224 | 443 / 435 | 58 / 84 |
-| ss_cold | 64 / 64 | 79 / 79 | −0.110 / −0.1104 | 93.4 / 93.6 | 1 | 0.209 | 451 / 442 | 86 / 82 |
-| ff_hot | 66 / 66 | 81 / 81 | +0.054 / +0.0544 | 85.6 / 86.3 | 1 | 0.225 | 426 / 418 | 74 / 113 |
+| tt | 64 / 64 | 79 / 79 | −0.196 / −0.1957 | 97.6 / 98.4 | 1 | 0.224 | 443 / 434 | 58 / 84 |
+| ss_cold | 64 / 64 | 79 / 79 | −0.110 / −0.1104 | 93.4 / 93.6 | 1 | 0.209 | 453 / 441 | 86 / 82 |
+| ff_hot | 66 / 66 | 81 / 81 | +0.054 / +0.0544 | 85.6 / 86.3 | 1 | 0.225 | 426 / 418 | 74 / 111 |
 
-The largest code distance and the largest residual are taken over 241 input offsets from −40 mV to +40 mV, which covers the trim range of about ±26 mV and beyond it on both sides; the residual counts the offsets within the trim range, and the best code is the one with the smallest |input offset + DAC offset| in the trim_dac table. A distance of one is the search's own resolution, since an offset near the middle of two codes may end on either. The latch's resolving threshold from model/decks/latch.sp is 0.5 to 2.6 µV after a high decision and 1 pV after a low one at the three corners. With four units missing from the most significant bit (the planted fault tests/faults/short_msb_units.patch, which CI runs on a patched copy) the model's search misses the best code by more than one, while the model still agrees with the transistors, because both see the same faulty DAC.
+The largest code distance and the largest residual are taken over 241 input offsets from −40 mV to +40 mV, which covers the trim range of about ±26 mV and beyond it on both sides; the residual counts the offsets within the trim range, and the best code is the one with the smallest |input offset + DAC offset| in the trim_dac table. A distance of one is the search's own resolution, since an offset near the middle of two codes may end on either. The latch's resolving threshold from model/decks/latch.sp is 0.5 to 2.6 µV after a high decision and 1 pV after a low one at the three corners. With four units missing from the most significant bit (the planted fault tests/faults/short_msb_units.patch, which CI runs on a patched copy) the model's search misses the best code by four at every corner, while the model still agrees with the transistors, because both see the same faulty DAC. CI judges that fault on model_sweep, a bench that runs the block simulations and the model without the two transistor calibrations, with the same search row (model_sweep_search).
 
 `make model` runs the model alone at the typical parameters in tests/cases/model_tt in a few seconds. `make model-parameters` rewrites those files from the model bench at tt.
 

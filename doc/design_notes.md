@@ -56,6 +56,10 @@ A 6 µm pfet_01v8_lvt hold gate now keeps ccout on out for 13 to 28 ns after cal
 
 **Decision figure moved 6.5 mV by line order.** At ngspice's default relative tolerance of 1e-3, amp_modes gave 25.8 mV instead of 32.3 mV for the same netlist with its lines reordered (schematic amplifier, ss with 125 °C), because the decision rests on a few fC at the cal edge. The bench now runs at reltol = 1e-4, which agrees with 1e-5 within 0.3 mV and takes no longer.
 
+**Plate step read on a slope (125 °C).** The first figure of benches/cal_edge.sp was the step of V(ccout) − V(trim_up) across the hold gate's turn-off. Hot, the second stage is still taking up the other gates' charge when the hold starts to open, and the plate moves by about 0.4 mV in the 8 ns before, so the step changed with the time step: −0.40 to −0.44 mV on the design and 0.63 to 0.70 mV with the dummy driven from the wrong phase, for maximum steps of 0.25 to 2 ns (tt and ss_cold at 125 °C, schematic with the extracted amplifier). A step read from before the edge instead spread over −0.86 to −0.17 mV on the design at the three corners and left the slipped dummy inside that spread at ss_cold. The row now judges the output error at the strobe with the input on the latch's threshold, which moved by under 0.3 mV with the time step (2.80 to 3.00 mV on the design, −34.8 to −35.1 mV slipped), and the plate step is printed beside it.
+
+**Cal edge's share of the decision large when cold with sf or ss.** Over the 40 combinations of the extremes the edge alone leaves 0.0 to 6.5 mV at the strobe, but −13.0 to −40.9 mV at four of them, all at −40 °C with sf or ss devices (sf at 1.98 V with low passives is the worst), against at most 3.1 mV at the locked corners (signoff sim cal_edge, schematic with the extracted amplifier). The gain is high there, so amp_modes still leaves 88.0 to 106.2 mV of decision margin at those four (make crossings on f0a7abf). The row's 10 mV bar comes from the worst crossing for the decision, which is hot and slow, and the four stay listed in signoff/pending.
+
 ## Layout
 
 **Quad guard ring tied to vss only through the substrate.** A metal-only connectivity trace of the GDS (KLayout, taps up to metal 4, no substrate) found the input quad's p-tap ring and its four dummies on a net of their own, which Magic's extraction and LVS cannot see because they merge every p-tap into one substrate node. Both sides of the ring are now tied to the tails' ring in metal 1, and the trace shows one vss net and one vdd net.
@@ -67,6 +71,29 @@ A 6 µm pfet_01v8_lvt hold gate now keeps ccout on out for 13 to 28 ns after cal
 **Calibration transient of 4.6 core-minutes (tt).** The whole-circuit calibration first took 277 s of one core, against 2 minutes. The DAC's 1,203 transistors (every unit a stack of six segments) set the cost of each time point. KLU in place of SPARSE 1.3 and a 10 ns print step brought it to 140 s, and cutting the reference diode from 64 to 16 units, fed by a quarter copy of the pass device, to 127 s. A relative tolerance of 2e-3 in the calibration benches took it to 91 s and moved no printed figure beyond its last digit. The reference units' own mismatch only scales every trim unit alike, so the step's linearity is unchanged.
 
 **Quarter copy 6% off at tt.** The first quarter copy was one narrower pfet_01v8_lvt (w = 3 µm against w = 12 µm), and the kit's threshold shift depends on width, so the step grew from 0.409 to 0.435 mV at tt while ss_cold did not move. The pass device is now four w = 3 µm parts, and the copy is a fifth of the same geometry. With a quarter of the current in the reference units, the driver's offset across its 70 kΩ return pfet still raised the step by 4.6% at ff_hot (0.429 mV), so that pfet was lengthened to about 140 kΩ (0.416 mV at ff_hot, 71° of margin in the driver loop at ss_cold). Lengthening it to 280 kΩ cost too much margin (43° at ss_cold).
+
+**Trim transfer at 198 s of one core (tt).** The dc sweep of the code in trim_dac fell back at each of the 128 codes to a whole operating point with dynamic gmin stepping, about 265 Newton iterations a code. The sweep's first Newton pass from the previous code failed even when the swept source drove nothing, it followed the DAC's reference loop (with the pass gate held by a source every point converged), and it came and went with the bias voltage, while a transient took the same circuit from point to point in two or three iterations. The codes are now a staircase of 1 s steps in a transient with gear integration, read 50 ms before each edge. A step of a second is many orders above any time constant of the circuit, so each point is the code's operating point. trim_dac takes 44 s at tt.
+
+**Block transients at a 1 ns step.** amp_ac's closed-loop step ran 6 µs at a 1 ns maximum step (6,015 points, 77 s at tt), though nothing moves for the first 3 µs and the step settles in about 100 ns; with 10 ns it takes 621 points and 16 s. The maximum step is now 10 ns there, 2 ns in slew and settle (1 ns before) and 50 ns in the calibration (10 ns before), and amp_modes' two trials end 0.1 µs after the strobe instead of 1.4 µs after it, with the same 2 ns steps. Three other settings were tried and left. A 10 ns step in amp_modes moved decision_min_mv from 93.6 to 90.1 mV at ss_cold and −40 °C. A 5 ns step in settle moved settle_from_high_ns from 82.5 to 79.3 ns at ss_cold. A 50 ns step in bias_start moved dead_start_us from 1.003 to 0.985 µs at ss_cold.
+
+**Device bypass in the calibration.** ngspice's bypass option cut the calibration's load time from 174 to 65 s at tt, but moved its end code from 64 to 65 (+0.246 mV against −0.196 mV). Bypass skips a device whose terminal voltages moved by less than the tolerance, about 2 mV at reltol 2e-3, which freezes the input devices through a decision of 40 µV. It is not used.
+
+**Calibration time points set by the clock.** One calibration at tt (e6d472d, ngspice's rusage) took 10,931 time points and 46,757 Newton iterations, and spent 174 of its 220 s loading the devices, so its cost is time points times iterations times the DAC's devices. Each clock edge costs the calibration about 16 time points, five on the 1 ns ramp and ten while the step grows back from a tenth of the last one, so the 265 cycles hold about 9,300 of its points, and a cycle with a decision holds about 90. In the first 8 µs the controller and its bridges add 23% of the points and 47% of the Newton iterations against the same circuit with its trim and mode pins held by sources; bridge delays of 1 ns in place of 100 and 200 ps and a d_cosim output delay of 10 ns changed neither.
+
+**The model fault reran two calibrations at each corner.** short_msb_units took 730 s of the faults stage in CI on caba58d, nearly all of it the model bench's two transistor calibrations at three corners, which code_distance does not use. The new bench model_sweep runs the block simulations and the model alone (model/bench.py --blocks), its row model_sweep_search holds the searched code within one of the best as model_search does, and the fault is aimed at it. model_sweep repeats the block runs at each corner, about 230 s of one core at tt, against the two calibrations (about 400 s in CI on 9e05d91) that each of the fault's three runs no longer makes. In that run the faults stage took 198 s of wall time, against 731 s on caba58d.
+
+### Settings compared before and after
+
+Each bench whose settings changed was run with `signoff sim ... --samples 0` at tt and ss_cold before (e6d472d) and after (9e05d91), schematic with the extracted amplifier. The stated tolerance is 1% for every figure that a row judges or the model takes, and no change of code.
+
+| Bench | Change | Figures at tt, before → after | Figures at ss_cold, before → after |
+|---|---|---|---|
+| trim_dac | staircase transient in place of the dc sweep | every printed figure equal (trim_down_mv 25.892, trim_up_mv 25.337, step_max_mv 0.414, centre_step_mv −0.19912) | every figure equal but step_max_mv 0.424 → 0.425, the 1 µV resolution of trim_codes.txt |
+| amp_ac | 10 ns maximum step in the closed-loop step | every printed figure equal (overshoot_pct 0.0920, dc_gain_db 73.035, phase_margin_deg 74.45) | every printed figure equal |
+| amp_modes | trials end 0.1 µs after the strobe | every printed figure equal at −40 and 125 °C (decision_min_mv 107.08 and 82.651) | every printed figure equal at −40 and 125 °C (93.634 and 76.986) |
+| calibrate, fault_one | 50 ns maximum step | calibrate: offset_after_trim_mv −0.1957, code 64, cal_done_us 20.202 equal, supply_current_ua 398.02 → 398.01; fault_one: every figure equal (code 89, −0.135 mV) | calibrate: every figure equal (code 64, −0.1104 mV, 302.21 µA) |
+| settle (model bench) | 2 ns maximum step | settle_from_low_ns 434.93 → 433.71, settle_from_high_ns 84.43 → 84.12 | 441.61 → 441.48 and 82.47 → 81.86 |
+| slew (model bench) | 2 ns maximum step | slew_rise_v_per_us 10.852 → 10.867, slew_fall_v_per_us 10.268 → 10.259 | 7.4326 → 7.4497 and 6.7709 → 6.7659 |
 
 ## Simulation of the Miller network
 
