@@ -1,33 +1,8 @@
 ninob_switch at the cal edge, charge left on the floating miller plate and its share of the decision
-vdd vdd 0 {vdd}
-
-* the step rests on a few fc, as in amp_modes
-.options reltol=1e-4
-
-* reference through 1 kohm
-vrefsource vrefs 0 dc 0.9
-rref vrefs vref 1k
-
-* cal through a kit buffer, as from the controller
-vcal cal 0 dc 0 pulse(0 {vdd} 0.4u 1n 1n 10u 20u)
-xbufcal cal 0 0 vdd vdd calb sky130_fd_sc_hd__buf_2
-
-* bias, and the trim dac at code 64 with done low, as in a decision of the search
-xbias vdd 0 pbias nbias ninob_bias
-xdac vdd 0 vref pbias nbias 0 0 0 0 0 0 vdd 0 trim_up trim_down ninob_dac
-
-* amplifier and switch network
 * vinject holds the input on the latch's threshold, so that only the edge moves the output while cal is high
-vinject inp vref dc 0
-xamp vdd 0 inp inm out ccout trim_up trim_down nbias ninob_amp
-xswitch vdd 0 calb vref out inm ccout ninob_switch
+.include benches/decision_rig.spice
 
-* latch input, idle, and the receiver load
-xlatch vdd 0 out vref 0 q ninob_latch
-rload out 0 20k
-cload out 0 5p
-
-* wire loads of the top level
+* wire loads of the top level, kept out of the rig because the model bench does not follow nested includes
 .include benches/top_wires.spice
 cw_cal calb 0 20f
 

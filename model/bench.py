@@ -145,13 +145,8 @@ def run_model(binary, out, offset):
     return figures
 
 
-def blocks_alone(out):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        binary = pool.submit(build_model, out)
-        blocks = characterise_blocks(out)
-        print(blocks, end="", flush=True)
-        binary = binary.result()
-    model = run_model(binary, out, None)
+# the model's own figures, and its excursion at the strobe over amp_modes'
+def print_model(model, blocks):
     for name, value in model.items():
         print(f"{name} = {value:g}")
     try:
@@ -159,6 +154,15 @@ def blocks_alone(out):
     except (KeyError, ValueError) as error:
         fail(f"model against amp_modes: {error}")
     print(f"decision_ratio = {ratio:.4f}")
+
+
+def blocks_alone(out):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        binary = pool.submit(build_model, out)
+        blocks = characterise_blocks(out)
+        print(blocks, end="", flush=True)
+        binary = binary.result()
+    print_model(run_model(binary, out, None), blocks)
 
 
 def main():
@@ -194,8 +198,7 @@ def main():
     except (characterise.SimulationError, OSError, ValueError) as error:
         fail(f"input offset of the shifted circuit: {error}")
     model = run_model(binary, out, offset)
-    for name, value in model.items():
-        print(f"{name} = {value:g}")
+    print_model(model, blocks)
     print(f"offset_after_trim_mv = {transistor_figures['offset_after_trim_mv']:g}")
     print(f"code = {transistor_figures['code']:g}")
     print(f"shift_offset_before_trim_mv = {shift_figures['offset_before_trim_mv']:g}")
@@ -209,11 +212,9 @@ def main():
     try:
         difference = code_difference([(model["model_code"], transistor_figures["code"]),
                                       (model["model_shift_code"], shift_figures["code"])])
-        ratio = decision_ratio(model["model_decision_min_mv"], characterise.parse(blocks)["decision_min_mv"])
     except (KeyError, ValueError) as error:
         fail(f"model against transistors: {error}")
     print(f"code_difference = {difference:g}")
-    print(f"decision_ratio = {ratio:.4f}")
 
 
 if __name__ == "__main__":

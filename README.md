@@ -96,7 +96,7 @@ Four of the five planted fault entries are caught in the same run, each on a pat
 
 cal_edge runs the switch network at the cal edge with the amplifier, the DAC at code 64 and the loads, with the input on the latch's threshold. It prints the step that the hold gate's turn-off leaves across the Miller capacitor and the output error at the strobe that the edge alone leaves, which the row cal_edge_charge holds within ±10 mV. That bar is two thirds of the 15 mV that the worst crossing leaves above the 40 mV decision budget, and the derivation is in doc/design_review.rst.
 
-signoff/ninob_amp.toml ended in SIGNOFF PASS and signoff/ninob.toml in SIGNOFF OPEN, whose one open item is the listed miss above; every row of both passed. `.ci/run` on a clean clone of 9e05d91, timed with `/usr/bin/time -v` with nothing else running, took 21 min 59 s of wall time and 8,763 s of user time (146 core-minutes) on 8 cores, within the specification's aim of 30 minutes, against 55 min 43 s and 22,766 s for e6d472d. The sign-off rows of signoff/ninob.toml took 1027 s and its faults 198 s. The commits after 9e05d91 change only documents, comments in two decks and the pending list.
+signoff/ninob_amp.toml ended in SIGNOFF PASS and signoff/ninob.toml in SIGNOFF OPEN, whose one open item is the listed miss above; every row of both passed. `.ci/run` on a clean clone of 9e05d91, timed with `/usr/bin/time -v` with nothing else running, took 21 min 59 s of wall time and 8,763 s of user time (146 core-minutes) on 8 cores, within the specification's aim of 30 minutes, against 55 min 43 s and 22,766 s for e6d472d. The sign-off rows of signoff/ninob.toml took 1027 s and its faults 198 s. The commits after 9e05d91 change documents, the pending list and comments in two decks, and move the circuit that amp_modes and cal_edge share into benches/decision_rig.spice and the model bench's printing of the model into one function; with signoff sim after that, amp_modes and cal_edge gave the same figures at tt and ss_cold, and model and model_sweep at tt, as in that CI run.
 
 Each bench's core time in that run is the CPU time of its processes, read from /proc every half second while it ran: its ngspice runs and, for the command benches, the script, Verilator and the simulations that it starts.
 
