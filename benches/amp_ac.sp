@@ -38,8 +38,16 @@ cload out 0 5p
 * wire loads of the top level
 .include benches/top_wires.spice
 
+* gate resistances, read on a schematic copy of the switch network whose ports follow the drawn one's
+.include build/copies/ninob_switch_copy.spice
+xswitch_copy vdd 0 0 switch_vref switch_out switch_inm switch_ccout ninob_switch_copy
+eswitch_vref switch_vref 0 vref 0 1
+eswitch_out switch_out 0 out 0 1
+eswitch_inm switch_inm 0 inm_gate 0 1
+eswitch_ccout switch_ccout 0 ccout 0 1
+
 * reference gate closed at 0.9 v, for its on-resistance only
-xgates vdd 0 vdd gates gates gates gates ninob_switch
+xgates vdd 0 vdd gates gates gates gates ninob_switch_copy
 vgates gates 0 0.9
 
 * headroom, read on a schematic copy because signoff renumbers the drawn amplifier's devices.
@@ -66,8 +74,8 @@ save v(inm) i(vprobe) v(vref) v(trim_up) v(out) i(vgm_out)
 op
 
 * operating point
-let ron_fb_ohm = 1 / (@m.xswitch.xfeedback_n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xswitch.xfeedback_p.msky130_fd_pr__pfet_01v8_lvt[gds])
-let ron_miller_ohm = 1 / (@m.xswitch.xmiller_n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xswitch.xmiller_p.msky130_fd_pr__pfet_01v8_lvt[gds])
+let ron_fb_ohm = 1 / (@m.xswitch_copy.xfeedback_n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xswitch_copy.xfeedback_p.msky130_fd_pr__pfet_01v8_lvt[gds])
+let ron_miller_ohm = 1 / (@m.xswitch_copy.xmiller_n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xswitch_copy.xmiller_p.msky130_fd_pr__pfet_01v8_lvt[gds])
 let ron_ref_ohm = 1 / (@m.xgates.xreference_n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xgates.xreference_p.msky130_fd_pr__pfet_01v8_lvt[gds])
 let vout_dc_v = v(out)
 echo "ron_fb_ohm = $&ron_fb_ohm"

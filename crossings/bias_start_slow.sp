@@ -13,14 +13,20 @@ xswitch vdd 0 0 vref out inm ccout ninob_switch
 rload out 0 20k
 cload out 0 5p
 
+* core and start-up currents, read on a schematic copy of the bias whose ports follow the drawn one's
+.include build/copies/ninob_bias_copy.spice
+xbias_copy vdd 0 copy_pbias copy_nbias ninob_bias_copy
+ebias_pbias copy_pbias 0 pbias 0 1
+ebias_nbias copy_nbias 0 nbias 0 1
+
 .control
-save v(vdd) @m.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xbias.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xm7.msky130_fd_pr__pfet_01v8_lvt[id] v(xdac.diode)
+save v(vdd) @m.xbias_copy.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xbias_copy.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias_copy.xm7.msky130_fd_pr__pfet_01v8_lvt[id] v(xdac.diode)
 tran 1u 1.05m 0 1u
 
 * settled values at the end of the run, and whether they still move
-let core = @m.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-let startup = abs(@m.xbias.xm6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias.xm7.msky130_fd_pr__pfet_01v8_lvt[id])
+let core = @m.xbias_copy.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let startup = abs(@m.xbias_copy.xm6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias_copy.xm7.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran core_end find core at=1.05m
 meas tran core_late find core at=1.04m
 meas tran startup_end find startup at=1.05m

@@ -18,14 +18,20 @@ cload out 0 5p
 * pbias starts at vdd, because at 0 v it would give the pmos mirror full gate drive and start the core
 .ic v(vdd)={vdd} v(vrefs)=0.9 v(pbias)={vdd} v(nbias)=0
 
+* core and start-up currents, read on a schematic copy of the bias whose ports follow the drawn one's
+.include build/copies/ninob_bias_copy.spice
+xbias_copy vdd 0 copy_pbias copy_nbias ninob_bias_copy
+ebias_pbias copy_pbias 0 pbias 0 1
+ebias_nbias copy_nbias 0 nbias 0 1
+
 .control
-save @m.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xbias.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xm7.msky130_fd_pr__pfet_01v8_lvt[id] v(xdac.diode)
+save @m.xbias_copy.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xbias_copy.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias_copy.xm7.msky130_fd_pr__pfet_01v8_lvt[id] v(xdac.diode)
 tran 20n 40u uic
 
 * settled values at the end of the run, and whether they still move
-let core = @m.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-let startup = abs(@m.xbias.xm6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias.xm7.msky130_fd_pr__pfet_01v8_lvt[id])
+let core = @m.xbias_copy.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+let startup = abs(@m.xbias_copy.xm6.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias_copy.xm7.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran core_end find core at=40u
 meas tran core_late find core at=30u
 meas tran startup_end find startup at=40u

@@ -19,7 +19,7 @@ curves-python:
 
 # the sweeps take about an hour on 8 cores, so they are read from make sweeps and never rerun here.
 # --samples 0 keeps trim_dac at its nominal devices; its mismatch row would add 15 runs that no curve uses.
-curves-blocks: layout $(AMP_COPY) curves-python
+curves-blocks: layout $(BLOCK_COPIES) curves-python
 	@test -d $(CURVES_SWEEPS) || { echo "curves: $(CURVES_SWEEPS) is missing, run make sweeps first" >&2; exit 1; }
 	for bench in $(CURVES_BENCHES); do \
 	  $(SIGNOFF) sim $(CURVES_CONFIG) $$bench --corner $(CURVES_CORNERS) --samples 0 -j $(JOBS) --out $(CURVES_OUT)/$$bench || exit 1; \

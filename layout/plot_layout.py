@@ -1,4 +1,4 @@
-"""Render the drawn amplifier core to a PNG for the documents."""
+"""Render a drawn block to a PNG for the documents."""
 
 import sys
 

@@ -31,8 +31,4 @@ xm7 nbias sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2
 * holds sense low through a fast supply ramp, which the weak stack alone cannot do when cold
 xc1 sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* estimated wire loads
-cw_nbias nbias vss 30f
-cw_pbias pbias vss 20f
-
 .ends ninob_bias

@@ -50,12 +50,4 @@ xm27 stack_qb reset_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 xm28 q sr_qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xm29 q sr_qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* estimated wire loads
-cw_inp inp vss 5f
-cw_inn inn vss 5f
-cw_clk clk vss 4f
-cw_outp outp vss 1f
-cw_outn outn vss 1f
-cw_q q vss 5f
-
 .ends ninob_latch

@@ -33,10 +33,4 @@ xhold out hold ccout vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 
 * under half the hold's width, because the hold opens slowly enough to send a little more than half its channel to out
 xhold_dummy ccout hold_late ccout vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 as=0.653 ad=0.653 ps=5.08 pd=5.08
 
-* estimated wire loads
-cw_inm inm vss 10f
-cw_out out vss 10f
-cw_ccout ccout vss 10f
-cw_calb calb vss 5f
-
 .ends ninob_switch

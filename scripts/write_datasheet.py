@@ -4,13 +4,14 @@
     python3 scripts/write_datasheet.py --run "DESCRIPTION" [--signoff build/signoff]
 
 The table between the two markers in each document is replaced. Every value comes from the
-spec/values.csv of signoff/ninob.toml and signoff/ninob_amp.toml in the given build folder, and
-the netlist of each bench's run folder says whether its amplifier was extracted.
+spec/values.csv of each configuration in the given build folder, and the netlist of each
+bench's run folder says which blocks were extracted.
 """
 
 import argparse
 import csv
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -18,13 +19,27 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DOCUMENTS = [ROOT / "doc" / "datasheet.md", ROOT / "README.md"]
 BEGIN = "<!-- table of results: written by scripts/write_datasheet.py -->"
 END = "<!-- end of the table of results -->"
-CONFIGS = {"ninob": "signoff/ninob.toml", "ninob_amp": "signoff/ninob_amp.toml"}
+CONFIGS = {
+    "ninob": "signoff/ninob.toml",
+    "ninob_amp": "signoff/ninob_amp.toml",
+    "ninob_switch": "signoff/ninob_switch.toml",
+    "ninob_latch": "signoff/ninob_latch.toml",
+    "ninob_bias": "signoff/ninob_bias.toml",
+}
+BLOCKS = {
+    "ninob_amp": "amplifier",
+    "ninob_switch": "switch network",
+    "ninob_latch": "latch",
+    "ninob_bias": "bias",
+    "ninob_dac": "DAC",
+}
+FAULT_COPY = ROOT / "build" / "faults" / "ninob_fault_one.spice"
 
 ROW_SOURCES = {
     "model_search": "model",
-    "model_agreement": "model against one transistor calibration (schematic, amplifier extracted)",
-    "model_code_agreement": "model against two transistor calibrations (schematic, amplifier extracted)",
-    "model_decision_agreement": "model against amp_modes (schematic, amplifier extracted)",
+    "model_agreement": "model against one transistor calibration ({})",
+    "model_code_agreement": "model against two transistor calibrations ({})",
+    "model_decision_agreement": "model against amp_modes ({})",
     "model_residual": "model",
     "model_sweep_search": "model, from block runs alone",
     "amplifier_headroom": "schematic copy at the extracted amplifier's ports",
@@ -66,18 +81,35 @@ def read_values(folder):
 
 
 def source(config_name, row, bench, folder):
-    if config_name == "ninob_amp":
-        return "extracted"
-    if row in ROW_SOURCES:
-        return ROW_SOURCES[row]
     if bench in SOURCES:
         return SOURCES[bench]
     runs = sorted((folder / "spec" / bench).glob("*/cells.spice"))
     if not runs:
         sys.exit(f"write_datasheet: no run folder of bench {bench} under {folder}")
-    if "extracted by Magic" in runs[0].read_text():
-        return "schematic, amplifier extracted"
-    return "schematic"
+    text = runs[0].read_text()
+    extracted = [name for name in BLOCKS if re.search(rf"(?m)^\* {name}, extracted by Magic$", text)]
+    # the fault benches hold a renamed copy of the extracted amplifier
+    if bench.startswith("fault_"):
+        if not FAULT_COPY.is_file():
+            sys.exit(f"write_datasheet: {FAULT_COPY} is missing")
+        if "from build/extracted/ninob_amp.spice" in FAULT_COPY.read_text().split("\n", 1)[0]:
+            extracted.append("ninob_amp")
+    described = blocks(extracted)
+    if row in ROW_SOURCES:
+        return ROW_SOURCES[row].format(described)
+    return described
+
+
+def blocks(extracted):
+    if not extracted:
+        return "schematic"
+    rest = [BLOCKS[name] for name in BLOCKS if name not in extracted]
+    drawn = [BLOCKS[name] for name in BLOCKS if name in extracted]
+    if len(drawn) > 1:
+        drawn = [", ".join(drawn[:-1]) + " and " + drawn[-1]]
+    if len(rest) == 1:
+        return f"{drawn[0]} extracted, {rest[0]} schematic"
+    return f"{drawn[0]} extracted, other blocks schematic"
 
 
 def number(value):

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Write the threshold-fault copies of the amplifier and the top into build/faults.
+"""Write the threshold-fault copies of the drawn amplifier and the top into build/faults.
 
-Each copy renames ninob_amp and ninob, and points the chosen input devices at a
-renamed copy of the kit's nfet_01v8_lvt whose delvto carries the case's shift on
-top of the corner shift and the mismatch draw that the kit already puts there.
+Each copy renames the extracted ninob_amp and the top, and points every finger of the
+chosen input devices at a renamed copy of the kit's nfet_01v8_lvt whose delvto carries
+the case's shift on top of the corner shift and the mismatch draw that the kit already
+puts there. A finger is found by its gate and its two diffusion nets, which the layout
+names as the schematic does, and the fingers' widths must add up to the device's.
 """
 import os
 import re
@@ -13,6 +15,7 @@ from pathlib import Path
 KIT_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 SHIFTED_DEVICE = "ninob_shifted_nfet_01v8_lvt"
 KIT_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
+EXTRACTED = "build/extracted/ninob_amp.spice"
 
 # quad: xq1 (pair a) and xq3 (pair b) on inp, xq2 (pair a) and xq4 (pair b) on inm
 # one_12mv is the model bench's second calibration, whose residual lies well inside a code at tt, ss_cold and ff_hot
@@ -47,23 +50,42 @@ def shifted_device(pdk_root, shift):
     return text
 
 
-def faulted_amplifier(amplifier, case, devices):
-    text = subcircuit(amplifier, "ninob_amp", "netlist/ninob_amp.spice")
-    text = re.sub(r"(?im)^(\.subckt|\.ends)\s+ninob_amp\b", rf"\1 ninob_amp_fault_{case}", text)
-    lines = text.split("\n")
+def cards(text):
+    """Element lines of a netlist, continuation lines joined."""
+    joined = []
+    for line in text.split("\n"):
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def width(fields):
+    for field in fields:
+        if field.lower().startswith("w="):
+            return float(field[2:])
+    raise FaultError(f"no width in '{' '.join(fields)}'")
+
+
+def faulted_amplifier(schematic, extracted, case, devices):
+    drawn = subcircuit(extracted, "ninob_amp", EXTRACTED)
+    drawn = re.sub(r"(?im)^(\.subckt|\.ends)\s+ninob_amp\b", rf"\1 ninob_amp_fault_{case}", drawn)
+    lines = cards(drawn)
     for device in devices:
-        found = [n for n, line in enumerate(lines) if line.split() and line.split()[0].lower() == device]
-        if len(found) != 1:
-            raise FaultError(f"netlist/ninob_amp.spice has {len(found)} instances named {device}, not one")
-        start = found[0]
-        end = start + 1
-        while end < len(lines) and lines[end].lstrip().startswith("+"):
-            end += 1
-        card = "\n".join(lines[start:end])
-        card, count = re.subn(rf"(?<!\S){KIT_DEVICE}(?!\S)", SHIFTED_DEVICE, card)
-        if count != 1:
-            raise FaultError(f"{device} in netlist/ninob_amp.spice is not a {KIT_DEVICE}")
-        lines[start:end] = card.split("\n")
+        found = [line.split() for line in cards(schematic) if line.split() and line.split()[0].lower() == device]
+        if len(found) != 1 or found[0][5] != KIT_DEVICE:
+            raise FaultError(f"netlist/ninob_amp.spice has no single {KIT_DEVICE} named {device}")
+        drain, gate, source = found[0][1:4]
+        fingers = [n for n, line in enumerate(lines) if len(line.split()) > 5
+                   and line.split()[5] == KIT_DEVICE and line.split()[2] == gate
+                   and {line.split()[1], line.split()[3]} == {drain, source}]
+        total = sum(width(lines[n].split()) for n in fingers)
+        if abs(total - width(found[0])) > 0.01 * width(found[0]):
+            raise FaultError(f"{EXTRACTED}: the fingers of {device} ({gate} between {drain} and {source}) "
+                             f"add up to w={total:g}, not w={width(found[0]):g}")
+        for n in fingers:
+            lines[n] = re.sub(rf"(?<!\S){KIT_DEVICE}(?!\S)", SHIFTED_DEVICE, lines[n])
     return "\n".join(lines)
 
 
@@ -83,13 +105,15 @@ def main(argv):
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise FaultError("PDK_ROOT is not set")
-        amplifier = (root / "netlist" / "ninob_amp.spice").read_text()
+        schematic = (root / "netlist" / "ninob_amp.spice").read_text()
+        extracted = (root / EXTRACTED).read_text()
         top = (root / "netlist" / "ninob.spice").read_text()
         out.mkdir(parents=True, exist_ok=True)
         for case, (devices, shift) in FAULTS.items():
             text = "\n\n".join([
-                f"* written by scripts/write_faults.py: {shift * 1e3:g} mV on {', '.join(devices)}",
-                shifted_device(pdk_root, shift), faulted_amplifier(amplifier, case, devices), faulted_top(top, case)])
+                f"* written by scripts/write_faults.py from {EXTRACTED}: {shift * 1e3:g} mV on {', '.join(devices)}",
+                shifted_device(pdk_root, shift), faulted_amplifier(schematic, extracted, case, devices),
+                faulted_top(top, case)])
             (out / f"ninob_fault_{case}.spice").write_text(text + "\n")
     except (FaultError, OSError) as error:
         print(f"write_faults: {error}", file=sys.stderr)

@@ -5,9 +5,15 @@ sys.path.insert(0, str(Path(__file__).parent.parent / "scripts"))
 import write_datasheet  # noqa: E402
 
 
-# one value per row at tt, at its limit unless given, and a run folder per bench, with the amplifier
-# extracted in amp_ac's
-def signoff_folder(tmp_path, value=None):
+DRAWN = ["ninob_amp", "ninob_switch", "ninob_latch", "ninob_bias"]
+
+
+# one value per row at tt, at its limit unless given, and a run folder per bench, with the drawn
+# blocks extracted in the whole circuit's and each block extracted in its own configuration
+def signoff_folder(tmp_path, monkeypatch, value=None):
+    fault_copy = tmp_path / "ninob_fault_one.spice"
+    fault_copy.write_text("* written by scripts/write_faults.py from build/extracted/ninob_amp.spice: 20 mV on xq1\n")
+    monkeypatch.setattr(write_datasheet, "FAULT_COPY", fault_copy)
     for name, path in write_datasheet.CONFIGS.items():
         folder = tmp_path / name / "spec"
         folder.mkdir(parents=True)
@@ -18,24 +24,33 @@ def signoff_folder(tmp_path, value=None):
             lines.append(f"{row['name']},tt,{figure},,schematic")
             run = folder / row["figure"].split(".")[0] / "tt"
             run.mkdir(parents=True, exist_ok=True)
-            cells = "* ninob_amp, extracted by Magic\n" if row["figure"].startswith("amp_ac") else "* schematic\n"
-            (run / "cells.spice").write_text(cells)
+            bench = row["figure"].split(".")[0]
+            # a fault bench holds a renamed copy of the amplifier in place of the cell
+            extracted = [block for block in DRAWN if block == name
+                         or name == "ninob" and not (bench.startswith("fault_") and block == "ninob_amp")]
+            cells = "".join(f"* {block}, extracted by Magic\n.subckt {block}\n.ends\n" for block in extracted)
+            (run / "cells.spice").write_text(cells + "* ninob_dac\n")
         (folder / "values.csv").write_text("\n".join(lines) + "\n")
     return tmp_path
 
 
-def test_every_row_has_a_line_with_its_source(tmp_path):
-    lines = write_datasheet.table(signoff_folder(tmp_path)).splitlines()[2:]
+def test_every_row_has_a_line_with_its_source(tmp_path, monkeypatch):
+    lines = write_datasheet.table(signoff_folder(tmp_path, monkeypatch)).splitlines()[2:]
     rows = sum(len(write_datasheet.read_config(path)["spec"]) for path in write_datasheet.CONFIGS.values())
     assert len(lines) == rows
     gain = next(line for line in lines if line.startswith("| Open-loop DC gain"))
-    assert "| schematic, amplifier extracted |" in gain
+    assert "| amplifier, switch network, latch and bias extracted, DAC schematic |" in gain
     assert gain.endswith("| met |")
+    faulted = next(line for line in lines if line.startswith("| Offset after trim, 20 mV shift on one input device"))
+    assert "| amplifier, switch network, latch and bias extracted, DAC schematic |" in faulted
+    assert any("| latch extracted, other blocks schematic |" in line for line in lines)
+    assert any("| bias extracted, other blocks schematic |" in line for line in lines)
+    assert any("| amplifier extracted, other blocks schematic |" in line for line in lines)
     assert any("| model |" in line for line in lines)
     assert any("| RTL, Verilator and Icarus |" in line for line in lines)
 
 
-def test_a_missed_limit_is_marked(tmp_path):
-    lines = write_datasheet.table(signoff_folder(tmp_path, value=-1000.0)).splitlines()[2:]
+def test_a_missed_limit_is_marked(tmp_path, monkeypatch):
+    lines = write_datasheet.table(signoff_folder(tmp_path, monkeypatch, value=-1000.0)).splitlines()[2:]
     gain = next(line for line in lines if line.startswith("| Open-loop DC gain"))
     assert gain.endswith("| missed |")

@@ -15,7 +15,9 @@ MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 def project(tmp_path, amplifier="ninob_amp.spice"):
     root = tmp_path / "project"
     (root / "netlist").mkdir(parents=True)
+    (root / "build" / "extracted").mkdir(parents=True)
     shutil.copy(CASES / amplifier, root / "netlist" / "ninob_amp.spice")
+    shutil.copy(CASES / "ninob_amp_extracted.spice", root / "build" / "extracted" / "ninob_amp.spice")
     shutil.copy(CASES / "ninob.spice", root / "netlist" / "ninob.spice")
     kit = tmp_path / "kit"
     (kit / MODELS).parent.mkdir(parents=True)
@@ -31,7 +33,8 @@ def write(root, kit):
 def shifted_devices(text):
     body = re.search(r"(?ms)^\.subckt ninob_amp_fault_\w+.*?^\.ends", text)[0]
     cards = re.sub(r"\n\+", " ", body).split("\n")
-    return sorted(card.split()[0] for card in cards if "ninob_shifted_nfet_01v8_lvt" in card)
+    return sorted((card.split()[0] for card in cards if "ninob_shifted_nfet_01v8_lvt" in card),
+                  key=lambda name: int(name[1:]))
 
 
 @pytest.mark.parametrize("case, total", [("one", 0.030), ("one_12mv", 0.022)])
@@ -45,17 +48,19 @@ def test_shift_adds_to_the_kit_value(tmp_path, case, total):
     assert "nlowvt_model" in shifted
 
 
-@pytest.mark.parametrize("case, devices", [
-    ("one", ["xq1"]),
-    ("same", ["xq1", "xq3"]),
-    ("opposite", ["xq1", "xq4"]),
-    ("one_12mv", ["xq1"]),
+# fingers of the extracted case: xq1 is X0 to X2, xq3 is X4 and X5, xq4 is X6 to X9
+@pytest.mark.parametrize("case, fingers", [
+    ("one", ["X0", "X1", "X2"]),
+    ("same", ["X0", "X1", "X2", "X4", "X5"]),
+    ("opposite", ["X0", "X1", "X2", "X6", "X7", "X8", "X9"]),
+    ("one_12mv", ["X0", "X1", "X2"]),
 ])
-def test_only_the_named_devices_move(tmp_path, case, devices):
+def test_only_the_fingers_of_the_named_devices_move(tmp_path, case, fingers):
     root, kit = project(tmp_path)
     assert write(root, kit).returncode == 0
     text = (root / f"build/faults/ninob_fault_{case}.spice").read_text()
-    assert shifted_devices(text) == devices
+    assert shifted_devices(text) == fingers
+    assert "Cw0 inp tail_a" in text
     assert re.search(rf"(?m)^xamp .* ninob_amp_fault_{case}$", text)
     assert re.search(rf"(?m)^\.subckt ninob_fault_{case} ", text)
 
@@ -74,6 +79,21 @@ def test_missing_device_fails(tmp_path):
     done = write(root, kit)
     assert done.returncode != 0
     assert "xq4" in done.stderr
+
+
+def test_missing_finger_fails(tmp_path):
+    root, kit = project(tmp_path)
+    extracted = root / "build" / "extracted" / "ninob_amp.spice"
+    extracted.write_text(re.sub(r"(?m)^X2 .*\n", "", extracted.read_text()))
+    done = write(root, kit)
+    assert done.returncode != 0
+    assert "add up to w=8, not w=16" in done.stderr
+
+
+def test_missing_extraction_fails(tmp_path):
+    root, kit = project(tmp_path)
+    (root / "build" / "extracted" / "ninob_amp.spice").unlink()
+    assert write(root, kit).returncode != 0
 
 
 def test_missing_amplifier_fails(tmp_path):

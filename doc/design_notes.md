@@ -66,6 +66,18 @@ A 6 µm pfet_01v8_lvt hold gate now keeps ccout on out for 13 to 28 ns after cal
 
 **Schematic fingers unlike the drawn ones.** The quad devices and their cascodes were single fingers of 16 and 32 µm in the schematic but are drawn as 4 µm fingers, and the kit's models depend on the finger width. With nf = 4 and nf = 8 in the schematic the two views use the same model, which moved the quad's headroom at ss_cold from 92 to 84 mV (schematic). It matters because amp_ac reads every device's headroom on a schematic copy held at the drawn amplifier's ports.
 
+**Metal4 over the Miller capacitor read as coupling between its plates.** The cap generator covers a MIM's whole top plate with metal4, and Magic's tech file keeps the top plate out of the metal planes' order, so extraction took the 1,444 µm² of metal4 over the bottom plate's metal3 as 131 fF from ccout to miller_top (Cw14), 4.4% on top of the 2.97 pF, although the top plate lies between them and is on metal4's own net. Each half now takes its top contact and metal4 as one centre strap (ccov 10), joined to the other half and to the nulling resistor on metal4 above the capacitor, and the element fell to 21.5 fF. The latch's, the switch network's and the bias's MIMs are drawn with straps from the start.
+
+**Tail nets unnamed in the extracted amplifier.** The fault copies are written from the extracted amplifier, and they find each input device's fingers by their gate and diffusion nets. Pair a and pair b are exact mirror images in the netlist, so the extraction could not tell tail_a from tail_b and named them after their positions. Both tail straps now carry labels in the layout.
+
+**Probes on devices that extraction renumbers.** amp_ac read the switch network's gate resistances, and bias_start the bias core's and start-up currents, from device names that the extracted netlists no longer have (X0, X1 and so on). Both read them on schematic copies under other names whose ports follow the drawn block's through unity-gain sources, as amp_ac already did for the amplifier's headroom. On the schematic blocks at tt the copies read what the device probes read: 207.75, 207.88 and 64.77 Ω for the three gates, 5.0005 µA of core current, 3.774 µs of start-up from the ramp and 0.788 µs from the zero-current state, with the start-up branch's leakage at 14.80 against 14.74 pA.
+
+**Short multi-finger devices in the drawing procedures.** layout/procs.tcl places source and drain strips at a pitch of l + 0.29 µm. The generator draws multi-finger devices under l = 0.2 µm 0.48 µm apart and alternates their gate contacts top and bottom, so a gate strap on one side reached half the fingers and LVS split the device. The switch network has its own strip procedure for those devices, and the latch draws them as single-finger halves. A bare gate contact on an l = 0.15 or 0.35 µm device is also under metal1's minimum area (24 KLayout and 72 Magic errors in the latch's first run), and each one now has a metal1 cover.
+
+**Latch crossing.** outp and outn must cross the latch's axis, and a mirrored crossing would meet itself there, so outp crosses on the upper track and outn on the lower one, with equal lengths and one crossing each. The extracted outp and outn differ by 0.017 fF (9.821 and 9.838 fF), and a slow input sweep at tt with a 10 MHz strobe trips the extracted latch at −40 µV against 0 µV on the schematic (both ±5 µV). The trim loop takes up that offset with the rest.
+
+**High-po resistor width of the bias and the DAC.** r_b in ninob_bias and the twelve segments of r_d in ninob_dac are res_high_po of w = 1 µm. The bias draws it with the 1.41 µm generator at w = 1, which the kit's KLayout deck and Magic's rules accept and the kit's scalable model simulates, but Magic's tech file notes that only the fixed high-po widths (0.35, 0.69, 1.41, 2.85 and 5.73 µm) are allowed. It stays open in signoff/pending until both resistors move to a fixed width.
+
 ## Simulation time
 
 **Calibration transient of 4.6 core-minutes (tt).** The whole-circuit calibration first took 277 s of one core, against 2 minutes. The DAC's 1,203 transistors (every unit a stack of six segments) set the cost of each time point. KLU in place of SPARSE 1.3 and a 10 ns print step brought it to 140 s, and cutting the reference diode from 64 to 16 units, fed by a quarter copy of the pass device, to 127 s. A relative tolerance of 2e-3 in the calibration benches took it to 91 s and moved no printed figure beyond its last digit. The reference units' own mismatch only scales every trim unit alike, so the step's linearity is unchanged.
