@@ -6,20 +6,25 @@ FAULT_COPIES := $(FAULT_CASES:%=build/faults/ninob_fault_%.spice)
 # schematic copies of the drawn blocks under other names, whose devices benches read
 # at the drawn block's operating point, because extraction renumbers the devices
 BLOCK_COPIES := $(foreach block,ninob_amp ninob_switch ninob_bias,build/copies/$(block)_copy.spice)
+REDUCED := $(foreach block,ninob_amp ninob_switch ninob_latch ninob_bias,build/extracted/$(block)_reduced.spice)
 
 .PHONY: all build faults calibrate check test signoff clean
 
 all: build calibrate
 
-build: build/ninob_cal_cosim.so layout faults $(BLOCK_COPIES) flow
+build: build/ninob_cal_cosim.so layout $(REDUCED) faults $(BLOCK_COPIES) flow
 
 faults: $(FAULT_COPIES)
 
-$(FAULT_COPIES) &: scripts/write_faults.py netlist/ninob_amp.spice netlist/ninob.spice build/extracted/ninob_amp.spice
+$(FAULT_COPIES) &: scripts/write_faults.py netlist/ninob_amp.spice netlist/ninob.spice build/extracted/ninob_amp_reduced.spice
 	$(PYTHON) scripts/write_faults.py
 
-build/extracted/ninob_amp.spice: build/layout/ninob_amp.gds netlist/ninob_amp.spice
-	$(SIGNOFF) extract signoff/ninob_amp.toml ninob_amp
+# the drawn blocks' extractions, each with its fingers merged for the benches
+build/extracted/%.spice: build/layout/%.gds netlist/%.spice
+	$(SIGNOFF) extract signoff/$*.toml $*
+
+build/extracted/%_reduced.spice: build/extracted/%.spice scripts/reduce_extracted.py
+	$(PYTHON) scripts/reduce_extracted.py $< $@
 
 build/copies/%_copy.spice: netlist/%.spice
 	mkdir -p $(@D)
@@ -32,13 +37,18 @@ calibrate: build
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn blocks alone, then the whole circuit
+# the drawn blocks alone, then the whole circuit. the three small blocks each run one
+# simulation on one core, so they run side by side, each log printed whole when it ends
+BLOCK_CONFIGS := ninob_switch ninob_latch ninob_bias
+
 signoff: build
 	$(SIGNOFF) run signoff/ninob_amp.toml
-	$(SIGNOFF) run signoff/ninob_switch.toml
-	$(SIGNOFF) run signoff/ninob_latch.toml
-	$(SIGNOFF) run signoff/ninob_bias.toml
+	$(MAKE) --no-print-directory -j $(words $(BLOCK_CONFIGS)) --output-sync=target $(BLOCK_CONFIGS:%=signoff-%)
 	$(SIGNOFF) run $(CONFIG)
+
+.PHONY: $(BLOCK_CONFIGS:%=signoff-%)
+$(BLOCK_CONFIGS:%=signoff-%): signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 check: build test signoff
 

@@ -3,7 +3,7 @@ import pathlib
 import sys
 
 BITS = 7
-REFERENCE_UNITS = 16
+REFERENCE_UNITS = 17
 SEGMENTS = 6
 UNIT_W = 0.5
 UNIT_L = 20
@@ -25,8 +25,10 @@ xc1 gate vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2 gate vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * pass device into r_d, four equal parts, and a fifth part as the copy into the reference units
-* the copy keeps the unit gates out of this loop. sixteen reference units rather than 64 keep
+* the copy keeps the unit gates out of this loop. seventeen reference units rather than 68 keep
 * the calibration transient under two minutes, and their mismatch only scales every unit alike.
+* a unit is i_ref / 68 rather than i_ref / 64, which leaves the largest step under 0.5 mv over
+* mismatch at ss_cold, where the bias and tail mirrors can lower the first stage's gm by a tenth.
 * the pass device is split so that the copy has its exact geometry, because the kit's threshold
 * shift depends on width and a narrower copy moved the step by 6 % at tt.
 xm6a fb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=12 as=0.87 ad=0.87 ps=6.58 pd=6.58

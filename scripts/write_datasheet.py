@@ -92,7 +92,7 @@ def source(config_name, row, bench, folder):
     if bench.startswith("fault_"):
         if not FAULT_COPY.is_file():
             sys.exit(f"write_datasheet: {FAULT_COPY} is missing")
-        if "from build/extracted/ninob_amp.spice" in FAULT_COPY.read_text().split("\n", 1)[0]:
+        if "from build/extracted/ninob_amp" in FAULT_COPY.read_text().split("\n", 1)[0]:
             extracted.append("ninob_amp")
     described = blocks(extracted)
     if row in ROW_SOURCES:

@@ -15,7 +15,7 @@ from pathlib import Path
 KIT_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 SHIFTED_DEVICE = "ninob_shifted_nfet_01v8_lvt"
 KIT_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
-EXTRACTED = "build/extracted/ninob_amp.spice"
+EXTRACTED = "build/extracted/ninob_amp_reduced.spice"
 
 # quad: xq1 (pair a) and xq3 (pair b) on inp, xq2 (pair a) and xq4 (pair b) on inm
 # one_12mv is the model bench's second calibration, whose residual lies well inside a code at tt, ss_cold and ff_hot

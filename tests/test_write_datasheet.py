@@ -12,7 +12,7 @@ DRAWN = ["ninob_amp", "ninob_switch", "ninob_latch", "ninob_bias"]
 # blocks extracted in the whole circuit's and each block extracted in its own configuration
 def signoff_folder(tmp_path, monkeypatch, value=None):
     fault_copy = tmp_path / "ninob_fault_one.spice"
-    fault_copy.write_text("* written by scripts/write_faults.py from build/extracted/ninob_amp.spice: 20 mV on xq1\n")
+    fault_copy.write_text("* written by scripts/write_faults.py from build/extracted/ninob_amp_reduced.spice: 20 mV on xq1\n")
     monkeypatch.setattr(write_datasheet, "FAULT_COPY", fault_copy)
     for name, path in write_datasheet.CONFIGS.items():
         folder = tmp_path / name / "spec"

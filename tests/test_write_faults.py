@@ -17,7 +17,7 @@ def project(tmp_path, amplifier="ninob_amp.spice"):
     (root / "netlist").mkdir(parents=True)
     (root / "build" / "extracted").mkdir(parents=True)
     shutil.copy(CASES / amplifier, root / "netlist" / "ninob_amp.spice")
-    shutil.copy(CASES / "ninob_amp_extracted.spice", root / "build" / "extracted" / "ninob_amp.spice")
+    shutil.copy(CASES / "ninob_amp_extracted.spice", root / "build" / "extracted" / "ninob_amp_reduced.spice")
     shutil.copy(CASES / "ninob.spice", root / "netlist" / "ninob.spice")
     kit = tmp_path / "kit"
     (kit / MODELS).parent.mkdir(parents=True)
@@ -83,7 +83,7 @@ def test_missing_device_fails(tmp_path):
 
 def test_missing_finger_fails(tmp_path):
     root, kit = project(tmp_path)
-    extracted = root / "build" / "extracted" / "ninob_amp.spice"
+    extracted = root / "build" / "extracted" / "ninob_amp_reduced.spice"
     extracted.write_text(re.sub(r"(?m)^X2 .*\n", "", extracted.read_text()))
     done = write(root, kit)
     assert done.returncode != 0
@@ -92,7 +92,7 @@ def test_missing_finger_fails(tmp_path):
 
 def test_missing_extraction_fails(tmp_path):
     root, kit = project(tmp_path)
-    (root / "build" / "extracted" / "ninob_amp.spice").unlink()
+    (root / "build" / "extracted" / "ninob_amp_reduced.spice").unlink()
     assert write(root, kit).returncode != 0
 
 
