@@ -19,7 +19,7 @@ Findings of the first review
    * - 1
      - Trim step at tt: 2 × 80 nA / 300 µS = 0.53 mV, over the 0.5 mV limit; the 0.40 mV design centre needed Gm = 400 µS.
      - serious
-     - Gm stated once (300 µS, about 320 µS as built). The unit is I_ref/64 with I_ref = vref/R_d = 4.0 µA and R_d a ratio of R_b segments.
+     - Gm stated once (300 µS, about 320 µS as built). The unit is I_ref/64 with I_ref = vref/R_d = 4.0 µA and R_d a ratio of R_b segments (I_ref/68 since finding 40).
      - trim_dac step_max_mv at every corner, with step_max_code.
      - Met: 0.411 to 0.416 mV, worst at ss_cold (code 1).
    * - 2
@@ -73,7 +73,7 @@ Findings of the first review
    * - 10
      - CI time: 19 calibrations of 3 core-minutes each, and uncounted model and layout runs, reach 30 to 37 minutes.
      - minor
-     - A calibration takes at most 2 core-minutes. KLU, sixteen reference units instead of 64 and a relative tolerance of 2e-3 took it there.
+     - A calibration takes at most 2 core-minutes. KLU, sixteen reference units instead of 64 (seventeen since finding 40) and a relative tolerance of 2e-3 took it there.
      - Time of one calibrate run at tt, and of the whole CI.
      - Met: 91 s of one core for the nominal calibrate run at tt (signoff sim, alone on the machine). The whole CI took 9 min 36 s on 8 cores (71 core-minutes) on commit b627557.
    * - 11
@@ -246,8 +246,8 @@ The fourth review ran the landed circuit outside CI at every combination of the 
      - The input quad's p-tap guard ring and its dummies were tied to vss only through the substrate, which Magic's extraction and LVS cannot see, since they merge every p-tap into one node.
      - minor
      - Both sides of the ring are tied to the tails' ring in metal 1.
-     - A metal-only connectivity trace of the GDS (KLayout, taps to metal 4, no substrate), run once outside CI; LVS in signoff/ninob_amp.toml.
-     - Met: the trace shows one vss net and one vdd net; LVS matches in CI.
+     - layout/metal_nets.py traces every drawn block's taps and dummies through metal alone in `make layout`, and the planted fault untied_quad_ring (the two ties left out) must fail it; LVS in signoff/ninob_amp.toml.
+     - Met: every tap and dummy of the four blocks reaches vdd or vss in metal, and the planted fault is caught (CI on 15b3bb0).
    * - 32
      - Style: scripts/write_dac.py opened with a stale summary docstring (64 reference units against 16), and netlist/ninob_latch.spice repeated one comment beside ten devices.
      - minor
@@ -266,6 +266,64 @@ The fourth review ran the landed circuit outside CI at every combination of the 
      - The costs were cut at their causes, with no row, corner, sample or fault dropped (design_notes.md, Simulation time). trim_dac steps the code as a staircase transient, because ngspice's dc sweep fell back to a whole gmin-stepping operating point at every code. Transients in amp_ac, settle, slew and the calibration take longer steps where nothing moves, and amp_modes' trials end after the strobe. A bench model_sweep runs the block simulations and the model without transistor calibrations, and the planted fault short_msb_units is aimed at its row model_sweep_search. Each setting was compared before and after at tt and ss_cold.
      - The time of `.ci/run` on a clean clone under `/usr/bin/time -v`, with nothing else running.
      - Met: 21 min 59 s of wall time and 8,763 s (146 core-minutes) of user time on 8 cores, on a clean clone of 9e05d91, 38% of e6d472d's user time. The sign-off rows took 1027 s and the faults 198 s.
+
+Findings of the layout review
+-----------------------------
+
+The fifth review came with drawing the switch network, the latch and the bias, and read the drawn amplifier's extraction, the fault copies and the benches on four extracted blocks. Results are from CI on 15b3bb0 unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 35
+     - The extracted amplifier carried `Cw14 ccout miller_top 1.3142e-13`, 131 fF between the Miller capacitor's own plates, from the metal4 that the cap generator draws over the whole top plate (1,444 µm² over metal3). The top plate lies between the two and is on metal4's own net, so the element is not physical, but Magic's tech file keeps the top plate out of the metal planes' order and counts it. It added 4.4% to the 2.97 pF, so every amplifier figure judged a larger Miller capacitor than drawn.
+     - minor
+     - Each half's top contact and metal4 are one centre strap (the generator's ccov of 10%), and the two straps and the nulling resistor are joined on metal4 above the capacitor. The other blocks' MIMs are drawn with straps.
+     - Extraction in every configuration; amp_ac at every corner.
+     - Met: the element is 21.5 fF. Phase margin at ff_hot 64.84° in signoff/ninob_amp.toml and 64.74° in signoff/ninob.toml, against 66.1° with the full cover (CI on 9e05d91).
+   * - 36
+     - The threshold-fault copies were written from the schematic amplifier, so fault_one_device, a binding row, was the one amplifier row not judged on the drawn amplifier.
+     - minor
+     - scripts/write_faults.py writes them from the extracted amplifier, shifting every finger of each named device, found by its gate and diffusion nets. The tails are labelled in the layout, because the two pairs are mirror images in the netlist and the extraction named their tails by position. The fingers' widths must add up to the device's.
+     - tests/test_write_faults.py; fault_one, fault_same and fault_opposite, and the model bench's 12 mV copy.
+     - Met: one input device shifted by 20 mV moves the untrimmed offset by −10.39 mV and trims to +0.024 mV, two in one branch −20.50 mV to +0.177 mV, two in opposite branches −0.41 mV to +0.169 mV, all on the extracted amplifier.
+   * - 37
+     - tests/faults/hold_dummy_phase.patch moved the hold dummy's gate in the schematic only. Once the switch network is drawn, the benches simulate its extraction and the patch changes nothing they run.
+     - serious
+     - The patch moves the gate in the schematic and in the layout alike, and the fault entries rebuild the switch network's extraction.
+     - The fault entries hold_dummy_phase and hold_dummy_phase_edge.
+     - Met: the entry hold_dummy_phase is caught by the decision margin, 24.2 mV at ss_cold and 125 °C against the 40 mV bar (the design keeps 57.9 mV there), so the listed miss of finding 33 is gone. hold_dummy_phase_edge fails cal_edge_charge at all six points (−18.4 to −40.0 mV).
+   * - 38
+     - amp_ac read the switch network's gate resistances, and bias_start the bias core's and start-up currents, from device names that the extracted netlists do not have, so both benches stopped on the drawn blocks.
+     - minor
+     - Both read them on schematic copies under other names whose ports follow the drawn block's through unity-gain sources, as amp_ac reads the amplifier's headroom.
+     - amp_ac and bias_start, and crossings/bias_start_slow.sp and bias_start_zero.sp.
+     - Met: on the schematic blocks at tt the copies read what the device probes read (design_notes.md).
+   * - 39
+     - With four blocks extracted each time point of the whole circuit cost a third more, because Magic extracts every finger as a device (311 devices in the four blocks against 107 in their schematics): trim_dac took 36.7 s of one core at tt against 27.5 s with the amplifier alone extracted, and `.ci/run` took 35 min 10 s of wall time and 11,465 s of user time on a clean clone of 6be0cf3, over the 30 min aim.
+     - serious
+     - scripts/reduce_extracted.py merges the fingers of each drawn device into one device of nf fingers with their total width, areas and perimeters, drops transistors and resistors with every terminal on one net, and keeps every capacitance. signoff/ninob.toml simulates these netlists (its `extracted` keys), which signoff matches against the schematics. Each block's own configuration still simulates Magic's netlist. The three small blocks' configurations run side by side.
+     - tests/test_reduce_extracted.py; pex in signoff/ninob.toml; the time of `.ci/run`.
+     - Met: at tt the calibration gives the same code, offset and current in 117.6 s against 150.9 s, and amp_ac's phase margin, bandwidth and gm2 agree within 0.4% at tt and ff_hot (64.78° against 64.81° at ff_hot). `.ci/run` on a clean clone of 15b3bb0 took 21 min 55 s of wall time and 8,165 s of user time.
+   * - 40
+     - The largest trim step over mismatch reached 0.504 mV at ss_cold (sample 3 in CI on 6be0cf3), over the project's row of 0.5 mV. The extracted blocks draw the mismatch samples in another order, so CI saw new samples. In that one the bias current was 5.9% low and every step about 14% large (30.1 mV of range). The nominal step of 0.424 mV left 18% for mismatch, while the largest step over samples at ss_cold ran 1.07 ± 0.07 times the nominal one in the samples seen.
+     - serious
+     - Seventeen reference units in place of sixteen, so that a unit is I_ref / 68. The nominal step at ss_cold is 0.393 mV and the range 23.8 mV either way.
+     - trim_step_over_mismatch (5 samples at each corner) and the trim range rows.
+     - Met: 0.354 to 0.432 mV over the 15 samples, 0.389 to 0.393 mV nominal, and 23.78 mV or more of range either way at the three corners.
+   * - 41
+     - r_b in ninob_bias and the twelve segments of r_d in ninob_dac are res_high_po of w = 1 µm, which both DRC decks accept and the kit's scalable model simulates, but Magic's tech file allows only the fixed high-po widths (0.35, 0.69, 1.41, 2.85 and 5.73 µm).
+     - minor
+     - None yet: both move together to a fixed width (about l = 79.85 µm at w = 1.41 µm for the same 18.67 kΩ at tt) when the DAC is drawn, so that r_b stays one segment of r_d.
+     - signoff/pending (review:resistor_width).
+     - Open.
 
 Architecture changes
 --------------------

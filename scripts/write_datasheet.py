@@ -87,29 +87,34 @@ def source(config_name, row, bench, folder):
     if not runs:
         sys.exit(f"write_datasheet: no run folder of bench {bench} under {folder}")
     text = runs[0].read_text()
-    extracted = [name for name in BLOCKS if re.search(rf"(?m)^\* {name}, extracted by Magic$", text)]
+    extracted = [name for name in BLOCKS if re.search(rf"(?m)^\* {name}, extracted by (Magic|the project)$", text)]
     # the fault benches hold a renamed copy of the extracted amplifier
     if bench.startswith("fault_"):
         if not FAULT_COPY.is_file():
             sys.exit(f"write_datasheet: {FAULT_COPY} is missing")
         if "from build/extracted/ninob_amp" in FAULT_COPY.read_text().split("\n", 1)[0]:
             extracted.append("ninob_amp")
-    described = blocks(extracted)
+    present = [name for name in BLOCKS if re.search(rf"(?m)^\.subckt {name}\s", text)]
+    described = blocks(extracted, [name for name in present if name not in extracted])
     if row in ROW_SOURCES:
         return ROW_SOURCES[row].format(described)
     return described
 
 
-def blocks(extracted):
+def blocks(extracted, schematic=None):
+    """Which blocks a bench ran extracted; schematic lists the others that it held, or None for the rest."""
     if not extracted:
         return "schematic"
-    rest = [BLOCKS[name] for name in BLOCKS if name not in extracted]
     drawn = [BLOCKS[name] for name in BLOCKS if name in extracted]
     if len(drawn) > 1:
         drawn = [", ".join(drawn[:-1]) + " and " + drawn[-1]]
+    rest = [BLOCKS[name] for name in BLOCKS if name not in extracted] if schematic is None \
+        else [BLOCKS[name] for name in BLOCKS if name in schematic]
+    if not rest or schematic == []:
+        return f"{drawn[0]} extracted, other blocks schematic" if len(extracted) < len(BLOCKS) else f"{drawn[0]} extracted"
     if len(rest) == 1:
         return f"{drawn[0]} extracted, {rest[0]} schematic"
-    return f"{drawn[0]} extracted, other blocks schematic"
+    return f"{drawn[0]} extracted, " + ", ".join(rest[:-1]) + f" and {rest[-1]} schematic"
 
 
 def number(value):

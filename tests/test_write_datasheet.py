@@ -28,8 +28,12 @@ def signoff_folder(tmp_path, monkeypatch, value=None):
             # a fault bench holds a renamed copy of the amplifier in place of the cell
             extracted = [block for block in DRAWN if block == name
                          or name == "ninob" and not (bench.startswith("fault_") and block == "ninob_amp")]
-            cells = "".join(f"* {block}, extracted by Magic\n.subckt {block}\n.ends\n" for block in extracted)
-            (run / "cells.spice").write_text(cells + "* ninob_dac\n")
+            # signoff names its own extraction by Magic and a configured one by the project
+            source = "Magic" if name != "ninob" else "the project"
+            cells = "".join(f"* {block}, extracted by {source}\n.subckt {block}\n.ends\n" for block in extracted)
+            # a block's own configuration takes the other blocks from its deck, not from cells.spice
+            dac = "* ninob_dac\n.subckt ninob_dac vdd\n.ends\n" if name == "ninob" else ""
+            (run / "cells.spice").write_text(cells + dac)
         (folder / "values.csv").write_text("\n".join(lines) + "\n")
     return tmp_path
 

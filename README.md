@@ -27,7 +27,7 @@ The buffer is verified in three views. The transistors run in ngspice with the c
 
 ```
  netlist/*.spice ─────────► benches/*.sp (ngspice) ◄── rtl/ninob_cal.sv (d_cosim, Verilator)
- layout/ninob_amp.tcl ─► extracted ninob_amp ─┘│
+ layout/ninob_*.tcl ─► four blocks extracted ──┘│
                                                ▼
                 model/characterise.py: amp_ac, amp_modes, trim_dac, slew, clamps, settle
                                                │ model_params.txt, dac_offsets.txt
@@ -41,51 +41,54 @@ The buffer is verified in three views. The transistors run in ngspice with the c
 
 ## Results
 
-The table holds every row of signoff/ninob.toml and signoff/ninob_amp.toml as `signoff run` gave it in `.ci/run` on a clean clone. Source says what each figure was simulated on. The amplifier core is drawn, and every bench that holds it simulates the netlist extracted from its layout (capacitance only), with the other blocks from their schematics and estimated wire loads (schematic, amplifier extracted). The fault benches use renamed schematic copies of the amplifier. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with two transistor calibrations (the nominal circuit and a copy with 12 mV on one input device) and with amp_modes' excursion at the strobe. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The ten rows before the last are the project's own review rows, and the last is the drawn amplifier's own configuration.
+The table holds every row of the five configurations as `signoff run` gave it in `.ci/run` on a clean clone: signoff/ninob.toml, then the four drawn blocks' own configurations. Source says what each figure was simulated on. The amplifier, the switch network, the latch and the bias are drawn, and every bench of signoff/ninob.toml simulates their netlists extracted from the layouts (capacitance only, fingers merged), with the DAC and the top level from their schematics with estimated wire loads. The fault benches hold copies of the extracted amplifier with the shift on the named devices' fingers. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with two transistor calibrations (the nominal circuit and a copy with 12 mV on one input device) and with amp_modes' excursion at the strobe. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The rows after the specification's are the project's own review rows, and the last four are the drawn blocks' own configurations, each with its one block extracted and the other blocks from their schematics.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 9e05d91 (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
+Values from CI on commit 15b3bb0 (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain into 5 pF and 20 kohm, extracted | ≥ 60 | 70.21 | 73.03 | 73.03 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Phase margin as a unity-gain buffer into the load, extracted | ≥ 55 | 66.23 | 74.45 | 84.3 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Unity-gain bandwidth into the load, extracted | ≥ 10 | 12.79 | 14.65 | 17.02 | MHz | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
-| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 41.88 | 43.73 | 45.63 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
-| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -3.754 |  | 1.815 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | schematic, amplifier extracted | met |
-| Trim range below the reset code, input-referred | ≥ 20 | 25.89 | 25.89 | 26.21 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Trim range above the reset code, input-referred | ≥ 20 | 25.34 | 25.34 | 25.66 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Largest trim step of the 127, input-referred | ≤ 0.5 | 0.414 | 0.414 | 0.424 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Phase margin of the trim reference loop | ≥ 55 | 70.34 | 71.76 | 71.76 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.602 | 3.811 | 4.495 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Offset after trim, nominal typical run | ≥ -1.5, ≤ 1.5 | -0.1957 | -0.1957 | -0.1957 | mV | tt | schematic, amplifier extracted | met |
-| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.1835 |  | 0.1575 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Calibration done after reset release | ≤ 40 | 20.2 |  | 20.2 | us | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Supply current including the load current | ≤ 600 | 398 | 398 | 398 | uA | tt | schematic, amplifier extracted | met |
-| Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | -0.135 | -0.135 | -0.135 | mV | tt | schematic | met |
-| Offset before trim, 20 mV shift on one input device | none | -10.39 | -10.39 | -10.39 | mV | tt | schematic | measured (stretch) |
-| Offset before trim, 20 mV shift on two devices of one branch | none | -20.5 | -20.5 | -20.5 | mV | tt | schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices of one branch | none | -0.1588 | -0.1588 | -0.1588 | mV | tt | schematic | measured (stretch) |
-| Offset before trim, 20 mV shift on two devices in opposite branches | none | -0.4031 | -0.4031 | -0.4031 | mV | tt | schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices in opposite branches | none | -0.1997 | -0.1997 | -0.1997 | mV | tt | schematic | measured (stretch) |
+| Open-loop DC gain into 5 pF and 20 kohm, extracted | ≥ 60 | 70.27 | 73.09 | 73.09 | dB | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Phase margin as a unity-gain buffer into the load, extracted | ≥ 55 | 64.74 | 73.32 | 83.54 | deg | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Unity-gain bandwidth into the load, extracted | ≥ 10 | 13.32 | 15.08 | 17.44 | MHz | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met (stretch) |
+| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 42.23 | 44.04 | 45.94 | dB | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met (stretch) |
+| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -3.155 |  | 2.385 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | amplifier, switch network and bias extracted, DAC schematic | met |
+| Trim range below the reset code, input-referred | ≥ 20 | 24.33 | 24.36 | 24.77 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Trim range above the reset code, input-referred | ≥ 20 | 23.78 | 23.84 | 24.27 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Largest trim step of the 127, input-referred | ≤ 0.5 | 0.389 | 0.389 | 0.393 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Phase margin of the trim reference loop | ≥ 55 | 69.99 | 71.76 | 71.76 | deg | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, other blocks schematic | met |
+| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.629 | 3.876 | 4.519 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
+| Offset after trim, nominal typical run | ≥ -1.5, ≤ 1.5 | 0.1657 | 0.1657 | 0.1657 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.1551 |  | 0.1783 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Calibration done after reset release | ≤ 40 | 20.2 |  | 20.3 | us | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Supply current including the load current | ≤ 600 | 397.5 | 397.5 | 397.5 | uA | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | 0.0235 | 0.0235 | 0.0235 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Offset before trim, 20 mV shift on one input device | none | -10.39 | -10.39 | -10.39 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices of one branch | none | -20.5 | -20.5 | -20.5 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices of one branch | none | 0.1765 | 0.1765 | 0.1765 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices in opposite branches | none | -0.4064 | -0.4064 | -0.4064 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices in opposite branches | none | 0.169 | 0.169 | 0.169 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Searched code against the best of all 128, on the model | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model | met |
-| Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0004 | -0.0003 | 0.0004 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (schematic, amplifier extracted) | met |
+| Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0002 | 0.0003 | 0.0003 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
 | Failures of the self-checking controller bench | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
 | Unknown controller outputs after reset | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
 | Worst setup slack of the routed controller, slow and fast | ≥ 0 | 77.55 | 77.55 | 77.55 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.139 | 0.139 | 0.139 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Routing and DRC violations of the controller | ≤ 0 | 0 | 0 | 0 |  | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
-| Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.478 | 2.478 | 2.558 | mS | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Smallest vds less vdsat of the amplifier's devices that are not diode-connected | ≥ 50 | 83.67 | 132.9 | 204.2 | mV | ff_hot, ss_cold, tt | schematic copy at the extracted amplifier's ports | met |
-| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6621 | 0.8064 | 1.003 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 76.99 |  | 125.1 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | schematic, amplifier extracted | met |
-| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.376 |  | 0.456 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Searched code on the model less on transistors, nominal and with 12 mV on one input device | ≤ 0 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model against two transistor calibrations (schematic, amplifier extracted) | met |
-| Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.992 | 0.9921 | 0.997 |  | ff_hot, ss_cold, tt | model against amp_modes (schematic, amplifier extracted) | met |
+| Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.47 | 2.478 | 2.572 | mS | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Smallest vds less vdsat of the amplifier's devices that are not diode-connected | ≥ 50 | 83.81 | 132.9 | 204.5 | mV | ff_hot, ss_cold, tt | schematic copy at the extracted amplifier's ports | met |
+| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6718 | 0.8259 | 1.017 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
+| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 57.94 |  | 99.17 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.354 |  | 0.432 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Searched code on the model less on transistors, nominal and with 12 mV on one input device | ≤ 0 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model against two transistor calibrations (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
+| Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.982 | 0.982 | 1.009 |  | ff_hot, ss_cold, tt | model against amp_modes (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
 | Searched code against the best of all 128, on the model from block runs alone | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
-| Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | 0.1778 |  | 3.071 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | schematic, amplifier extracted | met |
-| Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2093 | 0.2237 | 0.2253 | mV | ff_hot, ss_cold, tt | model | met |
-| Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 66.23 | 74.45 | 84.3 | deg | ff_hot, ss_cold, tt | extracted | met |
+| Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | -5.329 |  | -1.331 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2017 | 0.2097 | 0.2187 | mV | ff_hot, ss_cold, tt | model | met |
+| Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 64.84 | 73.3 | 83.35 | deg | ff_hot, ss_cold, tt | amplifier extracted, other blocks schematic | met |
+| Offset after trim, nominal typical run, with the switch network extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | switch network extracted, other blocks schematic | met |
+| Offset after trim, nominal typical run, with the latch extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | latch extracted, other blocks schematic | met |
+| Start-up of the drawn bias block from a 5 us supply ramp, extracted | ≤ 10 | 3.586 | 3.86 | 4.484 | us | ff_hot, ss_cold, tt | bias extracted, other blocks schematic | met |
 <!-- end of the table of results -->
 
 At the typical corner the nominal calibration ends at code 64 and 20.20 µs after reset release, with −0.196 mV of offset after trim, and the model ends at the same code with the same offset within 0.3 µV. At ff_hot both end at code 66 (+0.054 mV). The 20 mV threshold shift moves the untrimmed offset by −10.4 mV on one input device, by −20.5 mV on two in one branch and by −0.4 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.20 mV. Over the 15 mismatch samples of CI the offset after trim lies within −0.184 to +0.158 mV, on both sides of zero, because the DAC's centre unit holds the output half a step low during the search.
@@ -129,11 +132,27 @@ model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch n
 
 tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 203 cycles after reset release, that every decision keeps 5 closed cycles, 8 with cal high and the strobe in the last, that the code moves only at the end of a decision, that nothing moves after done, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, and two asynchronous resets, and counts the outputs that are ever unknown at a clock edge after release. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 78.0 ns of setup slack (the 20 ns port budgets set it), 0.13 ns of hold slack, and no routing or DRC violation.
 
-### Drawn amplifier
+### Layout
+
+Four of the five analog blocks are drawn, each by a short Magic script in layout/ that places the kit's generated devices by its own coordinates and paints its own wires into build/layout at build time. The trim DAC is still simulated from its schematic with estimated wire loads, as is the top level (netlist/ninob.spice keeps its estimated loads until the top is drawn). Every block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and a capacitance-only extraction in its own configuration, and `make layout` traces each block's taps and dummies through metal alone. signoff/ninob.toml simulates the four extractions with each device's fingers merged into one multi-finger device (scripts/reduce_extracted.py), because Magic extracts every finger as a device and the whole circuit's time points cost a third more that way. At tt the calibration gives the same figures on both, and amp_ac's phase margin, bandwidth and gm2 agree within 0.4% at tt and ff_hot (doc/design_review.rst, finding 39). The blocks' own configurations simulate Magic's netlists.
+
+LAYOUTTABLE
 
 ![ninob_amp layout](doc/ninob_amp_layout.png)
 
-layout/ninob_amp.tcl draws ninob_amp with Magic and the kit's device generators into build/layout/ninob_amp.gds at build time (147.0 µm × 69.7 µm, 10,246 µm²). The input quad sits in the centre in two rows, A B B A over B A A B, so that the centroids of inp's and inm's devices and of both pairs fall on the array's centre, with a dummy at each row end and the cascodes above their drains. The tails and cascode diodes, and the mirror loads, are interdigitated with dummies. The second stage is to the right, its 51-finger sink in four rows, with the Miller capacitor's two halves beside it, and nothing but the plates is on metal 3 under them. The quad's guard ring is tied to the tails' ring in metal, not only through the substrate. In the same CI run `signoff run signoff/ninob_amp.toml` gave zero DRC errors, an LVS match, 890 fF of extracted wiring capacitance (841 fF before the resizing) and 66.2° of phase margin at the worst corner (ff_hot).
+The amplifier's input quad sits in the centre in two rows, A B B A over B A A B, so that the centroids of inp's and inm's devices and of both pairs fall on the array's centre, with a dummy at each row end and the cascodes above their drains. The tails and cascode diodes, and the mirror loads, are interdigitated with dummies. The second stage is to the right, its 51-finger sink in four rows, with the Miller capacitor's two halves beside it and nothing but the plates on metal 3 under them. Each half's top plate takes metal 4 as one centre strap, because Magic counts metal 4 over the bottom plate as capacitance between the plates (finding 35).
+
+![ninob_switch layout](doc/ninob_switch_layout.png)
+
+The switch network has an NMOS row over vss and a PMOS row under vdd. The reference and feedback gates are drawn alike onto inm at the left, with inm on the same strips of each. The Miller gate, the hold gate and its charge dummy sit together on one ccout track, the dummy beside the hold gate, and hold and hold_late reach them on single gate contact rows away from ccout. The cal inverter, the hold delay's inverters, its 50 kΩ resistor and its capacitor follow to the right.
+
+![ninob_latch layout](doc/ninob_latch_layout.png)
+
+The latch's input pair, both regenerative pairs and the precharge devices are mirror images about one vertical axis, with the clocked tail on the axis in two halves and a dummy at each row end. The two input networks (10 kΩ and 1 pF at each gate) are mirrored on either side of the core. outp and outn must cross the axis, so each crosses once on its own track, and their extracted capacitances differ by 0.017 fF. The set-reset stage sits beyond the right-hand capacitor.
+
+![ninob_bias layout](doc/ninob_bias_layout.png)
+
+The bias places the NMOS diode in the middle of its eight degenerated copies between dummies, and the two PMOS devices as halves a b b a between dummies. r_b lies along the bottom between two dummy segments of its own width. The start-up stack, its two PMOS devices and its capacitor sit to the right in rings of their own.
 
 ### Crossings and sweeps
 
@@ -157,15 +176,15 @@ crossings:cal_edge_charge   outside CI the cal edge's share of the decision exce
 
 ## Commands
 
-`make` builds the controller library, the fault copies, the amplifier's layout and the controller's OpenROAD flow from source, then runs the typical calibration of the whole circuit and prints its figures.
+`make` builds the controller library, the four drawn blocks' layouts, the fault copies and the controller's OpenROAD flow from source, then runs the typical calibration of the whole circuit and prints its figures.
 
-`make check` is the test command. It builds everything, runs the tests of the project's scripts (pytest), then `signoff run signoff/ninob_amp.toml` (the drawn amplifier alone) and `signoff run signoff/ninob.toml` (every row of the buffer, with the model, logic and flow benches). `.ci/run` installs what is missing, runs `make check` with an empty HOME, prints the pending list, and passes only when each of the two configurations ends in SIGNOFF PASS or SIGNOFF OPEN.
+`make check` is the test command. It builds everything, runs the tests of the project's scripts (pytest), then `signoff run` on the four drawn blocks alone (signoff/ninob_amp.toml, ninob_switch.toml, ninob_latch.toml and ninob_bias.toml) and on signoff/ninob.toml (every row of the buffer, with the model, logic and flow benches). `.ci/run` installs what is missing, runs `make check` with an empty HOME, prints the pending list, and passes only when each of the five configurations ends in SIGNOFF PASS or SIGNOFF OPEN.
 
 `make model` runs the real-number model alone, in a few seconds, at the typical parameters in tests/cases/model_tt: one calibration of the nominal circuit (its waveform goes to build/model/calibration_model.txt), the settling from each rail, and the search at 241 input offsets against the best of all 128 codes. `MODEL_PARAMETERS=DIR` points it at another pair of parameter files, such as those that the model bench leaves in its run folder at any corner. `make model-parameters` rewrites tests/cases/model_tt from the model bench at tt.
 
 `make logic` runs the controller's bench around the model (Verilator) and its reset test (Icarus), as the logic bench does in CI. `make flow` runs the controller's flow into build/flow, and `python3 flow/report.py` prints its slack, violations and power.
 
-`make layout` draws the amplifier core into build/layout/ninob_amp.gds, and `make layout_plot` redraws doc/ninob_amp_layout.png from it.
+`make layout` draws the amplifier, the switch network, the latch and the bias into build/layout, one GDS each, and traces each block's taps and dummies through metal alone (layout/metal_nets.py), which fails when a guard ring or dummy reaches its rail only through the substrate or a well. `make layout_plot` redraws the four plots doc/ninob_*_layout.png from them. `signoff extract signoff/NAME.toml` writes a block's extracted netlist to build/extracted in seconds.
 
 `make crossings` and `make sweeps` run outside CI. The first runs each block's shortest bench at the crossings of the specification's ranges that the three sign-off corners leave out, the bias start-up variants and amp_ac at codes 0 and 127 at every corner, and amp_ac, amp_modes and cal_edge at all 40 combinations of the extremes of process, supply, temperature and passives. The second runs trim_dac with 30 mismatch samples at ff_hot and ss_cold and calibrate with 30 samples at every corner. Both take `JOBS=N` (default 8) and write doc/crossings.md and doc/sweeps.md through crossings/write_tables.py.
 
@@ -185,8 +204,8 @@ crossings:cal_edge_charge   outside CI the cal edge's share of the decision exce
 | GNU time, python3-yaml | used by OpenROAD-flow-scripts (installed by .ci/run when missing) |
 | Python 3 with pytest | the scripts and their tests |
 | matplotlib | the datasheet's plots (`make curves` installs it when missing) |
-| Magic 8.3 | draws the amplifier from the kit's device generators (layout/ninob_amp.tcl), and signoff's extraction |
-| Netgen, KLayout | signoff's LVS and DRC of the drawn amplifier, and KLayout's DRC of the routed controller |
+| Magic 8.3 | draws the four blocks from the kit's device generators (layout/ninob_*.tcl), and signoff's extraction |
+| Netgen, KLayout | signoff's LVS and DRC of the drawn blocks, KLayout's DRC of the routed controller, and the metal-only trace of the drawn blocks' taps (KLayout's Python module) |
 | GNU make | the build |
 
 Every package named by the specification was available, so none was replaced.
@@ -217,14 +236,14 @@ The controller, rtl/ninob_cal.sv, is synthesisable SystemVerilog. In the benches
 | Path | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and the top netlist/ninob.spice; netlist/ninob_dac.spice is written by scripts/write_dac.py |
-| layout/ | the Magic script that draws ninob_amp, its make rules and the plot script |
+| layout/ | one Magic script per drawn block, the drawing procedures that they share (procs.tcl), the metal-only trace of taps and dummies, the make rules and the plot script |
 | rtl/ | the search controller, its d_cosim wrapper and the make rules that build the library |
 | model/ | the real-number model, the model bench with its block simulations (characterise.py and three decks) and the make rules of `make model` |
 | tb/ | the controller's self-checking bench around the model, its reset test and the script that runs both |
 | flow/ | the OpenROAD-flow-scripts configuration, SDC and power run of the controller, and the report script of the flow bench |
 | benches/ | plain ngspice testbenches, one per figure group, and the post script benches/trim_steps.py |
-| scripts/ | write_dac.py (the DAC's unit array and its loop bench), write_faults.py (the threshold-fault copies, written into build/faults at build time), plot_curves.py and write_datasheet.py |
-| signoff/ | the locked limits, the two configurations that add cells, layouts, benches, faults and the project's own rows, and the pending list |
+| scripts/ | write_dac.py (the DAC's unit array and its loop bench), write_faults.py (the threshold-fault copies of the extracted amplifier, written into build/faults at build time), plot_curves.py and write_datasheet.py |
+| signoff/ | the locked limits, the five configurations that add cells, layouts, benches, faults and the project's own rows, and the pending list |
 | crossings/ | the configuration of the crossing corners, two start-up benches, the make rules of `make crossings` and `make sweeps`, and the table generator |
-| doc/ | the datasheet, design_review.rst, design_notes.md, the generated tables crossings.md and sweeps.md, the plots in doc/curves with their make rules, and the layout plot |
+| doc/ | the datasheet, design_review.rst, design_notes.md, the generated tables crossings.md and sweeps.md, the plots in doc/curves with their make rules, and the four layout plots |
 | tests/ | tests of the project's scripts with their inputs in tests/cases (including the model's typical parameters), and the planted faults in tests/faults |

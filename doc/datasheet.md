@@ -75,51 +75,54 @@ Until done rises, the DAC's centre unit draws one unit's current from trim_down 
 
 ## Electrical characteristics
 
-Every row of the specification, over the three sign-off corners. Typ is the nominal run at tt, and Min and Max cover every corner, temperature and mismatch sample of the row. Source says what was simulated: the model, the schematic with the amplifier extracted from its layout (capacitance only), the extracted amplifier alone, RTL, or the routed controller. The fault rows run on renamed schematic copies of the amplifier.
+Every row of the specification, over the three sign-off corners. Typ is the nominal run at tt, and Min and Max cover every corner, temperature and mismatch sample of the row. Source says what was simulated: the model, the blocks extracted from their layouts (capacitance only) with the others from their schematics, RTL, or the routed controller. The fault rows run on copies of the extracted amplifier with the shift on the named devices' fingers. The last four rows are the drawn blocks' own configurations.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 9e05d91 (`.ci/run` on a clean clone, `signoff run signoff/ninob.toml` and `signoff run signoff/ninob_amp.toml`).
+Values from CI on commit 15b3bb0 (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain into 5 pF and 20 kohm, extracted | ≥ 60 | 70.21 | 73.03 | 73.03 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Phase margin as a unity-gain buffer into the load, extracted | ≥ 55 | 66.23 | 74.45 | 84.3 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Unity-gain bandwidth into the load, extracted | ≥ 10 | 12.79 | 14.65 | 17.02 | MHz | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
-| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 41.88 | 43.73 | 45.63 | dB | ff_hot, ss_cold, tt | schematic, amplifier extracted | met (stretch) |
-| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -3.754 |  | 1.815 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | schematic, amplifier extracted | met |
-| Trim range below the reset code, input-referred | ≥ 20 | 25.89 | 25.89 | 26.21 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Trim range above the reset code, input-referred | ≥ 20 | 25.34 | 25.34 | 25.66 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Largest trim step of the 127, input-referred | ≤ 0.5 | 0.414 | 0.414 | 0.424 | mV | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Phase margin of the trim reference loop | ≥ 55 | 70.34 | 71.76 | 71.76 | deg | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.602 | 3.811 | 4.495 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Offset after trim, nominal typical run | ≥ -1.5, ≤ 1.5 | -0.1957 | -0.1957 | -0.1957 | mV | tt | schematic, amplifier extracted | met |
-| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.1835 |  | 0.1575 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Calibration done after reset release | ≤ 40 | 20.2 |  | 20.2 | us | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Supply current including the load current | ≤ 600 | 398 | 398 | 398 | uA | tt | schematic, amplifier extracted | met |
-| Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | -0.135 | -0.135 | -0.135 | mV | tt | schematic | met |
-| Offset before trim, 20 mV shift on one input device | none | -10.39 | -10.39 | -10.39 | mV | tt | schematic | measured (stretch) |
-| Offset before trim, 20 mV shift on two devices of one branch | none | -20.5 | -20.5 | -20.5 | mV | tt | schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices of one branch | none | -0.1588 | -0.1588 | -0.1588 | mV | tt | schematic | measured (stretch) |
-| Offset before trim, 20 mV shift on two devices in opposite branches | none | -0.4031 | -0.4031 | -0.4031 | mV | tt | schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices in opposite branches | none | -0.1997 | -0.1997 | -0.1997 | mV | tt | schematic | measured (stretch) |
+| Open-loop DC gain into 5 pF and 20 kohm, extracted | ≥ 60 | 70.27 | 73.09 | 73.09 | dB | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Phase margin as a unity-gain buffer into the load, extracted | ≥ 55 | 64.74 | 73.32 | 83.54 | deg | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Unity-gain bandwidth into the load, extracted | ≥ 10 | 13.32 | 15.08 | 17.44 | MHz | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met (stretch) |
+| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 42.23 | 44.04 | 45.94 | dB | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met (stretch) |
+| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -3.155 |  | 2.385 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | amplifier, switch network and bias extracted, DAC schematic | met |
+| Trim range below the reset code, input-referred | ≥ 20 | 24.33 | 24.36 | 24.77 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Trim range above the reset code, input-referred | ≥ 20 | 23.78 | 23.84 | 24.27 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Largest trim step of the 127, input-referred | ≤ 0.5 | 0.389 | 0.389 | 0.393 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Phase margin of the trim reference loop | ≥ 55 | 69.99 | 71.76 | 71.76 | deg | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, other blocks schematic | met |
+| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.629 | 3.876 | 4.519 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
+| Offset after trim, nominal typical run | ≥ -1.5, ≤ 1.5 | 0.1657 | 0.1657 | 0.1657 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.1551 |  | 0.1783 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Calibration done after reset release | ≤ 40 | 20.2 |  | 20.3 | us | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Supply current including the load current | ≤ 600 | 397.5 | 397.5 | 397.5 | uA | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | 0.0235 | 0.0235 | 0.0235 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Offset before trim, 20 mV shift on one input device | none | -10.39 | -10.39 | -10.39 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices of one branch | none | -20.5 | -20.5 | -20.5 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices of one branch | none | 0.1765 | 0.1765 | 0.1765 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset before trim, 20 mV shift on two devices in opposite branches | none | -0.4064 | -0.4064 | -0.4064 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices in opposite branches | none | 0.169 | 0.169 | 0.169 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Searched code against the best of all 128, on the model | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model | met |
-| Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0004 | -0.0003 | 0.0004 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (schematic, amplifier extracted) | met |
+| Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0002 | 0.0003 | 0.0003 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
 | Failures of the self-checking controller bench | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
 | Unknown controller outputs after reset | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
 | Worst setup slack of the routed controller, slow and fast | ≥ 0 | 77.55 | 77.55 | 77.55 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.139 | 0.139 | 0.139 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Routing and DRC violations of the controller | ≤ 0 | 0 | 0 | 0 |  | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
-| Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.478 | 2.478 | 2.558 | mS | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Smallest vds less vdsat of the amplifier's devices that are not diode-connected | ≥ 50 | 83.67 | 132.9 | 204.2 | mV | ff_hot, ss_cold, tt | schematic copy at the extracted amplifier's ports | met |
-| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6621 | 0.8064 | 1.003 | us | ff_hot, ss_cold, tt | schematic, amplifier extracted | met |
-| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 76.99 |  | 125.1 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | schematic, amplifier extracted | met |
-| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.376 |  | 0.456 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | schematic, amplifier extracted | met |
-| Searched code on the model less on transistors, nominal and with 12 mV on one input device | ≤ 0 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model against two transistor calibrations (schematic, amplifier extracted) | met |
-| Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.992 | 0.9921 | 0.997 |  | ff_hot, ss_cold, tt | model against amp_modes (schematic, amplifier extracted) | met |
+| Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.47 | 2.478 | 2.572 | mS | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Smallest vds less vdsat of the amplifier's devices that are not diode-connected | ≥ 50 | 83.81 | 132.9 | 204.5 | mV | ff_hot, ss_cold, tt | schematic copy at the extracted amplifier's ports | met |
+| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6718 | 0.8259 | 1.017 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
+| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 57.94 |  | 99.17 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.354 |  | 0.432 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Searched code on the model less on transistors, nominal and with 12 mV on one input device | ≤ 0 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model against two transistor calibrations (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
+| Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.982 | 0.982 | 1.009 |  | ff_hot, ss_cold, tt | model against amp_modes (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
 | Searched code against the best of all 128, on the model from block runs alone | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
-| Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | 0.1778 |  | 3.071 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | schematic, amplifier extracted | met |
-| Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2093 | 0.2237 | 0.2253 | mV | ff_hot, ss_cold, tt | model | met |
-| Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 66.23 | 74.45 | 84.3 | deg | ff_hot, ss_cold, tt | extracted | met |
+| Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | -5.329 |  | -1.331 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2017 | 0.2097 | 0.2187 | mV | ff_hot, ss_cold, tt | model | met |
+| Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 64.84 | 73.3 | 83.35 | deg | ff_hot, ss_cold, tt | amplifier extracted, other blocks schematic | met |
+| Offset after trim, nominal typical run, with the switch network extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | switch network extracted, other blocks schematic | met |
+| Offset after trim, nominal typical run, with the latch extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | latch extracted, other blocks schematic | met |
+| Start-up of the drawn bias block from a 5 us supply ramp, extracted | ≤ 10 | 3.586 | 3.86 | 4.484 | us | ff_hot, ss_cold, tt | bias extracted, other blocks schematic | met |
 <!-- end of the table of results -->
 
 ## Supply current
@@ -211,10 +214,20 @@ The largest code distance and the largest residual are taken over 241 input offs
 
 ![offset against trim code](curves/trim_codes.png)
 
-![ninob_amp layout](ninob_amp_layout.png)
-
 The curves are made by `make curves` (doc/curves.mk and scripts/plot_curves.py) with `JOBS=8` on commit f0a7abf, after `make sweeps` on the same commit, which took 10.5 min of wall time on 8 cores. The loop gain comes from benches/amp_ac.sp and the offset against code from benches/trim_dac.sp at the three sign-off corners, the histograms from the runs of `make sweeps`, and the calibration from the model bench at tt.
 
 ## Layout
 
-The amplifier core is drawn by layout/ninob_amp.tcl with Magic and the kit's device generators (147.0 µm × 69.7 µm, 10,246 µm²). The input quad is placed in common centroid, A B B A over B A A B, with dummies at each row end, and the tails and mirror loads are interdigitated with dummies. It passes DRC (KLayout and Magic) and LVS (Netgen) in signoff/ninob_amp.toml, and every bench that holds the amplifier simulates its extracted netlist. The other blocks are schematics with estimated wire loads.
+The amplifier, the switch network, the latch and the bias are drawn, each by its own script in layout/ with Magic and the kit's device generators, and every bench of the whole circuit simulates their capacitance-only extraction with each device's fingers merged. The trim DAC and the top level are still schematics with estimated wire loads.
+
+LAYOUTTABLE
+
+![ninob_amp layout](ninob_amp_layout.png)
+
+![ninob_switch layout](ninob_switch_layout.png)
+
+![ninob_latch layout](ninob_latch_layout.png)
+
+![ninob_bias layout](ninob_bias_layout.png)
+
+The input quad is placed in common centroid, A B B A over B A A B, with dummies at each row end, and the tails and mirror loads are interdigitated with dummies. The switch network's feedback and reference gates are drawn alike onto inm, and the Miller gate, the hold gate and its charge dummy share one short ccout track. The latch is mirror-symmetric about one axis, clocked devices on the axis, with its input networks mirrored on either side. The bias places its NMOS diode among its eight degenerated copies and its PMOS pair as halves a b b a, all between dummies, with dummy segments beside r_b and the start-up branch apart. Every guard ring and dummy reaches its rail in metal.

@@ -44,6 +44,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **A start-up case that was not a dead start.** crossings/bias_start_zero.sp started every node at 0 V through uic, which put pbias at 0 V and gave the pmos mirror full gate drive, so it showed a start with the core already driven. It now starts from pbias at vdd and nbias at 0 V with every other node at 0 V, and starts in 0.97 µs at ss_cold (schematic).
 
+**Largest step over mismatch at 0.504 mV (ss_cold).** With the switch network, latch and bias extracted, ngspice drew the mismatch samples in another order and CI on 6be0cf3 saw a sample at ss_cold whose every step was about 14% above nominal (30.1 mV of range, 0.45 mV smallest step), with the bias current 5.9% low. The largest step over samples at ss_cold had run 1.07 ± 0.07 times the nominal 0.424 mV, which left too little for such a sample. A unit is now I_ref / 68 (seventeen reference units): at ss_cold the nominal step is 0.393 mV and five samples give 0.354 to 0.432 mV, with 21.3 mV of range or more either way (signoff sim trim_dac with 5 samples at tt, ss_cold and ff_hot on d1f6722).
+
 ## Switch network
 
 **Miller-gate charge kick shifted each decision (every corner).** When cal rises, the Miller gate's nfet opens last and leaves its channel charge on the floating ccout plate (about −14 mV there). The 3 pF capacitor carries about 72% of that step onto the first-stage node, where it decays only with τ1 and added 40 to 140 mV of common excursion at the strobe. A remaining offset of −0.1 LSB was then decided with the wrong sign at tt and ss_cold (amp_modes, decision_down_mv +55.5 mV at tt). A shorted nfet_01v8_lvt dummy on ccout, a quarter of the Miller nfet's width and driven one inverter after calb, takes the charge back. amp_modes now gives decision_min_mv = 56.0 mV at tt and 41.7 mV at ff_hot, against the 40 mV budget.
@@ -93,6 +95,8 @@ A 6 µm pfet_01v8_lvt hold gate now keeps ccout on out for 13 to 28 ns after cal
 **Calibration time points set by the clock.** One calibration at tt (e6d472d, ngspice's rusage) took 10,931 time points and 46,757 Newton iterations, and spent 174 of its 220 s loading the devices, so its cost is time points times iterations times the DAC's devices. Each clock edge costs the calibration about 16 time points, five on the 1 ns ramp and ten while the step grows back from a tenth of the last one, so the 265 cycles hold about 9,300 of its points, and a cycle with a decision holds about 90. In the first 8 µs the controller and its bridges add 23% of the points and 47% of the Newton iterations against the same circuit with its trim and mode pins held by sources; bridge delays of 1 ns in place of 100 and 200 ps and a d_cosim output delay of 10 ns changed neither.
 
 **The model fault reran two calibrations at each corner.** short_msb_units took 730 s of the faults stage in CI on caba58d, nearly all of it the model bench's two transistor calibrations at three corners, which code_distance does not use. The new bench model_sweep runs the block simulations and the model alone (model/bench.py --blocks), its row model_sweep_search holds the searched code within one of the best as model_search does, and the fault is aimed at it. model_sweep repeats the block runs at each corner, about 230 s of one core at tt, against the two calibrations (about 400 s in CI on 9e05d91) that each of the fault's three runs no longer makes. In that run the faults stage took 198 s of wall time, against 731 s on caba58d.
+
+**Fingers extracted one by one.** Magic extracts each finger as a device, so the four drawn blocks held 311 devices against 107 in their schematics, and with them every time point of the whole circuit cost about a third more (trim_dac 36.7 s of one core at tt against 27.5 s with the amplifier alone extracted). `.ci/run` took 35 min 10 s on 6be0cf3. scripts/reduce_extracted.py merges fingers with the same model, gate, body, diffusion nets, width and length into one device of nf fingers and drops devices with every terminal on one net, which leaves 91 devices and every capacitance. trim_dac then takes 22.3 s and the calibration 117.6 s against 150.9 s at tt, with the same code, offset and current. amp_ac agrees within 0.4% (phase margin 64.78° against 64.81° at ff_hot, bandwidth 17.44 against 17.52 MHz).
 
 ### Settings compared before and after
 
