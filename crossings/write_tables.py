@@ -20,6 +20,8 @@ PASSIVES = {"typ": "typical", "low": "low", "high": "high"}
 SOURCES = {
     "schematic": "schematic of every block, with its estimated wire loads",
     "extracted amplifier": "the amplifier extracted from its layout, the other blocks from their schematics",
+    "drawn blocks extracted": "the amplifier, switch network, latch and bias extracted from their layouts with "
+    "their fingers merged, the DAC and the top level from their schematics",
 }
 
 INTRODUCTIONS = {
@@ -185,11 +187,14 @@ def read_source(text, path):
     if not words.startswith("Schematic of "):
         return words.lower()
     named = words.removeprefix("Schematic of ")
-    if "ninob_amp" in re.split(r", | and ", named):
+    cells = re.split(r", | and ", named)
+    if "ninob_amp" in cells:
         return "schematic"
     if re.search(r" and \d+ more$", named):
         return f"schematic of {named}"
-    return "extracted amplifier"
+    if any(block in cells for block in ("ninob_switch", "ninob_latch", "ninob_bias")):
+        return "extracted amplifier"
+    return "drawn blocks extracted"
 
 
 def read_run(log):

@@ -259,7 +259,7 @@ The fourth review ran the landed circuit outside CI at every combination of the 
      - serious
      - benches/cal_edge.sp runs the switch network at the cal edge with the amplifier, the DAC at code 64 with done low, the idle latch and the loads, with the input on the latch's threshold. It prints the plate's step across the hold gate's turn-off (plate_step_mv) and the output error at the strobe, 0.7 µs after cal rises, that the edge alone leaves (edge_strobe_mv). The row cal_edge_charge holds the latter within ±10 mV at −40 °C and 125 °C at every corner. Budget: the decision needs 40 mV of excursion at ±0.1 LSB, and the worst crossing leaves 55.0 mV, 15 mV to spare. The edge may take two thirds of that spare, 10 mV, and the rest is kept for mismatch and for the switch network's wiring once it is drawn. At that crossing the slipped dummy moves the strobe error from +2.3 to −29.6 mV and the plate step from −0.44 to +1.24 mV (signoff sim cal_edge on the design and on a patched copy of 9e05d91), 19 mV of strobe error per mV of plate step, so 10 mV is 0.53 mV of plate step. The strobe error is judged rather than the plate step, because hot the plate is still moving when the hold starts to open and its step changed by up to 0.07 mV with the time step (design_notes.md). A second fault entry, hold_dummy_phase_edge, applies the same patch against this row; the first entry stays as a listed miss.
      - cal_edge_charge at tt, ss_cold and ff_hot at −40 °C and 125 °C, and the fault hold_dummy_phase_edge. cal_edge at the 40 combinations of the extremes, outside CI (make crossings runs it there).
-     - Met in CI on 9e05d91: 0.18 to 3.07 mV on the design. The patched copy fails the row at all six points: −15.8 and −34.2 mV at tt, −11.7 and −34.8 mV at ss_cold, −23.7 and −29.3 mV at ff_hot (at −40 and 125 °C, the fault item's values). The first entry is still not caught (42.3 mV at ss_cold and 125 °C in the same run). Outside CI the design exceeds the row at 4 of the 40 combinations, all at −40 °C with sf or ss (−13.0 to −40.9 mV), where amp_modes leaves 88.0 to 106.2 mV of decision margin; they stand in signoff/pending.
+     - Met in CI on 9e05d91: 0.18 to 3.07 mV on the design. The patched copy fails the row at all six points: −15.8 and −34.2 mV at tt, −11.7 and −34.8 mV at ss_cold, −23.7 and −29.3 mV at ff_hot (at −40 and 125 °C, the fault item's values). The first entry is still not caught (42.3 mV at ss_cold and 125 °C in the same run). Outside CI the design exceeds the row at 4 of the 40 combinations, all at −40 °C with sf or ss (−13.0 to −40.9 mV), where amp_modes leaves 88.0 to 106.2 mV of decision margin; they stand in signoff/pending. With the switch network drawn, the first entry is caught too (finding 37).
    * - 34
      - CI time: the whole of CI took 42.4 min on 8 cores on caba58d and 55.7 min (22,766 s of user time) on a clean clone of e6d472d, against the specification's aim of 30 min. Calibrations and trim sweeps took about 12,200 s of it, and the faults stage reran the model bench with its two transistor calibrations at each corner for short_msb_units.
      - serious

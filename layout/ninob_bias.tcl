@@ -8,19 +8,6 @@ snap internal
 
 source layout/procs.tcl
 
-# kit device turned by a quarter turn about its centre
-proc place_turned {name type x y parameters} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name \
-        {*}[dict merge [sky130::sky130_fd_pr__${type}_defaults] $parameters]
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $def 90 child 0 0 parent [n $x] [n $y]
-    identify $name
-    select clear
-}
-
 set nfet nfet_01v8_lvt
 set pfet pfet_01v8_lvt
 
@@ -44,7 +31,7 @@ set pbias_y [expr {$yn + 1.0}]
 # xr1 between two dummy segments of the same width, one generator cell
 # the kit has no 1 um high-po generator, so the 1.41 um one is drawn at w 1 with its width limits lifted
 set xr [expr {$width / 2.0}]
-place_turned xr1 res_high_po_1p41 $xr $yr {w 1 l 56.3 wmin 1 wmax 1 nx 3 guard 0}
+place xr1 res_high_po_1p41 $xr $yr {w 1 l 56.3 wmin 1 wmax 1 nx 3 guard 0} 90
 set head [expr {$xr - 29.15}]
 via $head $yr m2
 foreach dy {-1.48 1.48} {hwire m1 [expr {$yr + $dy}] 0.4 [expr {$head + 1.0}] 0.6}

@@ -12,19 +12,6 @@ set nlvt nfet_01v8_lvt
 set plvt pfet_01v8_lvt
 set nfet nfet_01v8
 
-# kit device with an orientation of the instance (h mirrors it about its own vertical axis)
-proc place_turned {name type x y parameters orientation} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name \
-        {*}[dict merge [sky130::sky130_fd_pr__${type}_defaults] $parameters]
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $def $orientation child 0 0 parent [n $x] [n $y]
-    identify $name
-    select clear
-}
-
 # metal1 over a gate contact that no strap reaches, too small on its own for the area rule
 proc cover {name side} {
     lassign [dict get $::device $name] x y w l nf
@@ -248,9 +235,9 @@ foreach side {-1 1} {
 foreach {side resistor capacitor orientation} {-1 xr1 xc1 h  1 xr2 xc2 0} {
     set x_res [expr {$xa + $side * $res_dx}]
     set x_cap [expr {$xa + $side * $cap_dx}]
-    place_turned $resistor res_high_po_0p35 $x_res $yr {w 0.35 l 9 guard 0} 90
+    place $resistor res_high_po_0p35 $x_res $yr {w 0.35 l 9 guard 0} 90
     ring p [expr {$x_res - 7.6}] 0.45 [expr {$x_res + 7.6}] $gate_y
-    place_turned $capacitor cap_mim_m3_1 $x_cap $yc {w 22 l 22 ccov 5} $orientation
+    place $capacitor cap_mim_m3_1 $x_cap $yc {w 22 l 22 ccov 5} $orientation
 
     # bottom plate down to vss at the outer edge
     set x_tie [expr {$xa + $side * 31.5}]

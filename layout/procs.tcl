@@ -32,15 +32,15 @@ proc via {x y top {bottom m1} {width 0} {height 0}} {
     }
 }
 
-# kit device placed with its centre at x y
-proc place {name type x y parameters} {
+# kit device placed with its centre at x y, optionally turned (90, 180, 270) or mirrored (h, v)
+proc place {name type x y parameters {orientation {}}} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name \
         {*}[dict merge [sky130::sky130_fd_pr__${type}_defaults] $parameters]
     set def [instance list celldef $name]
     select cell $name
     delete
-    getcell $def child 0 0 parent [n $x] [n $y]
+    getcell $def {*}$orientation child 0 0 parent [n $x] [n $y]
     identify $name
     select clear
 }

@@ -95,3 +95,15 @@ def test_worst_value_in_either_order(limit, values, expected):
     for order in (values, values[::-1]):
         pairs = [(value, f"tt sample {index}") for index, value in enumerate(order, start=1)]
         assert script.worst(row, pairs)[0] == expected
+
+
+@pytest.mark.parametrize("line, source", [
+    ("Not a sign-off. Schematic of ninob_bias, ninob_amp, ninob_dac; runs in x", "schematic"),
+    ("Not a sign-off. Schematic of ninob_bias, ninob_dac, ninob_switch; runs in x", "extracted amplifier"),
+    ("Not a sign-off. Schematic of ninob_dac, sky130_fd_sc_hd__buf_2; runs in x", "drawn blocks extracted"),
+    ("Not a sign-off. Schematic of ninob_dac; runs in x", "drawn blocks extracted"),
+])
+def test_source_follows_the_schematic_cells(line, source):
+    script = load_script()
+    assert script.read_source(line, "test") == source
+    assert source in script.SOURCES

@@ -91,42 +91,45 @@ Values from CI on commit 15b3bb0 (`.ci/run` on a clean clone, `signoff run` of s
 | Start-up of the drawn bias block from a 5 us supply ramp, extracted | ≤ 10 | 3.586 | 3.86 | 4.484 | us | ff_hot, ss_cold, tt | bias extracted, other blocks schematic | met |
 <!-- end of the table of results -->
 
-At the typical corner the nominal calibration ends at code 64 and 20.20 µs after reset release, with −0.196 mV of offset after trim, and the model ends at the same code with the same offset within 0.3 µV. At ff_hot both end at code 66 (+0.054 mV). The 20 mV threshold shift moves the untrimmed offset by −10.4 mV on one input device, by −20.5 mV on two in one branch and by −0.4 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.20 mV. Over the 15 mismatch samples of CI the offset after trim lies within −0.184 to +0.158 mV, on both sides of zero, because the DAC's centre unit holds the output half a step low during the search.
+At the typical corner the nominal calibration ends at code 65 and 20.20 µs after reset release, with +0.166 mV of offset after trim, and the model ends at the same code with the same offset within 0.3 µV. At ss_cold both end at code 64 (−0.126 mV) and at ff_hot at code 66 (−0.001 mV). The 20 mV threshold shift moves the untrimmed offset by −10.4 mV on one input device, by −20.5 mV on two in one branch and by −0.4 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.18 mV. Over the 15 mismatch samples of CI the offset after trim lies within −0.155 to +0.178 mV, on both sides of zero, because the DAC's centre unit holds the output half a step low during the search.
 
-The supply current row, 398 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 12.2 µA during a calibration and 10.7 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in the same CI run). With it the typical supply current after done is 409 µA, against the specification's 600 µA. The 51-finger sink of the second stage raised the nominal figure at ff_hot to 560 µA (make sweeps, below).
+The supply current row, 397.5 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 12.2 µA during a calibration and 10.7 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in CI on caba58d; the controller has not changed since). With it the typical supply current after done is 408 µA, against the specification's 600 µA.
 
-Four of the five planted fault entries are caught in the same run, each on a patched copy: crossed_gate_straps (the quad's gate straps crossed in the layout) fails LVS in signoff/ninob_amp.toml, short_msb_units (four units missing from the DAC's most significant bit) gives a code distance of 4 at every corner on model_sweep, the model from block runs alone, short_closed_count (the closed phase of each decision one cycle short) gives 5730 failures in the controller bench, and hold_dummy_phase_edge (the hold gate's dummy driven from the wrong phase) fails cal_edge_charge at every corner and at both temperatures, with −11.7 to −34.8 mV at the strobe against 0.2 to 3.1 mV without it. The same patch under the entry hold_dummy_phase is not caught by the decision margin. Since the amplifier's gain was raised hot and the strobe moved to 0.7 µs after cal rises, the patched copy keeps 42.3 mV or more of margin at the locked corners, above the 40 mV bar, so that entry stays as a listed miss in signoff/pending (doc/design_review.rst, finding 33).
+Every planted fault entry is caught in the same run, each on a patched copy. In signoff/ninob_amp.toml, crossed_gate_straps (the quad's gate straps crossed in the layout) fails LVS, and untied_quad_ring (the quad's guard ring tied to vss only through the substrate) fails the metal-only trace of `make layout`. In signoff/ninob.toml, short_msb_units (four units missing from the DAC's most significant bit) gives a code distance of 4 at every corner on model_sweep, the model from block runs alone, and short_closed_count (the closed phase of each decision one cycle short) gives 5730 failures in the controller bench. The hold gate's dummy driven from the wrong phase, now patched in the switch network's schematic and layout alike, fails cal_edge_charge at all six points (−18.4 to −40.0 mV at the strobe against −1.3 to −5.3 mV without it) as hold_dummy_phase_edge, and the decision margin as hold_dummy_phase (24.2 mV at ss_cold and 125 °C against the 40 mV bar), so that entry is no longer a listed miss.
 
-cal_edge runs the switch network at the cal edge with the amplifier, the DAC at code 64 and the loads, with the input on the latch's threshold. It prints the step that the hold gate's turn-off leaves across the Miller capacitor and the output error at the strobe that the edge alone leaves, which the row cal_edge_charge holds within ±10 mV. That bar is two thirds of the 15 mV that the worst crossing leaves above the 40 mV decision budget, and the derivation is in doc/design_review.rst.
+cal_edge runs the switch network at the cal edge with the amplifier, the DAC at code 64 and the loads, with the input on the latch's threshold. It prints the step that the hold gate's turn-off leaves across the Miller capacitor and the output error at the strobe that the edge alone leaves, which the row cal_edge_charge holds within ±10 mV. That bar is two thirds of the 15 mV that the worst crossing left above the 40 mV decision budget, and the derivation is in doc/design_review.rst.
 
-signoff/ninob_amp.toml ended in SIGNOFF PASS and signoff/ninob.toml in SIGNOFF OPEN, whose one open item is the listed miss above; every row of both passed. `.ci/run` on a clean clone of 9e05d91, timed with `/usr/bin/time -v` with nothing else running, took 21 min 59 s of wall time and 8,763 s of user time (146 core-minutes) on 8 cores, within the specification's aim of 30 minutes, against 55 min 43 s and 22,766 s for e6d472d. The sign-off rows of signoff/ninob.toml took 1027 s and its faults 198 s. The commits after 9e05d91 change documents, the pending list and comments in two decks, and move the circuit that amp_modes and cal_edge share into benches/decision_rig.spice and the model bench's printing of the model into one function; with signoff sim after that, amp_modes and cal_edge gave the same figures at tt and ss_cold, and model and model_sweep at tt, as in that CI run.
+Each of the five configurations ended in SIGNOFF PASS. `.ci/run` on a clean clone of 15b3bb0, timed with `/usr/bin/time -v` with nothing else running, took 21 min 55 s of wall time and 8,165 s of user time (136 core-minutes) on 8 cores, within the specification's aim of 30 minutes. Its first run with four blocks extracted, on 6be0cf3, took 35 min 10 s and 11,465 s, because Magic extracts every finger as a device. signoff/ninob.toml now simulates the extractions with their fingers merged, and the three small blocks' configurations run side by side (doc/design_review.rst, finding 39). The sign-off rows of signoff/ninob.toml took 936 s and its faults 142 s. Every bench log of that run (399 files) was searched for ngspice's "redefinition of .subckt" warning and none holds it, because signoff leaves out a deck's include of a block that is a cell of the configuration and puts the extracted netlist in its place. The commit after 15b3bb0 changes documents, the layout plots and the source column of scripts/write_datasheet.py.
 
 Each bench's core time in that run is the CPU time of its processes, read from /proc every half second while it ran: its ngspice runs and, for the command benches, the script, Verilator and the simulations that it starts.
 
-| Bench | Runs | ngspice runs | Core time (s) |
-|---|---|---|---|
-| calibrate | 16 | 16 | 3143 |
-| model | 3 | 27 | 1808 |
-| trim_dac | 18 | 18 | 1013 |
-| model_sweep | 3 | 21 | 690 |
-| fault_one, fault_same, fault_opposite | 3 | 3 | 500 |
-| amp_offset | 90 | 90 | 235 |
-| amp_modes | 6 | 6 | 171 |
-| bias_start | 3 | 3 | 131 |
-| cal_edge | 6 | 6 | 86 |
-| amp_ac | 3 | 3 | 50 |
-| trim_ref, amp_psrr | 6 | 6 | 25 |
-| logic | 1 | 0 | 10 |
-| faults: short_msb_units (model_sweep) | 3 | 21 | 565 |
-| faults: hold_dummy_phase (amp_modes) | 6 | 6 | 154 |
-| faults: hold_dummy_phase_edge (cal_edge) | 6 | 6 | 83 |
-| faults: short_closed_count (logic) | 1 | 0 | 10 |
-| signoff/ninob_amp.toml: amp_ac, extraction, DRC, LVS and its fault | 3 | 3 | 52 |
-| build and tests: controller flow, d_cosim library, layout, pytest | | 1 | 78 |
+| Bench | ngspice runs | Core time (s) |
+|---|---|---|
+| calibrate | 16 | 2773 |
+| model | 27 | 1819 |
+| trim_dac | 18 | 863 |
+| fault_one, fault_same, fault_opposite | 3 | 563 |
+| model_sweep | 21 | 433 |
+| amp_offset | 90 | 199 |
+| amp_modes | 6 | 175 |
+| bias_start | 3 | 129 |
+| cal_edge | 6 | 56 |
+| amp_ac | 3 | 46 |
+| trim_ref, amp_psrr | 6 | 27 |
+| logic | 0 | 10 |
+| faults: short_msb_units (model_sweep) | 21 | 412 |
+| faults: hold_dummy_phase (amp_modes) | 6 | 107 |
+| faults: hold_dummy_phase_edge (cal_edge) | 6 | 60 |
+| faults: short_closed_count (logic) | 0 | 7 |
+| signoff/ninob_switch.toml and ninob_latch.toml: calibrate | 2 | 276 |
+| signoff/ninob_bias.toml: bias_start | 3 | 112 |
+| signoff/ninob_amp.toml: amp_ac, extraction, DRC, LVS and its faults | 3 | 38 |
+| DRC, LVS and extraction of the three small blocks | | 12 |
+| build and tests: controller flow, d_cosim library, layouts, pytest | 1 | 100 |
 
 ### Model
 
-model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch network and the latch under the unchanged controller RTL. The model bench (model/bench.py) simulates the blocks at each corner (model/characterise.py: amp_ac and amp_modes for the loop and the two stages with cal high, trim_dac for the 128 codes, and the decks slew, clamps and settle in model/decks), writes the parameters, builds the model with Verilator and runs one calibration of the whole circuit on transistors. The model bench also runs a second transistor calibration, of a copy with 12 mV on one input device, and the model must end on the transistors' code in both (model_code_agreement). The model's latch holds its last decision below a resolving threshold measured on ninob_latch (model/decks/latch.sp), and the model's output excursion at ±0.1 LSB is held within 0.8 to 1.25 times amp_modes' at the same corner (model_decision_agreement). In CI on 9e05d91 the model ends on the transistors' code in both calibrations at every corner (64 and 79 at tt), its settled offset after trim agrees within 0.4 µV, its excursion is 0.992 to 0.997 times the transistors', the searched code lies within one code of the best of all 128 for every one of 241 input offsets from −40 mV to +40 mV, and the largest residual within the trim range is 0.225 mV. The model settles from the low rail in 426 to 453 ns against 418 to 441 ns on transistors, and from the high rail in 58 to 86 ns against 82 to 111 ns. The bench took 5.4 to 6.8 minutes of wall time per corner in that run, most of it in the two transistor calibrations. A second bench, model_sweep (model/bench.py --blocks), runs the block simulations and the model without the transistor calibrations, in 2.1 to 2.6 minutes per corner, and its row model_sweep_search holds the searched code within one of the best as model_search does; the planted DAC fault is aimed at it, so that the faults stage runs no calibration. doc/datasheet.md describes the model's equations and parameters.
+model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch network and the latch under the unchanged controller RTL. The model bench (model/bench.py) simulates the blocks at each corner (model/characterise.py: amp_ac and amp_modes for the loop and the two stages with cal high, trim_dac for the 128 codes, and the decks slew, clamps and settle in model/decks), writes the parameters, builds the model with Verilator and runs one calibration of the whole circuit on transistors. The model bench also runs a second transistor calibration, of a copy with 12 mV on one input device, and the model must end on the transistors' code in both (model_code_agreement). The model's latch holds its last decision below a resolving threshold measured on ninob_latch (model/decks/latch.sp), and the model's output excursion at ±0.1 LSB is held within 0.8 to 1.25 times amp_modes' at the same corner (model_decision_agreement). In CI on 15b3bb0 the model ends on the transistors' code in both calibrations at every corner (65 and 80 at tt), its settled offset after trim agrees within 0.3 µV, its excursion is 0.982 to 1.009 times the transistors', the searched code lies within one code of the best of all 128 for every one of 241 input offsets from −40 mV to +40 mV, and the largest residual within the trim range is 0.219 mV. The model settles from the low rail in 422 to 446 ns against 414 to 436 ns on transistors, and from the high rail in 62 to 90 ns against 76 to 106 ns. The bench took 1,819 s of core time over the three corners in that run, most of it in the two transistor calibrations. A second bench, model_sweep (model/bench.py --blocks), runs the block simulations and the model without the transistor calibrations, in 433 s of core time over the three corners, and its row model_sweep_search holds the searched code within one of the best as model_search does; the planted DAC fault is aimed at it, so that the faults stage runs no calibration. doc/datasheet.md describes the model's equations and parameters.
 
 ### Controller
 
@@ -136,7 +139,14 @@ tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical para
 
 Four of the five analog blocks are drawn, each by a short Magic script in layout/ that places the kit's generated devices by its own coordinates and paints its own wires into build/layout at build time. The trim DAC is still simulated from its schematic with estimated wire loads, as is the top level (netlist/ninob.spice keeps its estimated loads until the top is drawn). Every block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and a capacitance-only extraction in its own configuration, and `make layout` traces each block's taps and dummies through metal alone. signoff/ninob.toml simulates the four extractions with each device's fingers merged into one multi-finger device (scripts/reduce_extracted.py), because Magic extracts every finger as a device and the whole circuit's time points cost a third more that way. At tt the calibration gives the same figures on both, and amp_ac's phase margin, bandwidth and gm2 agree within 0.4% at tt and ff_hot (doc/design_review.rst, finding 39). The blocks' own configurations simulate Magic's netlists.
 
-LAYOUTTABLE
+| Block | Script | Size | Area | Devices: schematic, extracted, merged | Wiring capacitance | Own configuration in CI on 15b3bb0 |
+|---|---|---|---|---|---|---|
+| ninob_amp | layout/ninob_amp.tcl | 147.0 µm × 69.7 µm | 10,246 µm² | 33, 168, 24 | 779.5 fF | SIGNOFF PASS, phase margin 64.8° or more (ff_hot) |
+| ninob_switch | layout/ninob_switch.tcl | 71.1 µm × 17.4 µm | 1,238 µm² | 18, 65, 18 | 179.0 fF | SIGNOFF PASS, +0.166 mV after trim at tt |
+| ninob_latch | layout/ninob_latch.tcl | 73.8 µm × 27.4 µm | 2,023 µm² | 33, 47, 33 | 136.4 fF | SIGNOFF PASS, +0.166 mV after trim at tt |
+| ninob_bias | layout/ninob_bias.tcl | 67.1 µm × 34.9 µm | 2,337 µm² | 23, 31, 16 | 182.2 fF | SIGNOFF PASS, start-up within 4.48 µs (ss_cold) |
+
+The drawn blocks cover 15,844 µm² before they are placed together. Devices counts the schematic's instances, Magic's extracted devices (every finger one, dummies included) and the merged devices that signoff/ninob.toml simulates. Wiring capacitance is signoff's pex figure of the block's own configuration. The layout plots are drawn by layout/plot_layout.py (`make layout_plot`) from the GDS that the scripts of 15b3bb0 draw.
 
 ![ninob_amp layout](doc/ninob_amp_layout.png)
 

@@ -127,11 +127,11 @@ Values from CI on commit 15b3bb0 (`.ci/run` on a clean clone, `signoff run` of s
 
 ## Supply current
 
-The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 12.2 µA during a calibration and 10.7 µA after done, almost all of it the clock tree, which keeps running (flow bench, flow/report.py, in CI on commit caba58d). With the controller the typical supply current is 409 µA after done, against the specification's 600 µA. The nominal calibration draws 560 µA at ff_hot and 537 µA at ff, 1.62 V, 125 °C, the most of any corner run (make sweeps and make crossings on f0a7abf), mostly in the 51-finger second-stage sink. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
+The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 12.2 µA during a calibration and 10.7 µA after done, almost all of it the clock tree, which keeps running (flow bench, flow/report.py, in CI on commit caba58d). With the controller the typical supply current is 408 µA after done (397.5 µA of analog blocks and load in CI on 15b3bb0), against the specification's 600 µA. The nominal calibration draws 560 µA at ff_hot and 537 µA at ff, 1.62 V, 125 °C, the most of any corner run (make sweeps and make crossings on f0a7abf), mostly in the 51-finger second-stage sink. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
 
 ## Offset before and after trim
 
-Over 30 mismatch samples at each corner (`make sweeps JOBS=4` on commit f0a7abf, schematic with the amplifier extracted; the statistics from scripts/plot_curves.py in `make curves JOBS=8` on the same commit):
+Over 30 mismatch samples at each corner (`make sweeps JOBS=4` on commit f0a7abf, schematic with the amplifier extracted, before the other blocks were drawn and before the DAC's unit became I_ref / 68, and not run again since; the statistics from scripts/plot_curves.py in `make curves JOBS=8` on the same commit):
 
 | Corner | Offset | Min (mV) | Mean (mV) | Max (mV) | Std. dev. (mV) |
 |---|---|---|---|---|---|
@@ -152,11 +152,11 @@ When cal rises the switch gates leave charge on inm and on the Miller capacitor'
 
 | Corner | −40 °C (mV) | 125 °C (mV) | Plate step at −40 / 125 °C (mV) | Hold gate opens after cal (ns), −40 / 125 °C |
 |---|---|---|---|---|
-| tt | 2.36 | 3.00 | −0.005 / −0.418 | 18.0 / 19.7 |
-| ss_cold | 0.18 | 0.66 | −0.070 / −0.250 | 24.4 / 27.1 |
-| ff_hot | 0.74 | 3.07 | +0.034 / −0.231 | 13.0 / 14.0 |
+| tt | −1.74 | −2.69 | +0.004 / −0.343 | 18.7 / 20.3 |
+| ss_cold | −4.69 | −5.33 | +0.051 / −0.245 | 25.4 / 28.1 |
+| ff_hot | −2.56 | −1.33 | +0.186 / −0.122 | 13.5 / 14.6 |
 
-Values from CI on commit 9e05d91, schematic with the amplifier extracted. With the hold gate's dummy driven from the wrong phase (the planted fault) the error is −11.7 to −34.8 mV at the same six points. Over the 40 combinations of the extremes, each at its own temperature, the error lies within −6.2 to +6.5 mV at 36 of them and reaches −13.0 to −40.9 mV at four cold ones with sf or ss devices, where the amplifier's gain is high and amp_modes still leaves 88.0 to 106.2 mV of decision margin (signoff sim cal_edge on crossings/grid.toml, 9e05d91).
+Values from CI on commit 15b3bb0, with the amplifier, switch network, latch and bias extracted. On the schematic switch network (CI on 9e05d91) the error was +0.18 to +3.07 mV at the same points, so the drawn network's wiring moves it by about −2 to −5 mV. With the hold gate's dummy driven from the wrong phase (the planted fault) the error is −18.4 to −40.0 mV at the same six points.
 
 ## Crossings
 
@@ -164,7 +164,7 @@ Outside CI each block's shortest bench and one nominal calibration run at the se
 
 ## Noise
 
-The output noise of the closed-loop buffer at code 64 is an estimate from `.noise` (benches/amp_noise.sp in `make curves JOBS=8` on commit f0a7abf, schematic with the amplifier extracted), because ngspice has no periodic noise analysis and the clocked calibration cannot be analysed for noise. After calibration nothing switches, so the estimate describes the buffer in use.
+The output noise of the closed-loop buffer at code 64 is an estimate from `.noise` (benches/amp_noise.sp in `make curves JOBS=8` on commit f0a7abf, schematic with the amplifier extracted, not run again since the other blocks were drawn), because ngspice has no periodic noise analysis and the clocked calibration cannot be analysed for noise. After calibration nothing switches, so the estimate describes the buffer in use.
 
 | Corner | Density at 100 kHz (nV/√Hz) | 1 kHz to 100 MHz (µV rms) |
 |---|---|---|
@@ -194,15 +194,15 @@ model/ninob_model.sv is a real-number SystemVerilog model of the buffer, DAC, sw
 
 In normal mode the model is a two-pole loop whose integrator (the Miller capacitor's charge) is slew limited. With cal high the first-stage node moves towards its gain times the remaining offset with its own pole and clamps, and the output follows through the second stage into its rails while the Miller capacitor holds its charge. When the loop closes, the first-stage node takes about 0.65 of the held step at once, as on transistors, and the rest returns through the slew-limited integrator, so the output's return from a rail is limited by the slew rate. When the output leaves the low rail, the second stage's sink comes out of triode and kicks nbias, which the bias block restores in about 120 ns; the model carries this as an offset tail. The latch decides on vout against vref at the strobe, and holds its last decision when the difference is below the resolving threshold measured on ninob_latch (0.5 to 2.6 µV after a high decision, below 1 nV after a low one). While done is low the DAC's centre unit lowers the output by centre_step, half a step.
 
-The model bench's figures at the three corners (CI on commit 9e05d91), against the transistors of the same run. The second calibration runs a copy with a 12 mV threshold shift on one input device, and the model takes its input offset at the code where the transistors ended.
+The model bench's figures at the three corners (CI on commit 15b3bb0, four blocks extracted), against the transistors of the same run. The second calibration runs a copy with a 12 mV threshold shift on one input device, and the model takes its input offset at the code where the transistors ended.
 
 | Corner | Code, model / transistors | Code with 12 mV, model / transistors | Offset after trim, model / transistors (mV) | Excursion at ±0.1 LSB, model / amp_modes (mV) | Largest code distance | Largest residual (mV) | Settling from the low rail, model / transistors (ns) | Settling from the high rail, model / transistors (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 64 / 64 | 79 / 79 | −0.196 / −0.1957 | 97.6 / 98.4 | 1 | 0.224 | 443 / 434 | 58 / 84 |
-| ss_cold | 64 / 64 | 79 / 79 | −0.110 / −0.1104 | 93.4 / 93.6 | 1 | 0.209 | 453 / 441 | 86 / 82 |
-| ff_hot | 66 / 66 | 81 / 81 | +0.054 / +0.0544 | 85.6 / 86.3 | 1 | 0.225 | 426 / 418 | 74 / 111 |
+| tt | 65 / 65 | 80 / 80 | +0.166 / +0.1657 | 77.2 / 78.7 | 1 | 0.210 | 439 / 429 | 62 / 84 |
+| ss_cold | 64 / 64 | 80 / 80 | −0.126 / −0.1259 | 71.1 / 70.5 | 1 | 0.219 | 446 / 436 | 90 / 76 |
+| ff_hot | 66 / 66 | 82 / 82 | −0.001 / −0.0008 | 73.3 / 74.6 | 1 | 0.202 | 422 / 414 | 76 / 106 |
 
-The largest code distance and the largest residual are taken over 241 input offsets from −40 mV to +40 mV, which covers the trim range of about ±26 mV and beyond it on both sides; the residual counts the offsets within the trim range, and the best code is the one with the smallest |input offset + DAC offset| in the trim_dac table. A distance of one is the search's own resolution, since an offset near the middle of two codes may end on either. The latch's resolving threshold from model/decks/latch.sp is 0.5 to 2.6 µV after a high decision and 1 pV after a low one at the three corners. With four units missing from the most significant bit (the planted fault tests/faults/short_msb_units.patch, which CI runs on a patched copy) the model's search misses the best code by four at every corner, while the model still agrees with the transistors, because both see the same faulty DAC. CI judges that fault on model_sweep, a bench that runs the block simulations and the model without the two transistor calibrations, with the same search row (model_sweep_search).
+The largest code distance and the largest residual are taken over 241 input offsets from −40 mV to +40 mV, which covers the trim range of about ±24 mV and beyond it on both sides; the residual counts the offsets within the trim range, and the best code is the one with the smallest |input offset + DAC offset| in the trim_dac table. A distance of one is the search's own resolution, since an offset near the middle of two codes may end on either. The latch's resolving threshold from model/decks/latch.sp is 0.5 to 2.6 µV after a high decision and 1 pV after a low one at the three corners. With four units missing from the most significant bit (the planted fault tests/faults/short_msb_units.patch, which CI runs on a patched copy) the model's search misses the best code by four at every corner, while the model still agrees with the transistors, because both see the same faulty DAC. CI judges that fault on model_sweep, a bench that runs the block simulations and the model without the two transistor calibrations, with the same search row (model_sweep_search).
 
 `make model` runs the model alone at the typical parameters in tests/cases/model_tt in a few seconds. `make model-parameters` rewrites those files from the model bench at tt.
 
@@ -214,13 +214,20 @@ The largest code distance and the largest residual are taken over 241 input offs
 
 ![offset against trim code](curves/trim_codes.png)
 
-The curves are made by `make curves` (doc/curves.mk and scripts/plot_curves.py) with `JOBS=8` on commit f0a7abf, after `make sweeps` on the same commit, which took 10.5 min of wall time on 8 cores. The loop gain comes from benches/amp_ac.sp and the offset against code from benches/trim_dac.sp at the three sign-off corners, the histograms from the runs of `make sweeps`, and the calibration from the model bench at tt.
+The curves are made by `make curves` (doc/curves.mk and scripts/plot_curves.py) with `JOBS=8` on commit f0a7abf, after `make sweeps` on the same commit, which took 10.5 min of wall time on 8 cores. They predate the drawn switch network, latch and bias and the DAC's unit of I_ref / 68, and were not redrawn, because `make curves` reads the 150-minute runs of `make sweeps`; the table of results above holds the current figures. The loop gain comes from benches/amp_ac.sp and the offset against code from benches/trim_dac.sp at the three sign-off corners, the histograms from the runs of `make sweeps`, and the calibration from the model bench at tt.
 
 ## Layout
 
 The amplifier, the switch network, the latch and the bias are drawn, each by its own script in layout/ with Magic and the kit's device generators, and every bench of the whole circuit simulates their capacitance-only extraction with each device's fingers merged. The trim DAC and the top level are still schematics with estimated wire loads.
 
-LAYOUTTABLE
+| Block | Script | Size | Area | Devices: schematic, extracted, merged | Wiring capacitance | Own configuration in CI on 15b3bb0 |
+|---|---|---|---|---|---|---|
+| ninob_amp | layout/ninob_amp.tcl | 147.0 µm × 69.7 µm | 10,246 µm² | 33, 168, 24 | 779.5 fF | SIGNOFF PASS, phase margin 64.8° or more (ff_hot) |
+| ninob_switch | layout/ninob_switch.tcl | 71.1 µm × 17.4 µm | 1,238 µm² | 18, 65, 18 | 179.0 fF | SIGNOFF PASS, +0.166 mV after trim at tt |
+| ninob_latch | layout/ninob_latch.tcl | 73.8 µm × 27.4 µm | 2,023 µm² | 33, 47, 33 | 136.4 fF | SIGNOFF PASS, +0.166 mV after trim at tt |
+| ninob_bias | layout/ninob_bias.tcl | 67.1 µm × 34.9 µm | 2,337 µm² | 23, 31, 16 | 182.2 fF | SIGNOFF PASS, start-up within 4.48 µs (ss_cold) |
+
+The drawn blocks cover 15,844 µm² before they are placed together. Devices counts the schematic's instances, Magic's extracted devices (every finger one, dummies included) and the merged devices that signoff/ninob.toml simulates. Wiring capacitance is signoff's pex figure of the block's own configuration. The layout plots are drawn by layout/plot_layout.py (`make layout_plot`) from the GDS that the scripts of 15b3bb0 draw.
 
 ![ninob_amp layout](ninob_amp_layout.png)
 
