@@ -166,22 +166,19 @@ The bias places the NMOS diode in the middle of its eight degenerated copies bet
 
 ### Crossings and sweeps
 
-doc/crossings.md holds `make crossings JOBS=4` on commit f0a7abf (the one uncommitted change then was to the Locked column of crossings/write_tables.py), 162 signoff sim runs. Every row is met at the seven crossing corners (ss at 1.62 V and 125 °C, ff at 1.62 V and 125 °C, ff at 1.98 V and −40 °C, tt with high and with low passives, ss_cold with low passives and ff_hot with high passives) and, for amp_ac and amp_modes, at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high). cal_edge came later, and `make crossings` now runs it at the 40 combinations too. The worst figures are 66.1 dB of gain and 55.0 mV of decision margin (both at fs, 1.62 V, 125 °C with high passives), 64.9° of phase margin (fs, 1.98 V, 125 °C with low passives), 10.97 MHz of bandwidth (ss hot, code 0), 1.96 mS of gm2, 69.6 mV of headroom (ss_cold, code 0), 65.9° in the trim reference loop and a 0.436 mV step (ss_cold with low passives), 24.6 mV of trim range, a bias start of 4.32 µs from the 5 µs ramp and 0.99 µs from pbias at vdd and nbias at 0 (ss_cold), a start already settled when a 1 ms ramp reaches 1.62 V, and a nominal calibration within −0.20 to +0.05 mV drawing up to 537 µA (ff at 1.62 V, 125 °C).
+doc/crossings.md holds `make crossings JOBS=8` on commit d01448c, 209 signoff sim runs in 11 min of wall time on 8 cores, with the amplifier, switch network, latch and bias extracted (fingers merged) and the DAC from its schematic. Every row of the specification is met at the seven crossing corners (ss at 1.62 V and 125 °C, ff at 1.62 V and 125 °C, ff at 1.98 V and −40 °C, tt with high and with low passives, ss_cold with low passives and ff_hot with high passives) and, for amp_ac, amp_modes and cal_edge, at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high). The worst figures are 66.3 dB of gain, 48.4 mV of decision margin and 1.98 mS of gm2 (all at fs, 1.62 V, 125 °C with high passives), 63.5° of phase margin (fs, 1.98 V, 125 °C with low passives), 11.4 MHz of bandwidth (ss hot, code 0), 70.6 mV of headroom (ss_cold, code 0), 64.7° in the trim reference loop and a 0.405 mV step (ss_cold with low passives), 23.3 mV of trim range (ff_hot with high passives), a bias start of 4.37 µs from the 5 µs ramp and 0.99 µs from pbias at vdd and nbias at 0, a start already settled when a 1 ms ramp reaches 1.62 V, and a nominal calibration within −0.12 to +0.17 mV drawing up to 533 µA (ff at 1.62 V, 125 °C). The one miss is the project's row cal_edge_charge at three cold combinations (below, and in signoff/pending). The decision margin at the worst crossing fell from 55.0 mV (schematic switch network and latch, DAC unit I_ref / 64, on f0a7abf) to 48.4 mV, partly because 0.1 LSB is now a 7% smaller input.
 
-doc/sweeps.md holds `make sweeps JOBS=4` on commit f0a7abf, which took 150 min of wall time on 4 cores, with `make crossings JOBS=4` (60 min) beside it for its first hour. Every row is met over 30 mismatch samples. The largest trim step is 0.475 mV at ss_cold and 0.443 mV at ff_hot, with at least 22.1 mV of trim range either way. With the DAC's centre unit the offset after trim lies within −0.242 to +0.188 mV over the 90 calibrations at tt, ss_cold and ff_hot, about half of the worst before it (−0.459 mV, all below zero, make sweeps on 038cfaf); its spread at each corner, 0.36 to 0.40 mV, is still one trim step, as the search's resolution sets it. Every calibration is done within 20.2 µs.
+doc/sweeps.md holds `make sweeps JOBS=4` on commit f0a7abf, before the switch network, latch and bias were drawn and before the DAC's unit became I_ref / 68; it was not run again. It took 150 min of wall time on 4 cores, with `make crossings JOBS=4` (60 min) beside it for its first hour. Every row was met over 30 mismatch samples. The largest trim step was 0.475 mV at ss_cold and 0.443 mV at ff_hot, with at least 22.1 mV of trim range either way. With the DAC's centre unit the offset after trim lay within −0.242 to +0.188 mV over the 90 calibrations at tt, ss_cold and ff_hot, about half of the worst before it (−0.459 mV, all below zero, make sweeps on 038cfaf); its spread at each corner, 0.36 to 0.40 mV, is still one trim step, as the search's resolution sets it. Every calibration is done within 20.2 µs.
 
 ### Pending
 
-signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met in CI and at the crossings. The list holds the three blocks that are still schematics with estimated wire loads, whose layouts and configurations are to come (their one-row limits are already copied from the lock), the planted fault entry that the decision margin does not catch, and the project's row cal_edge_charge at the four cold combinations of the extremes where the edge's share of the decision is over its bar.
+signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met in CI and at the crossings. The list holds the project's row cal_edge_charge at the three cold combinations of the extremes where the edge's share of the decision is over its bar, and the high-po resistor width of r_b and r_d, which is to move to one of the kit's fixed widths when the DAC is drawn (doc/design_review.rst, finding 41). The three small blocks' entries went when their layouts and configurations came, and the fault entry hold_dummy_phase went when the drawn switch network made the decision margin catch it.
 
-The list as it stands. CI on 9e05d91 printed it with one more row, for CI's time over its aim, which that run's 22.0 minutes took off the list, and with older figures in the last two rows:
+The list as it stands:
 
 ```
-ninob_bias    not drawn yet: the bias block's layout and its configuration signoff/ninob_bias.toml, which is to include the locked one-row limits signoff/ninob_bias.limits.toml (bias start-up of the drawn block)
-ninob_latch   not drawn yet: the latch's layout and its configuration signoff/ninob_latch.toml, which is to include the locked one-row limits signoff/ninob_latch.limits.toml (typical calibration with the drawn latch)
-ninob_switch  not drawn yet: the switch network's layout and its configuration signoff/ninob_switch.toml, which is to include the locked one-row limits signoff/ninob_switch.limits.toml (typical calibration with the drawn switch network)
-ninob:faults:hold_dummy_phase   listed miss: the decision margin at the locked corners does not catch the hold dummy driven from the wrong phase (42.3 mV at ss_cold and 125 C in CI on 9e05d91, above the 40 mV bar; 27.6 mV against 55.0 mV at fs, 1.62 V, 125 C with high passives, signoff sim amp_modes on a patched copy of 552757a); the same patch is caught by the row cal_edge_charge as the fault hold_dummy_phase_edge
-crossings:cal_edge_charge   outside CI the cal edge's share of the decision exceeds the row's 10 mV at 4 of the 40 combinations of the extremes, all at -40 C with sf or ss: -40.9 mV at sf, 1.98 V, low passives, -22.5 mV at ss, 1.98 V, low passives, -20.1 mV at sf, 1.62 V, low passives and -13.0 mV at sf, 1.98 V, high passives (signoff sim cal_edge on crossings/grid.toml at the corner's own temperature, 9e05d91); amp_modes leaves 88.0 to 106.2 mV of decision margin there (make crossings on f0a7abf), so the decision holds, but the budget that the row takes from the worst crossing, which is hot and slow, does not
+crossings:cal_edge_charge   outside CI the cal edge's share of the decision exceeds the row's 10 mV at 3 of the 40 combinations of the extremes, all at -40 C with low passives and sf or ss devices: -36.2 mV at sf, 1.98 V, -20.6 mV at ss, 1.98 V and -17.1 mV at sf, 1.62 V (make crossings on d01448c, four blocks extracted); amp_modes leaves 68.1 to 84.6 mV of decision margin there, so the decision holds, but the budget that the row takes from the worst crossing, which is hot and slow, does not
+review:resistor_width   r_b in ninob_bias and the twelve segments of r_d in ninob_dac are res_high_po of w = 1 um, which both DRC decks accept and the kit's scalable model simulates, but Magic's tech file allows only the fixed high-po widths (0.35, 0.69, 1.41, 2.85, 5.73 um); both are to move together to a fixed width (about l = 79.85 um at w = 1.41 um for the same 18.67 kohm at tt) when the DAC is drawn
 ```
 
 ## Commands

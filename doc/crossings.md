@@ -4,10 +4,10 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 
 | Run | |
 |---|---|
-| Commit | f0a7abf + uncommitted changes |
-| Command | `make crossings JOBS=4` |
-| Netlists | the amplifier extracted from its layout, the other blocks from their schematics |
-| signoff sim runs | 162 |
+| Commit | d01448c |
+| Command | `make crossings JOBS=8` |
+| Netlists | configured netlists; drawn blocks extracted (the Netlist column names those of each line) |
+| signoff sim runs | 209 |
 
 ## Corners
 
@@ -66,216 +66,277 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 
 ## Misses and failures
 
-Every row is met in every run, and every run gave its values.
+- cal_edge at ss_1v98_cold_rc_low temp=-40.0, row cal_edge_charge: -20.625 mV against at least -10, at most 10, missed.
+- cal_edge at sf_1v62_cold_rc_low temp=-40.0, row cal_edge_charge: -17.057 mV against at least -10, at most 10, missed.
+- cal_edge at sf_1v98_cold_rc_low temp=-40.0, row cal_edge_charge: -36.157 mV against at least -10, at most 10, missed.
 
 ## bias_start
 
-| Corner | Condition | bias_startup (us), at most 10 | bias_start_from_zero_current (us), at most 10 |
-|---|---|---|---|
-| ss_hot | nominal | 4.1572 | 0.97718 |
-| ff_hot_low_supply | nominal | 4.0403 | 0.64283 |
-| ff_cold | nominal | 3.5146 | 0.64328 |
-| tt_rc_high | nominal | 3.5889 | 0.91939 |
-| tt_rc_low | nominal | 3.9479 | 0.70559 |
-| ss_cold_rc_low | nominal | 4.3237 | 0.80877 |
-| ff_hot_rc_high | nominal | 3.4729 | 0.91288 |
+| Corner | Condition | bias_startup (us), at most 10 | bias_start_from_zero_current (us), at most 10 | Netlist |
+|---|---|---|---|---|
+| ss_hot | nominal | 4.1979 | 0.9979 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 4.0858 | 0.66581 | drawn blocks extracted |
+| ff_cold | nominal | 3.5686 | 0.65725 | drawn blocks extracted |
+| tt_rc_high | nominal | 3.6562 | 0.94359 | drawn blocks extracted |
+| tt_rc_low | nominal | 3.9968 | 0.7157 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 4.3678 | 0.80395 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | 3.4977 | 0.9377 | drawn blocks extracted |
 
 ## amp_ac
 
-| Corner | Condition | dc_gain (dB), at least 60 | phase_margin (deg), at least 55 | unity_gain_bandwidth (MHz), at least 10, stretch | second_stage_transconductance (mS), at least 1.6 | amplifier_headroom (mV), at least 50 |
-|---|---|---|---|---|---|---|
-| tt | code=0 | 72.72 | 74.67 | 14.064 | 2.4711 | 117.94 |
-| tt | code=127 | 72.834 | 74.96 | 14.392 | 2.4842 | 118.37 |
-| ss_cold | code=0 | 71.812 | 84.592 | 11.96 | 2.549 | 69.583 |
-| ss_cold | code=127 | 72.018 | 84.618 | 12.225 | 2.5673 | 69.792 |
-| ff_hot | code=0 | 70.011 | 66.451 | 16.637 | 2.4744 | 190.85 |
-| ff_hot | code=127 | 70.121 | 66.514 | 16.931 | 2.4833 | 192.12 |
-| ss_hot | nominal | 71.325 | 79.513 | 11.29 | 2.1288 | 151.42 |
-| ss_hot | code=0 | 71.144 | 79.481 | 10.966 | 2.1238 | 135.92 |
-| ss_hot | code=127 | 71.143 | 79.852 | 11.164 | 2.1334 | 136.75 |
-| ff_hot_low_supply | nominal | 69.365 | 66.108 | 16.616 | 2.4079 | 146.93 |
-| ff_hot_low_supply | code=0 | 69.259 | 66.311 | 16.224 | 2.4047 | 158.76 |
-| ff_hot_low_supply | code=127 | 69.163 | 66.425 | 16.523 | 2.4108 | 134.12 |
-| ff_cold | nominal | 74.363 | 68.999 | 19.503 | 2.9216 | 123.11 |
-| ff_cold | code=0 | 73.942 | 69.574 | 18.562 | 2.9143 | 108.71 |
-| ff_cold | code=127 | 74.086 | 69.645 | 19.052 | 2.9285 | 108.79 |
-| tt_rc_high | nominal | 72.519 | 79.556 | 12.064 | 2.2863 | 123.75 |
-| tt_rc_high | code=0 | 72.175 | 79.638 | 11.549 | 2.2791 | 109.09 |
-| tt_rc_high | code=127 | 72.305 | 80.04 | 11.815 | 2.2932 | 109.52 |
-| tt_rc_low | nominal | 73.625 | 68.438 | 18.184 | 2.7439 | 145.99 |
-| tt_rc_low | code=0 | 73.348 | 68.766 | 17.552 | 2.7377 | 130.61 |
-| tt_rc_low | code=127 | 73.439 | 68.919 | 17.944 | 2.7498 | 131.04 |
-| ss_cold_rc_low | nominal | 73.516 | 73.125 | 19.702 | 3.0407 | 98.973 |
-| ss_cold_rc_low | code=0 | 73.064 | 73.878 | 18.655 | 3.0328 | 84.107 |
-| ss_cold_rc_low | code=127 | 73.187 | 73.535 | 19.067 | 3.0482 | 84.285 |
-| ff_hot_rc_high | nominal | 69.003 | 77.529 | 11.536 | 2.0722 | 175.34 |
-| ff_hot_rc_high | code=0 | 68.758 | 77.607 | 11.203 | 2.0671 | 159.97 |
-| ff_hot_rc_high | code=127 | 68.903 | 77.845 | 11.417 | 2.0773 | 161.19 |
-| ss_1v62_cold_rc_low | nominal | 73.516 | 73.125 | 19.702 | 3.0407 | 98.973 |
-| ss_1v62_cold_rc_high | nominal | 72.369 | 84.305 | 12.79 | 2.5583 | 83.669 |
-| ss_1v62_hot_rc_low | nominal | 72.137 | 68.578 | 16.968 | 2.5568 | 155.25 |
-| ss_1v62_hot_rc_high | nominal | 71.325 | 79.513 | 11.29 | 2.1288 | 151.42 |
-| ss_1v98_cold_rc_low | nominal | 74.277 | 72.368 | 19.775 | 3.1482 | 118.58 |
-| ss_1v98_cold_rc_high | nominal | 73.118 | 83.352 | 12.961 | 2.6475 | 102.1 |
-| ss_1v98_hot_rc_low | nominal | 73.033 | 68.362 | 17.214 | 2.6243 | 165.83 |
-| ss_1v98_hot_rc_high | nominal | 72.027 | 79.313 | 11.524 | 2.1856 | 172.25 |
-| tt_1v62_cold_rc_low | nominal | 73.662 | 70.928 | 19.277 | 2.9459 | 101.98 |
-| tt_1v62_cold_rc_high | nominal | 72.514 | 82.283 | 12.603 | 2.4798 | 87.225 |
-| tt_1v62_hot_rc_low | nominal | 71.233 | 67.367 | 16.796 | 2.4864 | 152.32 |
-| tt_1v62_hot_rc_high | nominal | 70.371 | 78.412 | 11.217 | 2.071 | 152.69 |
-| tt_1v98_cold_rc_low | nominal | 74.386 | 70.775 | 19.673 | 3.0469 | 120.84 |
-| tt_1v98_cold_rc_high | nominal | 73.219 | 82.113 | 12.965 | 2.5636 | 104.99 |
-| tt_1v98_hot_rc_low | nominal | 72.104 | 67.338 | 17.121 | 2.5548 | 185.27 |
-| tt_1v98_hot_rc_high | nominal | 71.052 | 78.452 | 11.524 | 2.1305 | 173.25 |
-| ff_1v62_cold_rc_low | nominal | 73.664 | 68.833 | 18.979 | 2.8269 | 104.92 |
-| ff_1v62_cold_rc_high | nominal | 72.524 | 80.474 | 12.507 | 2.3824 | 90.687 |
-| ff_1v62_hot_rc_low | nominal | 69.365 | 66.108 | 16.616 | 2.4079 | 146.93 |
-| ff_1v62_hot_rc_high | nominal | 68.362 | 77.291 | 11.161 | 2.0085 | 154.84 |
-| ff_1v98_cold_rc_low | nominal | 74.363 | 68.999 | 19.503 | 2.9216 | 123.11 |
-| ff_1v98_cold_rc_high | nominal | 73.199 | 80.705 | 12.942 | 2.462 | 107.89 |
-| ff_1v98_hot_rc_low | nominal | 70.207 | 66.233 | 17.02 | 2.4789 | 204.17 |
-| ff_1v98_hot_rc_high | nominal | 69.003 | 77.529 | 11.536 | 2.0722 | 175.34 |
-| sf_1v62_cold_rc_low | nominal | 73.182 | 73.638 | 19.756 | 3.093 | 98.438 |
-| sf_1v62_cold_rc_high | nominal | 72.078 | 84.549 | 12.883 | 2.6037 | 84.212 |
-| sf_1v62_hot_rc_low | nominal | 72.215 | 69.264 | 17.108 | 2.5907 | 131.84 |
-| sf_1v62_hot_rc_high | nominal | 71.452 | 80.168 | 11.404 | 2.1603 | 148.27 |
-| sf_1v98_cold_rc_low | nominal | 74.009 | 73.49 | 20.187 | 3.2045 | 118.2 |
-| sf_1v98_cold_rc_high | nominal | 72.879 | 84.388 | 13.261 | 2.6965 | 102.79 |
-| sf_1v98_hot_rc_low | nominal | 73.174 | 69.365 | 17.465 | 2.6614 | 201.33 |
-| sf_1v98_hot_rc_high | nominal | 72.198 | 80.305 | 11.723 | 2.2217 | 169.18 |
-| fs_1v62_cold_rc_low | nominal | 73.687 | 67.043 | 18.485 | 2.7241 | 105.11 |
-| fs_1v62_cold_rc_high | nominal | 72.531 | 78.844 | 12.199 | 2.2961 | 89.902 |
-| fs_1v62_hot_rc_low | nominal | 67.348 | 64.927 | 16.377 | 2.3562 | 116.58 |
-| fs_1v62_hot_rc_high | nominal | 66.096 | 76.182 | 11.02 | 1.9636 | 159.13 |
-| fs_1v98_cold_rc_low | nominal | 74.375 | 67.013 | 18.927 | 2.8132 | 123.3 |
-| fs_1v98_cold_rc_high | nominal | 73.185 | 78.87 | 12.537 | 2.3699 | 107.01 |
-| fs_1v98_hot_rc_low | nominal | 68.189 | 64.885 | 16.696 | 2.4221 | 158.57 |
-| fs_1v98_hot_rc_high | nominal | 66.678 | 76.223 | 11.3 | 2.0209 | 179.79 |
+| Corner | Condition | dc_gain (dB), at least 60 | phase_margin (deg), at least 55 | unity_gain_bandwidth (MHz), at least 10, stretch | second_stage_transconductance (mS), at least 1.6 | amplifier_headroom (mV), at least 50 | Netlist |
+|---|---|---|---|---|---|---|---|
+| tt | code=0 | 72.811 | 73.512 | 14.547 | 2.4714 | 118.75 | drawn blocks extracted |
+| tt | code=127 | 72.917 | 73.788 | 14.87 | 2.4837 | 119.24 | drawn blocks extracted |
+| ss_cold | code=0 | 72.005 | 83.935 | 12.551 | 2.5631 | 70.59 | drawn blocks extracted |
+| ss_cold | code=127 | 72.191 | 83.826 | 12.795 | 2.5801 | 70.867 | drawn blocks extracted |
+| ff_hot | code=0 | 70.091 | 64.949 | 17.084 | 2.4662 | 191.4 | drawn blocks extracted |
+| ff_hot | code=127 | 70.195 | 64.998 | 17.367 | 2.4747 | 192.72 | drawn blocks extracted |
+| ss_hot | nominal | 71.402 | 78.702 | 11.685 | 2.1365 | 151.62 | drawn blocks extracted |
+| ss_hot | code=0 | 71.245 | 78.69 | 11.367 | 2.1319 | 137.04 | drawn blocks extracted |
+| ss_hot | code=127 | 71.242 | 79.011 | 11.578 | 2.1408 | 137.96 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 69.431 | 64.64 | 17.032 | 2.3996 | 147.6 | drawn blocks extracted |
+| ff_hot_low_supply | code=0 | 69.337 | 64.826 | 16.672 | 2.3965 | 158.82 | drawn blocks extracted |
+| ff_hot_low_supply | code=127 | 69.249 | 64.931 | 16.96 | 2.4024 | 135.5 | drawn blocks extracted |
+| ff_cold | nominal | 74.384 | 67.514 | 19.939 | 2.9074 | 122.91 | drawn blocks extracted |
+| ff_cold | code=0 | 74 | 68.053 | 19.081 | 2.9005 | 109.21 | drawn blocks extracted |
+| ff_cold | code=127 | 74.138 | 68.109 | 19.555 | 2.914 | 109.34 | drawn blocks extracted |
+| tt_rc_high | nominal | 72.578 | 78.648 | 12.383 | 2.2862 | 123.74 | drawn blocks extracted |
+| tt_rc_high | code=0 | 72.269 | 78.71 | 11.92 | 2.2795 | 109.88 | drawn blocks extracted |
+| tt_rc_high | code=127 | 72.392 | 79.104 | 12.176 | 2.2926 | 110.37 | drawn blocks extracted |
+| tt_rc_low | nominal | 73.681 | 67.038 | 18.765 | 2.7437 | 145.97 | drawn blocks extracted |
+| tt_rc_low | code=0 | 73.433 | 67.344 | 18.169 | 2.7379 | 131.44 | drawn blocks extracted |
+| tt_rc_low | code=127 | 73.52 | 67.472 | 18.574 | 2.7493 | 131.93 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 73.623 | 71.732 | 20.57 | 3.056 | 99.156 | drawn blocks extracted |
+| ss_cold_rc_low | code=0 | 73.231 | 72.515 | 19.628 | 3.0487 | 85.195 | drawn blocks extracted |
+| ss_cold_rc_low | code=127 | 73.34 | 72.109 | 19.961 | 3.0631 | 85.449 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | 69.064 | 76.459 | 11.773 | 2.0649 | 175.12 | drawn blocks extracted |
+| ff_hot_rc_high | code=0 | 68.841 | 76.535 | 11.467 | 2.06 | 160.53 | drawn blocks extracted |
+| ff_hot_rc_high | code=127 | 68.978 | 76.754 | 11.674 | 2.0697 | 161.81 | drawn blocks extracted |
+| ss_1v62_cold_rc_low | nominal | 73.623 | 71.732 | 20.57 | 3.056 | 99.156 | drawn blocks extracted |
+| ss_1v62_cold_rc_high | nominal | 72.49 | 83.54 | 13.322 | 2.5718 | 83.813 | drawn blocks extracted |
+| ss_1v62_hot_rc_low | nominal | 72.203 | 67.293 | 17.579 | 2.5655 | 154.62 | drawn blocks extracted |
+| ss_1v62_hot_rc_high | nominal | 71.402 | 78.702 | 11.685 | 2.1365 | 151.62 | drawn blocks extracted |
+| ss_1v98_cold_rc_low | nominal | 74.382 | 70.997 | 20.592 | 3.1637 | 118.77 | drawn blocks extracted |
+| ss_1v98_cold_rc_high | nominal | 73.234 | 82.538 | 13.453 | 2.6612 | 102.25 | drawn blocks extracted |
+| ss_1v98_hot_rc_low | nominal | 73.104 | 67.001 | 17.806 | 2.6331 | 165.52 | drawn blocks extracted |
+| ss_1v98_hot_rc_high | nominal | 72.107 | 78.421 | 11.903 | 2.1933 | 172.46 | drawn blocks extracted |
+| tt_1v62_cold_rc_low | nominal | 73.724 | 69.615 | 19.918 | 2.9457 | 101.97 | drawn blocks extracted |
+| tt_1v62_cold_rc_high | nominal | 72.579 | 81.47 | 13.001 | 2.4797 | 87.212 | drawn blocks extracted |
+| tt_1v62_hot_rc_low | nominal | 71.292 | 65.982 | 17.306 | 2.4863 | 152.35 | drawn blocks extracted |
+| tt_1v62_hot_rc_high | nominal | 70.433 | 77.472 | 11.53 | 2.0708 | 152.68 | drawn blocks extracted |
+| tt_1v98_cold_rc_low | nominal | 74.448 | 69.339 | 20.299 | 3.0468 | 120.83 | drawn blocks extracted |
+| tt_1v98_cold_rc_high | nominal | 73.283 | 81.169 | 13.328 | 2.5635 | 104.97 | drawn blocks extracted |
+| tt_1v98_hot_rc_low | nominal | 72.164 | 65.909 | 17.623 | 2.5546 | 185.27 | drawn blocks extracted |
+| tt_1v98_hot_rc_high | nominal | 71.114 | 77.465 | 11.831 | 2.1304 | 173.23 | drawn blocks extracted |
+| ff_1v62_cold_rc_low | nominal | 73.683 | 67.478 | 19.463 | 2.8128 | 104.72 | drawn blocks extracted |
+| ff_1v62_cold_rc_high | nominal | 72.536 | 79.586 | 12.766 | 2.3702 | 90.533 | drawn blocks extracted |
+| ff_1v62_hot_rc_low | nominal | 69.431 | 64.64 | 17.032 | 2.3996 | 147.6 | drawn blocks extracted |
+| ff_1v62_hot_rc_high | nominal | 68.424 | 76.251 | 11.392 | 2.0012 | 154.63 | drawn blocks extracted |
+| ff_1v98_cold_rc_low | nominal | 74.384 | 67.514 | 19.939 | 2.9074 | 122.91 | drawn blocks extracted |
+| ff_1v98_cold_rc_high | nominal | 73.213 | 79.649 | 13.179 | 2.4497 | 107.73 | drawn blocks extracted |
+| ff_1v98_hot_rc_low | nominal | 70.269 | 64.744 | 17.436 | 2.4705 | 204.47 | drawn blocks extracted |
+| ff_1v98_hot_rc_high | nominal | 69.064 | 76.459 | 11.773 | 2.0649 | 175.12 | drawn blocks extracted |
+| sf_1v62_cold_rc_low | nominal | 73.188 | 72.434 | 20.348 | 3.0679 | 98.192 | drawn blocks extracted |
+| sf_1v62_cold_rc_high | nominal | 72.069 | 83.882 | 13.171 | 2.5816 | 84.02 | drawn blocks extracted |
+| sf_1v62_hot_rc_low | nominal | 72.24 | 67.806 | 17.503 | 2.576 | 134.7 | drawn blocks extracted |
+| sf_1v62_hot_rc_high | nominal | 71.461 | 79.127 | 11.617 | 2.1473 | 147.99 | drawn blocks extracted |
+| sf_1v98_cold_rc_low | nominal | 74.012 | 71.944 | 20.614 | 3.179 | 117.94 | drawn blocks extracted |
+| sf_1v98_cold_rc_high | nominal | 72.872 | 83.285 | 13.443 | 2.674 | 102.58 | drawn blocks extracted |
+| sf_1v98_hot_rc_low | nominal | 73.187 | 67.861 | 17.865 | 2.6466 | 200.93 | drawn blocks extracted |
+| sf_1v98_hot_rc_high | nominal | 72.202 | 79.222 | 11.932 | 2.2085 | 168.88 | drawn blocks extracted |
+| fs_1v62_cold_rc_low | nominal | 73.819 | 65.739 | 19.288 | 2.7471 | 105.35 | drawn blocks extracted |
+| fs_1v62_cold_rc_high | nominal | 72.679 | 78.096 | 12.699 | 2.3159 | 90.082 | drawn blocks extracted |
+| fs_1v62_hot_rc_low | nominal | 67.533 | 63.611 | 16.994 | 2.37 | 115.67 | drawn blocks extracted |
+| fs_1v62_hot_rc_high | nominal | 66.306 | 75.348 | 11.406 | 1.9755 | 159.39 | drawn blocks extracted |
+| fs_1v98_cold_rc_low | nominal | 74.506 | 65.682 | 19.709 | 2.8365 | 123.54 | drawn blocks extracted |
+| fs_1v98_cold_rc_high | nominal | 73.331 | 78.043 | 13.063 | 2.3899 | 107.2 | drawn blocks extracted |
+| fs_1v98_hot_rc_low | nominal | 68.385 | 63.52 | 17.301 | 2.436 | 158.14 | drawn blocks extracted |
+| fs_1v98_hot_rc_high | nominal | 66.896 | 75.316 | 11.7 | 2.033 | 180.07 | drawn blocks extracted |
 
 ## amp_modes
 
-| Corner | Condition | calibration_decision (mV), at least 40 |
-|---|---|---|
-| ss_hot | temp=-40 | 93.634 |
-| ss_hot | temp=125 | 76.986 |
-| ff_hot_low_supply | temp=-40 | 114.93 |
-| ff_hot_low_supply | temp=125 | 79.992 |
-| ff_cold | temp=-40 | 125.06 |
-| ff_cold | temp=125 | 86.305 |
-| tt_rc_high | temp=-40 | 97.232 |
-| tt_rc_high | temp=125 | 74.557 |
-| tt_rc_low | temp=-40 | 122.51 |
-| tt_rc_low | temp=125 | 94.103 |
-| ss_cold_rc_low | temp=-40 | 112.56 |
-| ss_cold_rc_low | temp=125 | 94.61 |
-| ff_hot_rc_high | temp=-40 | 97.808 |
-| ff_hot_rc_high | temp=125 | 67.676 |
-| ss_1v62_cold_rc_low | temp=-40 | 112.56 |
-| ss_1v62_cold_rc_high | temp=-40 | 93.634 |
-| ss_1v62_hot_rc_low | temp=125 | 94.61 |
-| ss_1v62_hot_rc_high | temp=125 | 76.986 |
-| ss_1v98_cold_rc_low | temp=-40 | 106.18 |
-| ss_1v98_cold_rc_high | temp=-40 | 96.555 |
-| ss_1v98_hot_rc_low | temp=125 | 105.11 |
-| ss_1v98_hot_rc_high | temp=125 | 80.646 |
-| tt_1v62_cold_rc_low | temp=-40 | 116.27 |
-| tt_1v62_cold_rc_high | temp=-40 | 92.564 |
-| tt_1v62_hot_rc_low | temp=125 | 89.958 |
-| tt_1v62_hot_rc_high | temp=125 | 71.819 |
-| tt_1v98_cold_rc_low | temp=-40 | 124.72 |
-| tt_1v98_cold_rc_high | temp=-40 | 99.548 |
-| tt_1v98_hot_rc_low | temp=125 | 97.616 |
-| tt_1v98_hot_rc_high | temp=125 | 76.208 |
-| ff_1v62_cold_rc_low | temp=-40 | 114.93 |
-| ff_1v62_cold_rc_high | temp=-40 | 91.691 |
-| ff_1v62_hot_rc_low | temp=125 | 79.992 |
-| ff_1v62_hot_rc_high | temp=125 | 63.255 |
-| ff_1v98_cold_rc_low | temp=-40 | 125.06 |
-| ff_1v98_cold_rc_high | temp=-40 | 97.808 |
-| ff_1v98_hot_rc_low | temp=125 | 86.305 |
-| ff_1v98_hot_rc_high | temp=125 | 67.676 |
-| sf_1v62_cold_rc_low | temp=-40 | 96.329 |
-| sf_1v62_cold_rc_high | temp=-40 | 91.669 |
-| sf_1v62_hot_rc_low | temp=125 | 94.931 |
-| sf_1v62_hot_rc_high | temp=125 | 77.067 |
-| sf_1v98_cold_rc_low | temp=-40 | 87.971 |
-| sf_1v98_cold_rc_high | temp=-40 | 90.738 |
-| sf_1v98_hot_rc_low | temp=125 | 101.16 |
-| sf_1v98_hot_rc_high | temp=125 | 81.337 |
-| fs_1v62_cold_rc_low | temp=-40 | 110.09 |
-| fs_1v62_cold_rc_high | temp=-40 | 88.395 |
-| fs_1v62_hot_rc_low | temp=125 | 70.245 |
-| fs_1v62_hot_rc_high | temp=125 | 55.01 |
-| fs_1v98_cold_rc_low | temp=-40 | 120.72 |
-| fs_1v98_cold_rc_high | temp=-40 | 94.609 |
-| fs_1v98_hot_rc_low | temp=125 | 75.085 |
-| fs_1v98_hot_rc_high | temp=125 | 58.946 |
+| Corner | Condition | calibration_decision (mV), at least 40 | Netlist |
+|---|---|---|---|
+| ss_hot | temp=-40 | 70.472 | drawn blocks extracted |
+| ss_hot | temp=125 | 57.941 | drawn blocks extracted |
+| ff_hot_low_supply | temp=-40 | 89.59 | drawn blocks extracted |
+| ff_hot_low_supply | temp=125 | 66.333 | drawn blocks extracted |
+| ff_cold | temp=-40 | 99.166 | drawn blocks extracted |
+| ff_cold | temp=125 | 74.558 | drawn blocks extracted |
+| tt_rc_high | temp=-40 | 76.048 | drawn blocks extracted |
+| tt_rc_high | temp=125 | 60.776 | drawn blocks extracted |
+| tt_rc_low | temp=-40 | 97.469 | drawn blocks extracted |
+| tt_rc_low | temp=125 | 77.719 | drawn blocks extracted |
+| ss_cold_rc_low | temp=-40 | 91.668 | drawn blocks extracted |
+| ss_cold_rc_low | temp=125 | 73.538 | drawn blocks extracted |
+| ff_hot_rc_high | temp=-40 | 77.949 | drawn blocks extracted |
+| ff_hot_rc_high | temp=125 | 59.369 | drawn blocks extracted |
+| ss_1v62_cold_rc_low | temp=-40 | 91.668 | drawn blocks extracted |
+| ss_1v62_cold_rc_high | temp=-40 | 70.472 | drawn blocks extracted |
+| ss_1v62_hot_rc_low | temp=125 | 73.538 | drawn blocks extracted |
+| ss_1v62_hot_rc_high | temp=125 | 57.941 | drawn blocks extracted |
+| ss_1v98_cold_rc_low | temp=-40 | 84.641 | drawn blocks extracted |
+| ss_1v98_cold_rc_high | temp=-40 | 81.195 | drawn blocks extracted |
+| ss_1v98_hot_rc_low | temp=125 | 81.785 | drawn blocks extracted |
+| ss_1v98_hot_rc_high | temp=125 | 65.684 | drawn blocks extracted |
+| tt_1v62_cold_rc_low | temp=-40 | 90.52 | drawn blocks extracted |
+| tt_1v62_cold_rc_high | temp=-40 | 70.573 | drawn blocks extracted |
+| tt_1v62_hot_rc_low | temp=125 | 71.506 | drawn blocks extracted |
+| tt_1v62_hot_rc_high | temp=125 | 57.045 | drawn blocks extracted |
+| tt_1v98_cold_rc_low | temp=-40 | 98.379 | drawn blocks extracted |
+| tt_1v98_cold_rc_high | temp=-40 | 79.964 | drawn blocks extracted |
+| tt_1v98_hot_rc_low | temp=125 | 80.35 | drawn blocks extracted |
+| tt_1v98_hot_rc_high | temp=125 | 63.535 | drawn blocks extracted |
+| ff_1v62_cold_rc_low | temp=-40 | 89.59 | drawn blocks extracted |
+| ff_1v62_cold_rc_high | temp=-40 | 70.478 | drawn blocks extracted |
+| ff_1v62_hot_rc_low | temp=125 | 66.333 | drawn blocks extracted |
+| ff_1v62_hot_rc_high | temp=125 | 53.801 | drawn blocks extracted |
+| ff_1v98_cold_rc_low | temp=-40 | 99.166 | drawn blocks extracted |
+| ff_1v98_cold_rc_high | temp=-40 | 77.949 | drawn blocks extracted |
+| ff_1v98_hot_rc_low | temp=125 | 74.558 | drawn blocks extracted |
+| ff_1v98_hot_rc_high | temp=125 | 59.369 | drawn blocks extracted |
+| sf_1v62_cold_rc_low | temp=-40 | 76.716 | drawn blocks extracted |
+| sf_1v62_cold_rc_high | temp=-40 | 74.724 | drawn blocks extracted |
+| sf_1v62_hot_rc_low | temp=125 | 74.314 | drawn blocks extracted |
+| sf_1v62_hot_rc_high | temp=125 | 60.087 | drawn blocks extracted |
+| sf_1v98_cold_rc_low | temp=-40 | 68.072 | drawn blocks extracted |
+| sf_1v98_cold_rc_high | temp=-40 | 75.046 | drawn blocks extracted |
+| sf_1v98_hot_rc_low | temp=125 | 78.258 | drawn blocks extracted |
+| sf_1v98_hot_rc_high | temp=125 | 67.819 | drawn blocks extracted |
+| fs_1v62_cold_rc_low | temp=-40 | 86.861 | drawn blocks extracted |
+| fs_1v62_cold_rc_high | temp=-40 | 69.382 | drawn blocks extracted |
+| fs_1v62_hot_rc_low | temp=125 | 58.722 | drawn blocks extracted |
+| fs_1v62_hot_rc_high | temp=125 | 48.376 | drawn blocks extracted |
+| fs_1v98_cold_rc_low | temp=-40 | 98.438 | drawn blocks extracted |
+| fs_1v98_cold_rc_high | temp=-40 | 76.242 | drawn blocks extracted |
+| fs_1v98_hot_rc_low | temp=125 | 67.444 | drawn blocks extracted |
+| fs_1v98_hot_rc_high | temp=125 | 53.032 | drawn blocks extracted |
+
+## cal_edge
+
+| Corner | Condition | cal_edge_charge (mV), at least -10, at most 10 | Netlist |
+|---|---|---|---|
+| ss_hot | temp=-40 | -4.6851 | drawn blocks extracted |
+| ss_hot | temp=125 | -5.3286 | drawn blocks extracted |
+| ff_hot_low_supply | temp=-40 | -3.9543 | drawn blocks extracted |
+| ff_hot_low_supply | temp=125 | -2.2865 | drawn blocks extracted |
+| ff_cold | temp=-40 | -2.5567 | drawn blocks extracted |
+| ff_cold | temp=125 | -1.3314 | drawn blocks extracted |
+| tt_rc_high | temp=-40 | -2.7101 | drawn blocks extracted |
+| tt_rc_high | temp=125 | -2.9877 | drawn blocks extracted |
+| tt_rc_low | temp=-40 | -3.6928 | drawn blocks extracted |
+| tt_rc_low | temp=125 | -2.5598 | drawn blocks extracted |
+| ss_cold_rc_low | temp=-40 | -5.811 | drawn blocks extracted |
+| ss_cold_rc_low | temp=125 | -5.0357 | drawn blocks extracted |
+| ff_hot_rc_high | temp=-40 | -1.9662 | drawn blocks extracted |
+| ff_hot_rc_high | temp=125 | -1.0317 | drawn blocks extracted |
+| ss_1v62_cold_rc_low | temp=-40 | -5.811 | drawn blocks extracted |
+| ss_1v62_cold_rc_high | temp=-40 | -4.6851 | drawn blocks extracted |
+| ss_1v62_hot_rc_low | temp=125 | -5.0357 | drawn blocks extracted |
+| ss_1v62_hot_rc_high | temp=125 | -5.3286 | drawn blocks extracted |
+| ss_1v98_cold_rc_low | temp=-40 | **-20.625, missed** | drawn blocks extracted |
+| ss_1v98_cold_rc_high | temp=-40 | 1.8867 | drawn blocks extracted |
+| ss_1v98_hot_rc_low | temp=125 | -5.2497 | drawn blocks extracted |
+| ss_1v98_hot_rc_high | temp=125 | -3.1536 | drawn blocks extracted |
+| tt_1v62_cold_rc_low | temp=-40 | -4.444 | drawn blocks extracted |
+| tt_1v62_cold_rc_high | temp=-40 | -4.3955 | drawn blocks extracted |
+| tt_1v62_hot_rc_low | temp=125 | -3.6614 | drawn blocks extracted |
+| tt_1v62_hot_rc_high | temp=125 | -3.5374 | drawn blocks extracted |
+| tt_1v98_cold_rc_low | temp=-40 | -5.5368 | drawn blocks extracted |
+| tt_1v98_cold_rc_high | temp=-40 | -1.7556 | drawn blocks extracted |
+| tt_1v98_hot_rc_low | temp=125 | -2.7833 | drawn blocks extracted |
+| tt_1v98_hot_rc_high | temp=125 | -2.364 | drawn blocks extracted |
+| ff_1v62_cold_rc_low | temp=-40 | -3.9543 | drawn blocks extracted |
+| ff_1v62_cold_rc_high | temp=-40 | -3.2043 | drawn blocks extracted |
+| ff_1v62_hot_rc_low | temp=125 | -2.2865 | drawn blocks extracted |
+| ff_1v62_hot_rc_high | temp=125 | -1.683 | drawn blocks extracted |
+| ff_1v98_cold_rc_low | temp=-40 | -2.5567 | drawn blocks extracted |
+| ff_1v98_cold_rc_high | temp=-40 | -1.9662 | drawn blocks extracted |
+| ff_1v98_hot_rc_low | temp=125 | -1.3314 | drawn blocks extracted |
+| ff_1v98_hot_rc_high | temp=125 | -1.0317 | drawn blocks extracted |
+| sf_1v62_cold_rc_low | temp=-40 | **-17.057, missed** | drawn blocks extracted |
+| sf_1v62_cold_rc_high | temp=-40 | -1.1639 | drawn blocks extracted |
+| sf_1v62_hot_rc_low | temp=125 | -4.8181 | drawn blocks extracted |
+| sf_1v62_hot_rc_high | temp=125 | -3.8836 | drawn blocks extracted |
+| sf_1v98_cold_rc_low | temp=-40 | **-36.157, missed** | drawn blocks extracted |
+| sf_1v98_cold_rc_high | temp=-40 | -9.3096 | drawn blocks extracted |
+| sf_1v98_hot_rc_low | temp=125 | -9.5074 | drawn blocks extracted |
+| sf_1v98_hot_rc_high | temp=125 | -1.8269 | drawn blocks extracted |
+| fs_1v62_cold_rc_low | temp=-40 | -5.5472 | drawn blocks extracted |
+| fs_1v62_cold_rc_high | temp=-40 | -3.1946 | drawn blocks extracted |
+| fs_1v62_hot_rc_low | temp=125 | -1.0612 | drawn blocks extracted |
+| fs_1v62_hot_rc_high | temp=125 | -1.5195 | drawn blocks extracted |
+| fs_1v98_cold_rc_low | temp=-40 | -2.2112 | drawn blocks extracted |
+| fs_1v98_cold_rc_high | temp=-40 | -2.4165 | drawn blocks extracted |
+| fs_1v98_hot_rc_low | temp=125 | -1.1668 | drawn blocks extracted |
+| fs_1v98_hot_rc_high | temp=125 | -1.1734 | drawn blocks extracted |
 
 ## trim_ref
 
-| Corner | Condition | trim_reference_stability (deg), at least 55 |
-|---|---|---|
-| ss_hot | nominal | 73.944 |
-| ff_hot_low_supply | nominal | 71.128 |
-| ff_cold | nominal | 69.153 |
-| tt_rc_high | nominal | 72.7 |
-| tt_rc_low | nominal | 70.723 |
-| ss_cold_rc_low | nominal | 65.872 |
-| ff_hot_rc_high | nominal | 72.163 |
+| Corner | Condition | trim_reference_stability (deg), at least 55 | Netlist |
+|---|---|---|---|
+| ss_hot | nominal | 73.916 | configured netlists |
+| ff_hot_low_supply | nominal | 71.158 | configured netlists |
+| ff_cold | nominal | 69.201 | configured netlists |
+| tt_rc_high | nominal | 72.702 | configured netlists |
+| tt_rc_low | nominal | 70.724 | configured netlists |
+| ss_cold_rc_low | nominal | 64.646 | configured netlists |
+| ff_hot_rc_high | nominal | 72.192 | configured netlists |
 
 ## trim_dac
 
-| Corner | Condition | trim_range_down (mV), at least 20 | trim_range_up (mV), at least 20 | trim_step (mV), at most 0.5 |
-|---|---|---|---|---|
-| ss_hot | nominal | 25.567 | 25.034 | 0.406 |
-| ff_hot_low_supply | nominal | 26.233 | 25.678 | 0.416 |
-| ff_cold | nominal | 25.671 | 25.097 | 0.414 |
-| tt_rc_high | nominal | 25.501 | 24.951 | 0.408 |
-| tt_rc_low | nominal | 26.448 | 25.879 | 0.422 |
-| ss_cold_rc_low | nominal | 26.99 | 26.367 | 0.436 |
-| ff_hot_rc_high | nominal | 25.101 | 24.575 | 0.399 |
+| Corner | Condition | trim_range_down (mV), at least 20 | trim_range_up (mV), at least 20 | trim_step (mV), at most 0.5 | Netlist |
+|---|---|---|---|---|---|
+| ss_hot | nominal | 23.942 | 23.451 | 0.38 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 24.808 | 24.291 | 0.393 | drawn blocks extracted |
+| ff_cold | nominal | 24.308 | 23.773 | 0.39 | drawn blocks extracted |
+| tt_rc_high | nominal | 23.985 | 23.477 | 0.383 | drawn blocks extracted |
+| tt_rc_low | nominal | 24.879 | 24.353 | 0.396 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 25.174 | 24.606 | 0.405 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | 23.744 | 23.255 | 0.377 | drawn blocks extracted |
 
 ## calibrate
 
-| Corner | Condition | function_typical (mV), at least -1.5, at most 1.5 | supply_current (uA), at most 600 |
-|---|---|---|---|
-| ss_hot | nominal | -0.0171 | 391.34 |
-| ff_hot_low_supply | nominal | 0.0385 | 536.68 |
-| ff_cold | nominal | -0.0718 | 426.21 |
-| tt_rc_high | nominal | -0.1964 | 349.34 |
-| tt_rc_low | nominal | -0.1992 | 470.35 |
-| ss_cold_rc_low | nominal | -0.1008 | 402.11 |
-| ff_hot_rc_high | nominal | 0.049 | 418.86 |
+| Corner | Condition | function_typical (mV), at least -1.5, at most 1.5 | supply_current (uA), at most 600 | Netlist |
+|---|---|---|---|---|
+| ss_hot | nominal | -0.0572 | 393.21 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | -0.0163 | 533.13 | drawn blocks extracted |
+| ff_cold | nominal | -0.0854 | 422.31 | drawn blocks extracted |
+| tt_rc_high | nominal | 0.1592 | 348.92 | drawn blocks extracted |
+| tt_rc_low | nominal | 0.1703 | 469.79 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | -0.1173 | 404.77 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | -0.0037 | 416.09 | drawn blocks extracted |
 
 ## bias_start_slow
 
-| Corner | Condition | bias_startup_slow_ramp (us), at most 10 | bias_startup_slow_ramp_from_start (us), no limit, stretch |
-|---|---|---|---|
-| tt | nominal | 0 | 620.9 |
-| ss_cold | nominal | 0 | 696.22 |
-| ff_hot | nominal | 0 | 562.28 |
-| ss_hot | nominal | 0 | 565.15 |
-| ff_hot_low_supply | nominal | 0 | 558.28 |
-| ff_cold | nominal | 0 | 680.99 |
-| tt_rc_high | nominal | 0 | 625.42 |
-| tt_rc_low | nominal | 0 | 615.83 |
-| ss_cold_rc_low | nominal | 0 | 688.7 |
-| ff_hot_rc_high | nominal | 0 | 597.28 |
+| Corner | Condition | bias_startup_slow_ramp (us), at most 10 | bias_startup_slow_ramp_from_start (us), no limit, stretch | Netlist |
+|---|---|---|---|---|
+| tt | nominal | 0 | 621.11 | drawn blocks extracted |
+| ss_cold | nominal | 0 | 694.73 | drawn blocks extracted |
+| ff_hot | nominal | 0 | 562.28 | drawn blocks extracted |
+| ss_hot | nominal | 0 | 565.15 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 0 | 558.28 | drawn blocks extracted |
+| ff_cold | nominal | 0 | 681.26 | drawn blocks extracted |
+| tt_rc_high | nominal | 0 | 626.37 | drawn blocks extracted |
+| tt_rc_low | nominal | 0 | 616.05 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 0 | 687.28 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | 0 | 598.28 | drawn blocks extracted |
 
 ## bias_start_zero
 
-| Corner | Condition | bias_startup_from_zero (us), at most 10 |
-|---|---|---|
-| tt | nominal | 0.79875 |
-| ss_cold | nominal | 0.98819 |
-| ff_hot | nominal | 0.65723 |
-| ss_hot | nominal | 0.9411 |
-| ff_hot_low_supply | nominal | 0.63309 |
-| ff_cold | nominal | 0.64203 |
-| tt_rc_high | nominal | 0.91864 |
-| tt_rc_low | nominal | 0.67487 |
-| ss_cold_rc_low | nominal | 0.78121 |
-| ff_hot_rc_high | nominal | 0.89346 |
+| Corner | Condition | bias_startup_from_zero (us), at most 10 | Netlist |
+|---|---|---|---|
+| tt | nominal | 0.81606 | drawn blocks extracted |
+| ss_cold | nominal | 0.99211 | drawn blocks extracted |
+| ff_hot | nominal | 0.67152 | drawn blocks extracted |
+| ss_hot | nominal | 0.96912 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 0.63498 | drawn blocks extracted |
+| ff_cold | nominal | 0.65843 | drawn blocks extracted |
+| tt_rc_high | nominal | 0.92055 | drawn blocks extracted |
+| tt_rc_low | nominal | 0.68494 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 0.7931 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | 0.91092 | drawn blocks extracted |
 
 ## Rows
 
@@ -289,6 +350,7 @@ Every row is met in every run, and every run gave its values.
 | second_stage_transconductance | amp_ac | Second-stage gm, whose lvt sink tracks the tails over corners |
 | amplifier_headroom | amp_ac | Smallest vds less vdsat of the amplifier's devices that are not diode-connected |
 | calibration_decision | amp_modes | Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way |
+| cal_edge_charge | cal_edge | Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold |
 | trim_reference_stability | trim_ref | Phase margin of the trim reference loop |
 | trim_range_down | trim_dac | Trim range below the reset code, input-referred |
 | trim_range_up | trim_dac | Trim range above the reset code, input-referred |

@@ -156,11 +156,11 @@ When cal rises the switch gates leave charge on inm and on the Miller capacitor'
 | ss_cold | −4.69 | −5.33 | +0.051 / −0.245 | 25.4 / 28.1 |
 | ff_hot | −2.56 | −1.33 | +0.186 / −0.122 | 13.5 / 14.6 |
 
-Values from CI on commit 15b3bb0, with the amplifier, switch network, latch and bias extracted. On the schematic switch network (CI on 9e05d91) the error was +0.18 to +3.07 mV at the same points, so the drawn network's wiring moves it by about −2 to −5 mV. With the hold gate's dummy driven from the wrong phase (the planted fault) the error is −18.4 to −40.0 mV at the same six points.
+Values from CI on commit 15b3bb0, with the amplifier, switch network, latch and bias extracted. On the schematic switch network (CI on 9e05d91) the error was +0.18 to +3.07 mV at the same points, so the drawn network's wiring moves it by about −2 to −5 mV. With the hold gate's dummy driven from the wrong phase (the planted fault) the error is −18.4 to −40.0 mV at the same six points. Over the 40 combinations of the extremes, each at its own temperature, the error lies within −9.5 to +1.9 mV at 37 of them and reaches −17.1 to −36.2 mV at three cold ones with low passives and sf or ss devices, where the amplifier's gain is high and amp_modes still leaves 68.1 to 84.6 mV of decision margin (make crossings on d01448c).
 
 ## Crossings
 
-Outside CI each block's shortest bench and one nominal calibration run at the seven crossings of the specification's ranges that the sign-off corners leave out, and amp_ac and amp_modes at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high) (doc/crossings.md, `make crossings JOBS=4` on commit f0a7abf, schematic with the amplifier extracted). Every row holds there. The worst cases are 66.1 dB of gain and 55.0 mV of decision margin (fs, 1.62 V, 125 °C with high passives), 64.9° of phase margin, 10.97 MHz of bandwidth, 69.6 mV of headroom, 24.6 mV of trim range, a 0.436 mV trim step, a bias start of 4.32 µs from the 5 µs ramp, and a nominal calibration within −0.20 to +0.05 mV drawing up to 537 µA.
+Outside CI each block's shortest bench and one nominal calibration run at the seven crossings of the specification's ranges that the sign-off corners leave out, and amp_ac, amp_modes and cal_edge at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high) (doc/crossings.md, `make crossings JOBS=8` on commit d01448c, with the amplifier, switch network, latch and bias extracted). Every row of the specification holds there. The worst cases are 66.3 dB of gain and 48.4 mV of decision margin (fs, 1.62 V, 125 °C with high passives), 63.5° of phase margin, 11.4 MHz of bandwidth, 70.6 mV of headroom, 23.3 mV of trim range, a 0.405 mV trim step, a bias start of 4.37 µs from the 5 µs ramp, and a nominal calibration within −0.12 to +0.17 mV drawing up to 533 µA.
 
 ## Noise
 
