@@ -6,7 +6,9 @@ FAULT_COPIES := $(FAULT_CASES:%=build/faults/ninob_fault_%.spice)
 # schematic copies of the drawn blocks under other names, whose devices benches read
 # at the drawn block's operating point, because extraction renumbers the devices
 BLOCK_COPIES := $(foreach block,ninob_amp ninob_switch ninob_bias,build/copies/$(block)_copy.spice)
-REDUCED := $(foreach block,ninob_amp ninob_switch ninob_latch ninob_bias,build/extracted/$(block)_reduced.spice)
+# the drawn blocks, each from its own script in layout/
+DRAWN := ninob_amp ninob_switch ninob_latch ninob_bias
+REDUCED := $(DRAWN:%=build/extracted/%_reduced.spice)
 
 .PHONY: all build faults calibrate check test signoff clean
 

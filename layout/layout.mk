@@ -1,8 +1,6 @@
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-# the drawn blocks, each from its own script in layout/
-DRAWN := ninob_amp ninob_switch ninob_latch ninob_bias
 LAYOUT_GDS := $(DRAWN:%=build/layout/%.gds)
 TAP_TRACES := $(DRAWN:%=build/layout/%.taps)
 

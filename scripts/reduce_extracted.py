@@ -31,10 +31,11 @@ def terminals(model):
 
 
 def joined(text):
+    """Lines of a netlist, continuation lines joined to their card."""
     lines = []
     for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:].strip()
         else:
             lines.append(line)
     return lines

@@ -12,6 +12,8 @@ import re
 import sys
 from pathlib import Path
 
+from reduce_extracted import joined
+
 KIT_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 SHIFTED_DEVICE = "ninob_shifted_nfet_01v8_lvt"
 KIT_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
@@ -50,17 +52,6 @@ def shifted_device(pdk_root, shift):
     return text
 
 
-def cards(text):
-    """Element lines of a netlist, continuation lines joined."""
-    joined = []
-    for line in text.split("\n"):
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
 def width(fields):
     for field in fields:
         if field.lower().startswith("w="):
@@ -71,9 +62,9 @@ def width(fields):
 def faulted_amplifier(schematic, extracted, case, devices):
     drawn = subcircuit(extracted, "ninob_amp", EXTRACTED)
     drawn = re.sub(r"(?im)^(\.subckt|\.ends)\s+ninob_amp\b", rf"\1 ninob_amp_fault_{case}", drawn)
-    lines = cards(drawn)
+    lines = joined(drawn)
     for device in devices:
-        found = [line.split() for line in cards(schematic) if line.split() and line.split()[0].lower() == device]
+        found = [line.split() for line in joined(schematic) if line.split() and line.split()[0].lower() == device]
         if len(found) != 1 or found[0][5] != KIT_DEVICE:
             raise FaultError(f"netlist/ninob_amp.spice has no single {KIT_DEVICE} named {device}")
         drain, gate, source = found[0][1:4]
