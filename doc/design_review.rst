@@ -322,7 +322,7 @@ The fifth review came with drawing the switch network, the latch and the bias, a
      - r_b in ninob_bias and the twelve segments of r_d in ninob_dac are res_high_po of w = 1 µm, which both DRC decks accept and the kit's scalable model simulates, but Magic's tech file allows only the fixed high-po widths (0.35, 0.69, 1.41, 2.85 and 5.73 µm).
      - minor
      - None yet: both move together to a fixed width (about l = 79.85 µm at w = 1.41 µm for the same 18.67 kΩ at tt) when the DAC is drawn, so that r_b stays one segment of r_d.
-     - signoff/pending (review:resistor_width).
+     - This entry; it is no row of the specification, so it is not in signoff/pending.
      - Open.
 
 Architecture changes

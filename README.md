@@ -172,13 +172,12 @@ doc/sweeps.md holds `make sweeps JOBS=4` on commit f0a7abf, before the switch ne
 
 ### Pending
 
-signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met in CI and at the crossings. The list holds the project's row cal_edge_charge at the three cold combinations of the extremes where the edge's share of the decision is over its bar, and the high-po resistor width of r_b and r_d, which is to move to one of the kit's fixed widths when the DAC is drawn (doc/design_review.rst, finding 41). The three small blocks' entries went when their layouts and configurations came, and the fault entry hold_dummy_phase went when the drawn switch network made the decision margin catch it.
+signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met in CI and at the crossings. The list holds the project's row cal_edge_charge at the three cold combinations of the extremes where the edge's share of the decision is over its bar. The high-po resistor width of r_b and r_d, which is to move to one of the kit's fixed widths when the DAC is drawn, is no row of the specification and stands open in doc/design_review.rst (finding 41). The three small blocks' entries went when their layouts and configurations came, and the fault entry hold_dummy_phase went when the drawn switch network made the decision margin catch it.
 
 The list as it stands:
 
 ```
 crossings:cal_edge_charge   outside CI the cal edge's share of the decision exceeds the row's 10 mV at 3 of the 40 combinations of the extremes, all at -40 C with low passives and sf or ss devices: -36.2 mV at sf, 1.98 V, -20.6 mV at ss, 1.98 V and -17.1 mV at sf, 1.62 V (make crossings on d01448c, four blocks extracted); amp_modes leaves 68.1 to 84.6 mV of decision margin there, so the decision holds, but the budget that the row takes from the worst crossing, which is hot and slow, does not
-review:resistor_width   r_b in ninob_bias and the twelve segments of r_d in ninob_dac are res_high_po of w = 1 um, which both DRC decks accept and the kit's scalable model simulates, but Magic's tech file allows only the fixed high-po widths (0.35, 0.69, 1.41, 2.85, 5.73 um); both are to move together to a fixed width (about l = 79.85 um at w = 1.41 um for the same 18.67 kohm at tt) when the DAC is drawn
 ```
 
 ## Commands

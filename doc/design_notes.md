@@ -78,7 +78,7 @@ A 6 µm pfet_01v8_lvt hold gate now keeps ccout on out for 13 to 28 ns after cal
 
 **Latch crossing.** outp and outn must cross the latch's axis, and a mirrored crossing would meet itself there, so outp crosses on the upper track and outn on the lower one, with equal lengths and one crossing each. The extracted outp and outn differ by 0.017 fF (9.821 and 9.838 fF), and a slow input sweep at tt with a 10 MHz strobe trips the extracted latch at −40 µV against 0 µV on the schematic (both ±5 µV). The trim loop takes up that offset with the rest.
 
-**High-po resistor width of the bias and the DAC.** r_b in ninob_bias and the twelve segments of r_d in ninob_dac are res_high_po of w = 1 µm. The bias draws it with the 1.41 µm generator at w = 1, which the kit's KLayout deck and Magic's rules accept and the kit's scalable model simulates, but Magic's tech file notes that only the fixed high-po widths (0.35, 0.69, 1.41, 2.85 and 5.73 µm) are allowed. It stays open in signoff/pending until both resistors move to a fixed width.
+**High-po resistor width of the bias and the DAC.** r_b in ninob_bias and the twelve segments of r_d in ninob_dac are res_high_po of w = 1 µm. The bias draws it with the 1.41 µm generator at w = 1, which the kit's KLayout deck and Magic's rules accept and the kit's scalable model simulates, but Magic's tech file notes that only the fixed high-po widths (0.35, 0.69, 1.41, 2.85 and 5.73 µm) are allowed. It stays open (doc/design_review.rst, finding 41) until both resistors move to a fixed width.
 
 ## Simulation time
 
