@@ -80,7 +80,7 @@ def read_values(folder):
     return values
 
 
-def source(config_name, row, bench, folder):
+def source(row, bench, folder):
     if bench in SOURCES:
         return SOURCES[bench]
     runs = sorted((folder / "spec" / bench).glob("*/cells.spice"))
@@ -101,20 +101,20 @@ def source(config_name, row, bench, folder):
     return described
 
 
-def blocks(extracted, schematic=None):
-    """Which blocks a bench ran extracted; schematic lists the others that it held, or None for the rest."""
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def blocks(extracted, schematic):
+    """Which blocks a bench ran extracted, and which of the others it held as schematics."""
     if not extracted:
         return "schematic"
-    drawn = [BLOCKS[name] for name in BLOCKS if name in extracted]
-    if len(drawn) > 1:
-        drawn = [", ".join(drawn[:-1]) + " and " + drawn[-1]]
-    rest = [BLOCKS[name] for name in BLOCKS if name not in extracted] if schematic is None \
-        else [BLOCKS[name] for name in BLOCKS if name in schematic]
-    if not rest or schematic == []:
-        return f"{drawn[0]} extracted, other blocks schematic" if len(extracted) < len(BLOCKS) else f"{drawn[0]} extracted"
-    if len(rest) == 1:
-        return f"{drawn[0]} extracted, {rest[0]} schematic"
-    return f"{drawn[0]} extracted, " + ", ".join(rest[:-1]) + f" and {rest[-1]} schematic"
+    drawn = listed([BLOCKS[name] for name in BLOCKS if name in extracted])
+    if len(extracted) == len(BLOCKS):
+        return f"{drawn} extracted"
+    if not schematic:
+        return f"{drawn} extracted, other blocks schematic"
+    return f"{drawn} extracted, {listed([BLOCKS[name] for name in BLOCKS if name in schematic])} schematic"
 
 
 def number(value):
@@ -163,7 +163,7 @@ def table(signoff_folder):
             lines.append("| {} | {} | {} | {} | {} | {} | {} | {} | {} |".format(
                 row.get("about", row["name"]), limit(row), number(min(found.values())),
                 number(nominal[0]) if nominal else "", number(max(found.values())), row.get("unit", ""),
-                conditions, source(config_name, row["name"], bench, folder), status(row, found.values())))
+                conditions, source(row["name"], bench, folder), status(row, found.values())))
     return "\n".join(lines)
 
 
