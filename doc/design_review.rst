@@ -311,7 +311,7 @@ The fifth review came with drawing the switch network, the latch and the bias, a
      - serious
      - scripts/reduce_extracted.py merges the fingers of each drawn device into one device of nf fingers with their total width, areas and perimeters, drops transistors and resistors with every terminal on one net, and keeps every capacitance. signoff/ninob.toml simulates these netlists (its `extracted` keys), which signoff matches against the schematics. Each block's own configuration still simulates Magic's netlist. The three small blocks' configurations run side by side.
      - tests/test_reduce_extracted.py; pex in signoff/ninob.toml; the time of `.ci/run`.
-     - Met: at tt the calibration gives the same code, offset and current in 117.6 s against 150.9 s, and amp_ac's phase margin, bandwidth and gm2 agree within 0.4% at tt and ff_hot (64.78° against 64.81° at ff_hot). `.ci/run` on a clean clone of 15b3bb0 took 21 min 55 s of wall time and 8,165 s of user time, and on e3f969c 24 min 00 s and 8,764 s.
+     - Met: at tt the calibration gives the same code, offset and current in 117.6 s against 150.9 s, and amp_ac's phase margin, bandwidth and gm2 agree within 0.4% at tt and ff_hot (64.78° against 64.81° at ff_hot). `.ci/run` on a clean clone of 15b3bb0 took 21 min 55 s of wall time and 8,165 s of user time, on e3f969c 24 min 00 s and 8,764 s, and on 8423a00, the last, 22 min 47 s and 8,392 s.
    * - 40
      - The largest trim step over mismatch reached 0.504 mV at ss_cold (sample 3 in CI on 6be0cf3), over the project's row of 0.5 mV. The extracted blocks draw the mismatch samples in another order, so CI saw new samples. In that one the bias current was 5.9% low and every step about 14% large (30.1 mV of range). The nominal step of 0.424 mV left 18% for mismatch, while the largest step over samples at ss_cold ran 1.07 ± 0.07 times the nominal one in the samples seen.
      - serious

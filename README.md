@@ -44,7 +44,7 @@ The buffer is verified in three views. The transistors run in ngspice with the c
 The table holds every row of the five configurations as `signoff run` gave it in `.ci/run` on a clean clone: signoff/ninob.toml, then the four drawn blocks' own configurations. Source says what each figure was simulated on. The amplifier, the switch network, the latch and the bias are drawn, and every bench of signoff/ninob.toml simulates their netlists extracted from the layouts (capacitance only, fingers merged), with the DAC and the top level from their schematics with estimated wire loads. The fault benches hold copies of the extracted amplifier with the shift on the named devices' fingers. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with two transistor calibrations (the nominal circuit and a copy with 12 mV on one input device) and with amp_modes' excursion at the strobe. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The rows after the specification's are the project's own review rows, and the last four are the drawn blocks' own configurations, each with its one block extracted and the other blocks from their schematics.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit e3f969c (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
+Values from CI on commit 8423a00 (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Every planted fault entry is caught in the same run, each on a patched copy. In 
 
 cal_edge runs the switch network at the cal edge with the amplifier, the DAC at code 64 and the loads, with the input on the latch's threshold. It prints the step that the hold gate's turn-off leaves across the Miller capacitor and the output error at the strobe that the edge alone leaves, which the row cal_edge_charge holds within ±10 mV. That bar is two thirds of the 15 mV that the worst crossing left above the 40 mV decision budget, and the derivation is in doc/design_review.rst.
 
-Each of the five configurations ended in SIGNOFF PASS. `.ci/run` on a clean clone of e3f969c, timed with `/usr/bin/time -v` with nothing else running, took 24 min 00 s of wall time and 8,764 s of user time (146 core-minutes) on 8 cores, within the specification's aim of 30 minutes; the sign-off rows of signoff/ninob.toml took 1016 s and its faults 190 s. The same check on a clean clone of 15b3bb0, whose circuit and values are the same, took 21 min 55 s and 8,165 s (936 s and 142 s), with a /proc sampler running beside it for the bench costs below. The first run with four blocks extracted, on 6be0cf3, took 35 min 10 s and 11,465 s, because Magic extracts every finger as a device. signoff/ninob.toml now simulates the extractions with their fingers merged, and the three small blocks' configurations run side by side (doc/design_review.rst, finding 39). Every bench log of the e3f969c run (399 files) was searched for ngspice's "redefinition of .subckt" warning and none holds it, because signoff leaves out a deck's include of a block that is a cell of the configuration and puts the extracted netlist in its place. The commits after 15b3bb0 change documents, the layout plots, the crossing tables' source column, the source column of scripts/write_datasheet.py and one drawing procedure that draws the same four GDS (an XOR of every layer is empty).
+Each of the five configurations ended in SIGNOFF PASS, with the lock compared against ../shared beside the clone. `.ci/run` on a clean clone of 8423a00, timed with `/usr/bin/time -v` with nothing else running, took 22 min 47 s of wall time and 8,392 s of user time (140 core-minutes) on 8 cores, within the specification's aim of 30 minutes; the sign-off rows of signoff/ninob.toml took 951 s and its faults 166 s. Earlier runs of the same circuit gave the same values: 21 min 55 s and 8,165 s on 15b3bb0, with a /proc sampler running beside it for the bench costs below, and 24 min 00 s and 8,764 s on e3f969c (both without ../shared, so with no lock compared). The first run with four blocks extracted, on 6be0cf3, took 35 min 10 s and 11,465 s, because Magic extracts every finger as a device. signoff/ninob.toml now simulates the extractions with their fingers merged, and the three small blocks' configurations run side by side (doc/design_review.rst, finding 39). Every bench log of the 8423a00 run (399 files) was searched for ngspice's "redefinition of .subckt" warning and none holds it, because signoff leaves out a deck's include of a block that is a cell of the configuration and puts the extracted netlist in its place. The commit after 8423a00 changes only this text and the datasheet's.
 
 Each bench's core time in the run on 15b3bb0 is the CPU time of its processes, read from /proc every half second while it ran: its ngspice runs and, for the command benches, the script, Verilator and the simulations that it starts.
 

@@ -78,7 +78,7 @@ Until done rises, the DAC's centre unit draws one unit's current from trim_down 
 Every row of the specification, over the three sign-off corners. Typ is the nominal run at tt, and Min and Max cover every corner, temperature and mismatch sample of the row. Source says what was simulated: the model, the blocks extracted from their layouts (capacitance only) with the others from their schematics, RTL, or the routed controller. The fault rows run on copies of the extracted amplifier with the shift on the named devices' fingers. The last four rows are the drawn blocks' own configurations.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit e3f969c (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
+Values from CI on commit 8423a00 (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
