@@ -5,5 +5,6 @@ ninob calibration at power-up with the latch drawn, typical run of the whole cir
 .include netlist/ninob_switch.spice
 .include netlist/ninob.spice
 .include benches/calibrate_rig.spice
+.include benches/calibrate_run.spice
 xtop vdd 0 vref vout clk rst_n done ck rstb cmp t0 t1 t2 t3 t4 t5 t6 cal strobe fin ninob
 .end

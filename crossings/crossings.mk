@@ -11,7 +11,7 @@ CROSSINGS_TABLES := $(PYTHON) crossings/write_tables.py --config $(GRID_CONFIG)
 
 LOCKED_CORNERS := tt ss_cold ff_hot
 CROSSING_CORNERS := ss_hot ff_hot_low_supply ff_cold tt_rc_high tt_rc_low ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := bias_start amp_ac amp_modes cal_edge trim_ref trim_dac calibrate
+CROSSING_BENCHES := bias_start amp_ac amp_modes cal_edge trim_ref trim_dac calibrate recal recal_abort recal_drift
 STARTUP_BENCHES := bias_start_slow bias_start_zero
 TRIM_CODES := 0 127
 GRID_PROCESSES := ss tt ff sf fs

@@ -30,8 +30,9 @@ INTRODUCTIONS = {
         "The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low supply and cold, "
         "and fast transistors with the high supply and hot. Outside CI the buffer also runs at the other "
         "crossings of the specification's process, supply, temperature and passive ranges. Each block's "
-        "shortest bench runs there, and the calibration of the whole circuit runs once without mismatch, "
-        "because it is the only bench that clocks the latch. The two start-up variants of bias_start (a 1 ms "
+        "shortest bench runs there. The whole circuit runs its calibration, a re-calibration (recal) and an "
+        "abort (recal_abort) once without mismatch, because only those benches clock the latch, and the drift "
+        "bench recal_drift runs there too. The two start-up variants of bias_start (a 1 ms "
         "supply ramp, and every node at 0 V with the supply up) and amp_ac at trim codes 0 and 127 run at "
         "every corner. The rows and corners are those of crossings/crossings.toml.",
     ),

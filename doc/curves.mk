@@ -10,9 +10,9 @@ CURVES_SWEEPS := build/crossings/sweeps
 CURVES_DOCS := doc/curves
 CURVES_PLOT := $(PYTHON) scripts/plot_curves.py --runs $(CURVES_OUT) --sweeps $(CURVES_SWEEPS) --output $(CURVES_DOCS)
 
-.PHONY: curves curves-blocks curves-calibration curves-python
+.PHONY: curves curves-blocks curves-calibration curves-recalibration curves-python
 
-curves: curves-blocks curves-calibration
+curves: curves-blocks curves-calibration curves-recalibration
 
 curves-python:
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
@@ -29,3 +29,8 @@ curves-blocks: layout $(BLOCK_COPIES) curves-python
 curves-calibration: build/ninob_cal_cosim.so faults layout curves-python
 	$(SIGNOFF) sim $(CURVES_CONFIG) model --corner tt --out $(CURVES_OUT)/model
 	$(CURVES_PLOT) calibration
+
+curves-recalibration: build/ninob_cal_cosim.so layout curves-python
+	$(SIGNOFF) sim $(CURVES_CONFIG) recal --corner tt --out $(CURVES_OUT)/recal
+	$(SIGNOFF) sim $(CURVES_CONFIG) recal_abort --corner tt --out $(CURVES_OUT)/recal_abort
+	$(CURVES_PLOT) recalibration

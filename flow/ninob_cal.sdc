@@ -17,7 +17,7 @@ set_timing_derate -late 1.05
 # port budgets from the mean clock arrival once the tree is built
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set inputs [get_ports {rst_n cmp}]
+set inputs [get_ports {rst_n cmp idle load load_code[*] interval[*]}]
 set_input_delay {*}$outside -max [expr {$port_share * $period}] $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max [expr {$port_share * $period}] [all_outputs]

@@ -11,6 +11,8 @@ module power_tb;
     logic       rst_n = 1'b0;
     logic       cmp = 1'b0;
     logic [6:0] trim;
+    logic [6:0] code;
+    logic       limit;
     logic       cal;
     logic       strobe;
     logic       done;
@@ -24,7 +26,13 @@ module power_tb;
         .clk(clk),
         .rst_n(rst_n),
         .cmp(cmp),
+        .idle(1'b0),
+        .interval(4'd0),
+        .load(1'b0),
+        .load_code(7'd0),
         .trim(trim),
+        .code(code),
+        .limit(limit),
         .cal(cal),
         .strobe(strobe),
         .done(done)

@@ -6,6 +6,8 @@ Figures and the simulations that make them:
   code_distance       the model under ninob_cal, tb/ninob_search_tb.sv, 241 offsets from -40 to +40 mV
   residual_max_mv     the largest offset after trim that those searches leave within the trim range
   model_*             the model's own calibrations of the nominal and shifted circuits, same bench
+  model_recal_*       re-calibrations on the model from loaded codes 5 below to 5 above the best and
+  model_abort_*       near both ends of the range, and an abort in each phase, same bench
   offset_after_trim   one transistor calibration, benches/calibrate.sp
   shift_*             one transistor calibration with 12 mV on xq1, model/decks/calibrate_shift.sp
   agreement_mv        model_offset_after_trim_mv less the transistors' offset_after_trim_mv
@@ -138,6 +140,7 @@ def run_model(binary, out, offset):
         fail("the model bench stopped")
     figures = characterise.parse(done.stdout)
     names = ["code_distance", "residual_max_mv", "model_offset_after_trim_mv", "model_code", "model_decision_min_mv",
+             "model_recal_code_distance", "model_recal_settling_us", "model_abort_recovery_us",
              "failures"] + ["model_shift_code"] * (offset is not None)
     for name in names:
         if name not in figures:

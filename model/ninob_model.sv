@@ -184,9 +184,15 @@ endmodule
 module ninob_model (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       idle,
+    input  logic [3:0] interval,
+    input  logic       load,
+    input  logic [6:0] load_code,
     input  real        input_offset,
     output real        out,
     output logic [6:0] trim,
+    output logic [6:0] code,
+    output logic       limit,
     output logic       cal,
     output logic       strobe,
     output logic       done
@@ -205,13 +211,19 @@ module ninob_model (
     );
 
     ninob_cal controller (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .cmp    (cmp),
-        .trim   (trim),
-        .cal    (cal),
-        .strobe (strobe),
-        .done   (done)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .cmp       (cmp),
+        .idle      (idle),
+        .interval  (interval),
+        .load      (load),
+        .load_code (load_code),
+        .trim      (trim),
+        .code      (code),
+        .limit     (limit),
+        .cal       (cal),
+        .strobe    (strobe),
+        .done      (done)
     );
 
 endmodule

@@ -17,11 +17,15 @@ COLOURS = {"tt": "#1f5fbf", "ss_cold": "#2a9d4b", "ff_hot": "#d0452b"}
 VREF = 0.9
 SIZE = (6.0, 4.0)
 DPI = 100
-EXTRACTED = "* ninob_amp, extracted by Magic"
+# signoff marks the netlists that it extracts itself and those that the project gives it
+EXTRACTED = ("* ninob_amp, extracted by Magic", "* ninob_amp, extracted by the project")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SAMPLE_FIGURES = {"before": "offset_before_trim_mv", "after": "offset_after_trim_mv"}
 CALIBRATION_COLUMNS = ["time_s", "vout_v", "code", "done_v"]
 CALIBRATION_FILES = {"transistors": "calibration_transistors.txt", "model": "calibration_model.txt"}
+TIMING_COLUMNS = ["time_s", "vout_v", "cal_v", "strobe_v", "done_v", "idle_v"]
+TIMING_SIGNALS = ["cal", "strobe", "done", "idle"]
+TIMING_RANGE_MV = 5
 
 
 class InputError(Exception):
@@ -76,7 +80,8 @@ def amplifier_source(folders):
         cells = folder / "cells.spice"
         if not cells.is_file():
             raise InputError(f"{cells} is missing, so the amplifier's netlist is not known")
-        kinds.add("extracted" if EXTRACTED in cells.read_text(errors="replace") else "schematic")
+        text = cells.read_text(errors="replace")
+        kinds.add("extracted" if any(marker in text for marker in EXTRACTED) else "schematic")
     if len(kinds) != 1:
         raise InputError(f"the runs in {folders[0].parent} mix extracted and schematic amplifiers")
     return "extracted amplifier" if kinds == {"extracted"} else "schematic amplifier"
@@ -320,10 +325,84 @@ def plot_calibration(model_run, output):
     save(figure, output / "calibration.png")
 
 
+def read_timing(path):
+    lines = path.read_text().splitlines()
+    header = lines[0].split() if lines else []
+    if header != TIMING_COLUMNS:
+        raise InputError(f"{path}: header names {' '.join(header)}, expected {' '.join(TIMING_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise InputError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+        if len(values) != len(TIMING_COLUMNS) or not all(math.isfinite(value) for value in values):
+            raise InputError(f"{path}:{number}: expected {len(TIMING_COLUMNS)} numbers, got '{line.strip()}'")
+        rows.append(values)
+    if not rows:
+        raise InputError(f"{path} holds no data")
+    return dict(zip(TIMING_COLUMNS, (list(column) for column in zip(*rows))))
+
+
+# time from the fall of done that starts the re-calibration
+def timing_origin(trace, path):
+    threshold = max(trace["done_v"]) / 2
+    for time, done in zip(trace["time_s"], trace["done_v"]):
+        if done < threshold:
+            return time
+    raise InputError(f"{path}: done never falls")
+
+
+def plot_recalibration(runs, output):
+    cases = [("recal", "recal_wave.txt", ["loaded_code", "recal_code", "recal_settling_us"],
+              "Re-calibration from code {loaded_code:.0f} to {recal_code:.0f}, settled in {recal_settling_us:.2f} µs"),
+             ("recal_abort", "abort_wave.txt", ["abort_code", "abort_recovery_us"],
+              "Abort in the fall-back, code {abort_code:.0f} kept, recovered in {abort_recovery_us:.2f} µs")]
+    figure, axes = plt.subplots(1 + len(TIMING_SIGNALS), len(cases), figsize=(9.0, 6.0), dpi=DPI, sharex="col",
+                                gridspec_kw={"height_ratios": [4] + [1] * len(TIMING_SIGNALS)})
+    folders = []
+    for column, (bench, name, needed, title) in enumerate(cases):
+        folder = run_folder(runs, bench, "tt")
+        folders.append(folder)
+        hint = f"run signoff sim on {bench} with --out {runs / bench}"
+        path = require(folder / name, hint)
+        trace = read_timing(path)
+        figures = read_figures(require(folder / "run.log", hint))
+        for key in needed:
+            if key not in figures:
+                raise InputError(f"{folder / 'run.log'} has no {key}")
+        origin = timing_origin(trace, path)
+        time_us = [(value - origin) * 1e6 for value in trace["time_s"]]
+        offset = [min(max((value - VREF) * 1e3, -TIMING_RANGE_MV), TIMING_RANGE_MV) for value in trace["vout_v"]]
+        high = max(trace["idle_v"] + trace["done_v"])
+
+        vout = axes[0][column]
+        vout.plot(time_us, offset, color="#1f5fbf", linewidth=1.0)
+        vout.axhline(0, color="#888888", linewidth=0.6)
+        vout.set_ylim(-TIMING_RANGE_MV * 1.05, TIMING_RANGE_MV * 1.05)
+        vout.set_title(title.format(**figures), fontsize=9)
+        for row, signal in enumerate(TIMING_SIGNALS, start=1):
+            strip = axes[row][column]
+            strip.plot(time_us, trace[f"{signal}_v"], color="#d0452b", linewidth=1.0)
+            strip.set_yticks([])
+            strip.set_ylim(-0.15 * high, 1.15 * high)
+            if column == 0:
+                strip.set_ylabel(signal, fontsize=8, rotation=0, ha="right", va="center")
+        axes[-1][column].set_xlabel("Time from the fall of done (µs)", fontsize=8)
+        axes[-1][column].set_xlim(time_us[0], time_us[-1])
+    axes[0][0].set_ylabel(f"Output (mV), clipped to ±{TIMING_RANGE_MV}", fontsize=8)
+    for axis in axes.flat:
+        axis.grid(True, linewidth=0.4)
+        axis.tick_params(labelsize=8)
+    footnote(figure, f"recal and recal_abort at tt, output relative to 0.9 V, {amplifier_source(folders)}")
+    figure.tight_layout(rect=(0, 0.03, 1, 1), h_pad=0.3)
+    save(figure, output / "recalibration.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet curves from the runs of doc/curves.mk.")
     parser.add_argument("curves", nargs="+", choices=["loop_gain", "trim_codes", "offset_samples", "noise",
-                                                      "calibration"])
+                                                      "calibration", "recalibration"])
     parser.add_argument("--runs", type=pathlib.Path, default=pathlib.Path("build/curves"))
     parser.add_argument("--sweeps", type=pathlib.Path, default=pathlib.Path("build/crossings/sweeps"))
     parser.add_argument("--model-run", type=pathlib.Path, default=None,
@@ -345,6 +424,8 @@ def main(argv=None):
                 plot_offset_samples(options.sweeps, options.output, table)
             elif curve == "noise":
                 plot_noise(options.runs, options.output)
+            elif curve == "recalibration":
+                plot_recalibration(options.runs, options.output)
             else:
                 plot_calibration(model_run, options.output)
     except InputError as error:

@@ -42,6 +42,7 @@ ROW_SOURCES = {
     "model_decision_agreement": "model against amp_modes ({})",
     "model_residual": "model",
     "model_sweep_search": "model, from block runs alone",
+    "model_recal_search": "model, from block runs alone",
     "amplifier_headroom": "schematic copy at the extracted amplifier's ports",
 }
 SOURCES = {

@@ -8,20 +8,30 @@ module ninob_cal_reset_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       cmp;
-    logic [6:0] trim;
-    logic       cal, strobe, done;
-    logic [9:0] unknown = '0;
+    logic       idle = 1'b0;
+    logic [3:0] interval = 4'd0;
+    logic       load = 1'b0;
+    logic [6:0] load_code = 7'd90;
+    logic [6:0] trim, code;
+    logic       cal, strobe, done, limit;
+    logic [17:0] unknown = '0;
     logic       released = 1'b0;
     int         decisions = 0;
 
     ninob_cal dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .cmp    (cmp),
-        .trim   (trim),
-        .cal    (cal),
-        .strobe (strobe),
-        .done   (done)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .cmp       (cmp),
+        .idle      (idle),
+        .interval  (interval),
+        .load      (load),
+        .load_code (load_code),
+        .trim      (trim),
+        .code      (code),
+        .limit     (limit),
+        .cal       (cal),
+        .strobe    (strobe),
+        .done      (done)
     );
 
     always #50 clk = !clk;
@@ -35,10 +45,16 @@ module ninob_cal_reset_tb;
 
     // every output bit that is x or z at any clock edge after release
     always @(posedge clk)
-        if (released) unknown |= {$isunknown(trim[6]), $isunknown(trim[5]), $isunknown(trim[4]),
-                                  $isunknown(trim[3]), $isunknown(trim[2]), $isunknown(trim[1]),
-                                  $isunknown(trim[0]), $isunknown(cal), $isunknown(strobe),
-                                  $isunknown(done)};
+        if (released) begin
+            for (int bit_index = 0; bit_index < 7; bit_index++) begin
+                unknown[bit_index] |= $isunknown(trim[bit_index]);
+                unknown[7 + bit_index] |= $isunknown(code[bit_index]);
+            end
+            unknown[14] |= $isunknown(limit);
+            unknown[15] |= $isunknown(cal);
+            unknown[16] |= $isunknown(strobe);
+            unknown[17] |= $isunknown(done);
+        end
 
     task automatic run_to_done;
         int cycles = 0;
@@ -68,6 +84,22 @@ module ninob_cal_reset_tb;
         #260 rst_n = 1'b1;
         released = 1'b1;
         run_to_done();
+
+        // a re-calibration, reset inside it, then a load and an abort
+        idle = 1'b1;
+        repeat (150) @(posedge clk);
+        released = 1'b0;
+        #27 rst_n = 1'b0;
+        #190 rst_n = 1'b1;
+        released = 1'b1;
+        run_to_done();
+        #20 load = 1'b1;
+        @(posedge clk);
+        #20 load = 1'b0;
+        run_to_done();
+        repeat (120) @(posedge clk);
+        #20 idle = 1'b0;
+        repeat (20) @(posedge clk);
 
         $display("decisions = %0d", decisions);
         $display("unknown_outputs = %0d", $countones(unknown));

@@ -113,7 +113,8 @@ def test_decision_ratio_refuses_a_broken_input(model, transistors):
 
 
 MODEL_FIGURES = ["code_distance = 1", "residual_max_mv = 0.21", "model_offset_after_trim_mv = -0.196", "model_code = 64",
-                 "model_decision_min_mv = 97.6", "failures = 0"]
+                 "model_decision_min_mv = 97.6", "model_recal_code_distance = 0", "model_recal_settling_us = 0.27",
+                 "model_abort_recovery_us = 0.265", "failures = 0"]
 
 
 # a stand-in for the Verilator binary, which writes its arguments and prints the given lines

@@ -19,8 +19,10 @@ The amplifier is a two-stage Miller design whose first stage has two NMOS differ
         │    ┌──────────────┐                  ├────────► vout, 5 pF ∥ 20 kΩ
         └───►│ ninob_latch  │ ◄────────────────┘
    strobe ──►│ StrongARM    │ ── cmp ──► ninob_cal ──► t[6:0], cal, strobe, done
-             └──────────────┘                ▲
-                                  clk, rst_n through kit buffers
+             └──────────────┘                ▲   │
+                                             │   └────► code[6:0], limit
+                                  clk, rst_n through kit buffers,
+                                  idle, interval[3:0], load, load_code[6:0]
 ```
 
 The buffer is verified in three views. The transistors run in ngspice with the controller co-simulated, the real-number model runs the same controller RTL in Verilator with parameters from block simulations of the transistors, and the controller alone goes through the OpenROAD flow.
@@ -220,7 +222,7 @@ Every package named by the specification was available, so none was replaced.
 
 In normal mode (cal low) the switch network closes the feedback gate from out to inm and connects the Miller capacitor to the output, so the amplifier is a unity-gain buffer of vref. The trim DAC draws a steady current difference from the two first-stage nodes, which is the stored correction. The latch is not clocked, so nothing disturbs the reference pin.
 
-Reset holds trim code 64. When rst_n rises, the controller synchronises it and waits 100 cycles in normal mode, so that the bias and the trim reference settle. It then decides one bit per 13 cycles from the MSB down: the trial bit is set with the loop closed for 5 cycles, then cal is raised for 8 cycles (feedback gate open, inm tied to vref, the Miller capacitor's output plate floating), and the latch is strobed in the last of them, 0.7 µs after cal rises. cmp is high when the output is above vref, and the controller then clears the trial bit. After the LSB it waits 10 cycles and raises done, which stays high until the next reset. The sequence takes 203 cycles (20.3 µs at 10 MHz). vout is valid only while done is high, and clk must run until done rises.
+Reset holds trim code 64. When rst_n rises, the controller synchronises it and waits 100 cycles in normal mode, so that the bias and the trim reference settle. It then decides one bit per 13 cycles from the MSB down: the trial bit is set with the loop closed for 5 cycles, then cal is raised for 8 cycles (feedback gate open, inm tied to vref, the Miller capacitor's output plate floating), and the latch is strobed in the last of them, 0.7 µs after cal rises. cmp is high when the output is above vref, and the controller then clears the trial bit. After the LSB it waits 10 cycles and raises done, which stays high until the next reset, load or re-calibration. The sequence takes 203 cycles (20.3 µs at 10 MHz). vout is valid only while done is high, and clk must run while done is low and while idle is high.
 
 While done is low, the DAC's centre unit draws one unit's current from trim_down, which lowers the output by half a step. The search therefore ends on the code whose output lies within half a step of the reference, and when done rises the unit is steered to vdd and the output moves back by that half step. The offset after trim lies within about half a step either side of zero, not within one step below it.
 
@@ -234,6 +236,25 @@ While done is low, the DAC's centre unit draws one unit's current from trim_down
 | done | output | calibration finished |
 | ck, rstb, cmp | output | buffered clock, reset and decision towards the controller |
 | t0 to t6, cal, strobe, fin | input | controller outputs (trim code, calibration mode, latch strobe, done); done also releases the DAC's centre unit |
+
+### Re-calibration during link idle
+
+After done the controller can repeat the search while the receiver reports the link idle, to remove the drift of the trimmed offset with temperature. A period timer restarts when done rises. Once it has counted 2^(interval + 7) cycles (12.8 µs at interval 0 to 419 ms at interval 15, at 10 MHz), the first rising edge with idle high starts a re-calibration and lowers done. It searches a window of eight codes around the present code with three decisions of the same 13 cycles, so its first trial is the present code. A result inside the window, or at the end of the trim range, becomes the new code, and done rises after the 10 settling cycles, 49 cycles (4.9 µs) after it fell. A result at any other edge of the window shows that the best code lies at or beyond that edge. The controller then keeps the edge code and falls back to the full seven-bit search, 140 cycles (14.0 µs) in all. While done is low the rail is disturbed as in the power-up search, because each decision opens the loop and lets vout run towards a rail.
+
+When idle is sampled low during a re-calibration, the same clock edge lowers cal and strobe and puts the last good code back on trim. The decision in progress is discarded. The loop then settles for the 10 cycles of the settling count and done rises, so done still marks a settled rail. idle must therefore fall at least 1.1 µs (one clock period and the settling count) before the link needs the rail. The next attempt waits a full period.
+
+code always holds the last good code (the result of the last complete search, the kept window edge, or the last load), and trim equals code whenever done is high. limit is high while code is 0 or 127, where the offset may lie beyond the trim range. A rising edge with load high writes load_code into trim and code, ends any search, and raises done 10 cycles after the last edge with load high. A load during the power-up wait replaces the search, and done then rises 112 cycles after reset release. The order of priority is reset, load, abort and the start of a re-calibration. idle, interval, load and load_code are synchronous to clk, with the same 20 ns input budget as cmp, and take effect from the third rising edge after reset release.
+
+| Pin | Direction | Function |
+|---|---|---|
+| idle | input | link idle, re-calibration allowed while high |
+| interval[3:0] | input | re-calibration period of 2^(interval + 7) cycles |
+| load | input | writes load_code at each rising edge where it is high |
+| load_code[6:0] | input | stored code |
+| code[6:0] | output | last good code |
+| limit | output | code is 0 or 127 |
+
+doc/recalibration.md gives the mode's sequence and rows, and doc/curves/recalibration.png shows one re-calibration and one abort on transistors.
 
 The controller, rtl/ninob_cal.sv, is synthesisable SystemVerilog. In the benches it runs in ngspice through d_cosim as a Verilator library built by `ngspice vlnggen` (rtl/ninob_cal_cosim.sv gives it one input and one output vector).
 

@@ -42,9 +42,15 @@ The amplifier is a two-stage Miller design whose first stage holds two NMOS diff
 | vout | analog output | 0.9 V | buffered reference into 5 pF ∥ 20 kΩ, valid while done is high |
 | clk | digital input | 0 to vdd | 10 MHz clock, running until done rises |
 | rst_n | digital input | 0 to vdd | active-low reset, held low until vdd is in range |
-| done | digital output | 0 to vdd | high once the search has ended |
+| done | digital output | 0 to vdd | high while the loop is closed on the last good code and settled |
+| idle | digital input | 0 to vdd | link idle, re-calibration allowed while high |
+| interval[3:0] | digital input | 0 to vdd | re-calibration period of 2^(interval + 7) clock cycles |
+| load | digital input | 0 to vdd | writes load_code at each rising clock edge where it is high |
+| load_code[6:0] | digital input | 0 to vdd | stored trim code |
+| code[6:0] | digital output | 0 to vdd | last good trim code |
+| limit | digital output | 0 to vdd | code is 0 or 127, the offset may lie beyond the trim range |
 
-clk, rst_n and done pass through sky130_fd_sc_hd__buf_2 cells at the macro's edge. The pins ck, rstb, cmp, t0 to t6, cal, strobe and fin of netlist/ninob.spice connect the analog blocks with the controller and are internal to the macro.
+clk, rst_n and done pass through sky130_fd_sc_hd__buf_2 cells at the macro's edge. idle, interval, load, load_code, code and limit are ports of the controller alone. They are synchronous to clk, with the same 20 ns budget as the controller's other ports, and take effect from the third rising edge after reset release. The pins ck, rstb, cmp, t0 to t6, cal, strobe and fin of netlist/ninob.spice connect the analog blocks with the controller and are internal to the macro.
 
 ## Operating conditions
 
@@ -69,7 +75,7 @@ Reset holds trim code 64 with the buffer in normal mode, in which the switch net
 | 6 to 12 | high | low | loop open, inm tied to vref, Miller capacitor out, output runs towards a rail |
 | 13 | high | high | latch compares vout with vref, 0.7 µs after cal rises; the trial bit is cleared when vout is above vref |
 
-After the LSB the controller waits 10 cycles and raises done, which stays high until the next reset. A calibration therefore ends 203 cycles (20.3 µs) after rst_n rises. A reset during the search restarts it from code 64.
+After the LSB the controller waits 10 cycles and raises done. A calibration therefore ends 203 cycles (20.3 µs) after rst_n rises. A reset during any search restarts the power-up sequence from code 64.
 
 Until done rises, the DAC's centre unit draws one unit's current from trim_down and lowers the output by half a step, so the search ends on the code nearest the reference. When done rises the unit is steered to vdd, and the output moves back by that half step.
 

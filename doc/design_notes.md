@@ -131,3 +131,7 @@ Each bench whose settings changed was run with `signoff sim ... --samples 0` at 
 **make model on a fresh clone.** Verilator stopped with "Can't write file: build/model/Vninob_search_tb__Syms__Slow.cpp", because nothing created build/ before it wrote there, and a previous `make check` hid it. The rule now makes its folder first.
 
 **Model search bench too slow in Icarus.** 241 searches with their 128-code sweeps took 4 min in Icarus at a 0.25 ns step. The same bench compiled by Verilator takes about 6 s, so the model bench and the controller bench run in Verilator, and Icarus runs the four-state reset test, where the unknown values matter.
+
+**Re-calibration deck ran calibrate's transient first.** benches/calibrate_rig.spice carried calibrate's own `.tran` and control block, so a deck that included it for the circuit ran the 26.5 µs calibration and its measures as well. The first re-calibration run stopped with "Timestep too small" at node ck after the load, and the first abort run read code 0 where the fall-back's first trial of 64 was due. The rig now holds only the circuit, the controller and the options, and benches/calibrate_run.spice holds the power-up calibration's analysis with idle and load tied low, for the seven decks that run it.
+
+**Controller current tripled by the re-calibration logic.** The period timer (23 bits), the good code, the window and the load path took the controller from about 20 flip-flops to 74, and report_power at tt from 10.4 to 37.8 µA during a calibration, nearly all of it in the clock tree and the flip-flops' clock pins, which run whatever the state. The window's base was a register of 7 bits. Because code holds still through a window, base is now worked out from code, which leaves 67 flip-flops and 34.1 µA (flow/report.py on the working tree before the commit that added the mode). A gated clock for the timer would save most of the rest, but the kit's stock flow inserts no clock gates and the controller is kept free of kit cells.
