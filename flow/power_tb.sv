@@ -22,21 +22,7 @@ module power_tb;
     string       vcd;
     realtime     released;
 
-    ninob_cal dut (
-        .clk(clk),
-        .rst_n(rst_n),
-        .cmp(cmp),
-        .idle(1'b0),
-        .interval(4'd0),
-        .load(1'b0),
-        .load_code(7'd0),
-        .trim(trim),
-        .code(code),
-        .limit(limit),
-        .cal(cal),
-        .strobe(strobe),
-        .done(done)
-    );
+    ninob_cal dut (.*, .idle(1'b0), .interval(4'd0), .load(1'b0), .load_code(7'd0));
 
     always #(HALF_PERIOD) clk = !clk;
 

@@ -200,30 +200,8 @@ module ninob_model (
 
     logic cmp;
 
-    ninob_buffer_model buffer (
-        .trim         (trim),
-        .cal          (cal),
-        .strobe       (strobe),
-        .done         (done),
-        .input_offset (input_offset),
-        .out          (out),
-        .cmp          (cmp)
-    );
+    ninob_buffer_model buffer (.*);
 
-    ninob_cal controller (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .cmp       (cmp),
-        .idle      (idle),
-        .interval  (interval),
-        .load      (load),
-        .load_code (load_code),
-        .trim      (trim),
-        .code      (code),
-        .limit     (limit),
-        .cal       (cal),
-        .strobe    (strobe),
-        .done      (done)
-    );
+    ninob_cal controller (.*);
 
 endmodule

@@ -15,21 +15,7 @@ module ninob_cal_period_tb;
     int         failures = 0;
     int         checked = 0;
 
-    ninob_cal dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .cmp       (cmp),
-        .idle      (idle),
-        .interval  (interval),
-        .load      (1'b0),
-        .load_code (7'd0),
-        .trim      (trim),
-        .code      (code),
-        .limit     (limit),
-        .cal       (cal),
-        .strobe    (strobe),
-        .done      (done)
-    );
+    ninob_cal dut (.*, .load(1'b0), .load_code(7'd0));
 
     always #50 clk = !clk;
 

@@ -18,21 +18,7 @@ module ninob_cal_reset_tb;
     logic       released = 1'b0;
     int         decisions = 0;
 
-    ninob_cal dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .cmp       (cmp),
-        .idle      (idle),
-        .interval  (interval),
-        .load      (load),
-        .load_code (load_code),
-        .trim      (trim),
-        .code      (code),
-        .limit     (limit),
-        .cal       (cal),
-        .strobe    (strobe),
-        .done      (done)
-    );
+    ninob_cal dut (.*);
 
     always #50 clk = !clk;
 
@@ -56,6 +42,14 @@ module ninob_cal_reset_tb;
             unknown[17] |= $isunknown(done);
         end
 
+    // asynchronous reset off the clock edges, outputs unwatched while it is low
+    task automatic pulse_reset(input int delay, input int width);
+        released = 1'b0;
+        #(delay) rst_n = 1'b0;
+        #(width) rst_n = 1'b1;
+        released = 1'b1;
+    endtask
+
     task automatic run_to_done;
         int cycles = 0;
         while (done !== 1'b1 && cycles < 2 * DONE_CYCLES) begin
@@ -73,25 +67,16 @@ module ninob_cal_reset_tb;
         released = 1'b1;
         run_to_done();
 
-        // a second reset inside the search, off the clock edges
-        released = 1'b0;
-        #33 rst_n = 1'b0;
-        #170 rst_n = 1'b1;
-        released = 1'b1;
+        // a second reset inside the search
+        pulse_reset(33, 170);
         repeat (120) @(posedge clk);
-        released = 1'b0;
-        #41 rst_n = 1'b0;
-        #260 rst_n = 1'b1;
-        released = 1'b1;
+        pulse_reset(41, 260);
         run_to_done();
 
         // a re-calibration, reset inside it, then a load and an abort
         idle = 1'b1;
         repeat (150) @(posedge clk);
-        released = 1'b0;
-        #27 rst_n = 1'b0;
-        #190 rst_n = 1'b1;
-        released = 1'b1;
+        pulse_reset(27, 190);
         run_to_done();
         #20 load = 1'b1;
         @(posedge clk);

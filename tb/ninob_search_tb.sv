@@ -41,22 +41,7 @@ module ninob_search_tb;
     logic power_up = 1'b1;
     logic breaking = 1'b0;
 
-    ninob_model dut (
-        .clk          (clk),
-        .rst_n        (rst_n),
-        .idle         (idle),
-        .interval     (interval),
-        .load         (load),
-        .load_code    (load_code),
-        .input_offset (input_offset),
-        .out          (out),
-        .trim         (trim),
-        .code         (code),
-        .limit        (limit),
-        .cal          (cal),
-        .strobe       (strobe),
-        .done         (done)
-    );
+    ninob_model dut (.*);
 
     ninob_buffer_model sweep (
         .trim         (sweep_trim),
