@@ -135,7 +135,7 @@ model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch n
 
 ### Controller
 
-tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 203 cycles after reset release, that every decision keeps 5 closed cycles, 8 with cal high and the strobe in the last, that the code moves only at the end of a decision, that nothing moves after done, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, and two asynchronous resets, and counts the outputs that are ever unknown at a clock edge after release. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 78.0 ns of setup slack (the 20 ns port budgets set it), 0.13 ns of hold slack, and no routing or DRC violation.
+tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 203 cycles after reset release, that every decision keeps 5 closed cycles, 8 with cal high and the strobe in the last, that the code moves only at the end of a decision or the start of a re-calibration, that nothing moves after done while idle is low, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. It then runs the re-calibration mode: 33 re-calibrations from loaded codes (5 below to 5 above the best, and codes 0 to 4 and 123 to 127 with the best at 2, at 125 and beyond each end of the range), each starting exactly 2^(interval + 7) cycles after done at intervals 0 to 2 and taking 49 cycles with 3 decisions or 140 with 10, with no fall-back where the window holds the end of the range; aborts at seven edges (closed phase, cal high, the end of a decision, the window's last edge, the first fall-back decision's strobe, the settling cycles), each restoring code at that edge and raising done exactly 10 cycles later, then a start postponed by idle low and a reset inside that re-calibration, which must clear every output at once; and loads in the wait, in the power-up search, after done, held for five cycles, on an edge where idle falls and on the edge where a re-calibration would start. At every edge trim must equal code while done is high, and limit must follow code. tb/ninob_cal_period_tb.sv runs the bare controller through the period at all 16 settings and with interval falling and rising mid-count (839 ms of simulated time in about 3 s). tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, two asynchronous resets in the power-up search, one inside a re-calibration, a load and an abort, and counts the outputs (trim, code, limit, cal, strobe and done) that are ever unknown at a clock edge after release. The planted fault tests/faults/abort_keeps_trial.patch leaves the trial code on trim at an abort, and the logic bench fails on it. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 78.0 ns of setup slack (the 20 ns port budgets set it), 0.13 ns of hold slack, and no routing or DRC violation.
 
 ### Layout
 

@@ -79,6 +79,27 @@ After the LSB the controller waits 10 cycles and raises done. A calibration ther
 
 Until done rises, the DAC's centre unit draws one unit's current from trim_down and lowers the output by half a step, so the search ends on the code nearest the reference. When done rises the unit is steered to vdd, and the output moves back by that half step.
 
+## Re-calibration during link idle
+
+After done the controller repeats a short search while idle is high, to follow the drift of the trimmed offset with temperature, and gives the rail back when idle falls. The analog blocks and the decision timing are those of the power-up search.
+
+| Event | Cycles | Time at 10 MHz |
+|---|---|---|
+| period, from the edge that raises done to the start of a re-calibration with idle high | 2^(interval + 7) | 12.8 µs (interval 0) to 419 ms (interval 15) |
+| re-calibration within the window, done low | 3 × 13 + 10 = 49 | 4.9 µs |
+| re-calibration with the fall-back, done low | 3 × 13 + 7 × 13 + 10 = 140 | 14.0 µs |
+| abort, idle falling to cal falling | at most 1 | 0.1 µs |
+| abort, edge sampling idle low to done rising | 10 | 1.0 µs |
+| load, last edge with load high to done rising | 10 (112 from reset release when loaded in the power-up wait) | 1.0 µs |
+
+A re-calibration searches the eight codes from base = min(max(code, 4), 124) − 4, so its first trial is the present code. A result strictly inside the window, or at 0 or 127, becomes the new code. A result at another edge of the window keeps that edge code, which lies nearer the best, and the full search from code 64 follows. The window follows a drift of −3 to +2 codes between two re-calibrations. While done is low the DAC's centre unit lowers the output by half a step, and each decision opens the loop, so vout runs towards a rail for 0.8 µs in each of the three to ten decisions.
+
+When idle is sampled low during a re-calibration, that edge lowers cal and strobe, discards the decision in progress and puts code back on trim, and done rises 10 cycles later. idle must therefore fall at least 1.1 µs before the link needs the rail. An aborted re-calibration is tried again one period after done rises. Reset takes priority over load, load over an abort, and an abort over the start of a re-calibration. trim equals code whenever done is high, and limit is high while code is 0 or 127.
+
+RECAL_FIGURES
+
+![one re-calibration and one abort on transistors](curves/recalibration.png)
+
 ## Electrical characteristics
 
 Every row of the specification, over the three sign-off corners. Typ is the nominal run at tt, and Min and Max cover every corner, temperature and mismatch sample of the row. Source says what was simulated: the model, the blocks extracted from their layouts (capacitance only) with the others from their schematics, RTL, or the routed controller. The fault rows run on copies of the extracted amplifier with the shift on the named devices' fingers. The last four rows are the drawn blocks' own configurations.
