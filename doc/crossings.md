@@ -1,13 +1,13 @@
 # Runs at the specification's crossings
 
-The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low supply and cold, and fast transistors with the high supply and hot. Outside CI the buffer also runs at the other crossings of the specification's process, supply, temperature and passive ranges. Each block's shortest bench runs there, and the calibration of the whole circuit runs once without mismatch, because it is the only bench that clocks the latch. The two start-up variants of bias_start (a 1 ms supply ramp, and every node at 0 V with the supply up) and amp_ac at trim codes 0 and 127 run at every corner. The rows and corners are those of crossings/crossings.toml.
+The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low supply and cold, and fast transistors with the high supply and hot. Outside CI the buffer also runs at the other crossings of the specification's process, supply, temperature and passive ranges. Each block's shortest bench runs there. The whole circuit runs its calibration, a re-calibration (recal) and an abort (recal_abort) once without mismatch, because only those benches clock the latch, and the drift bench recal_drift runs there too. The two start-up variants of bias_start (a 1 ms supply ramp, and every node at 0 V with the supply up) and amp_ac at trim codes 0 and 127 run at every corner. The rows and corners are those of crossings/crossings.toml.
 
 | Run | |
 |---|---|
-| Commit | d01448c |
+| Commit | 1b20bc1 |
 | Command | `make crossings JOBS=8` |
 | Netlists | configured netlists; drawn blocks extracted (the Netlist column names those of each line) |
-| signoff sim runs | 209 |
+| signoff sim runs | 230 |
 
 ## Corners
 
@@ -308,6 +308,42 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 | ss_cold_rc_low | nominal | -0.1173 | 404.77 | drawn blocks extracted |
 | ff_hot_rc_high | nominal | -0.0037 | 416.09 | drawn blocks extracted |
 
+## recal
+
+| Corner | Condition | recal_offset (mV), at least -1.5, at most 1.5 | recal_settling (us), at most 1 | Netlist |
+|---|---|---|---|---|
+| ss_hot | nominal | -0.0572 | 0.075218 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | -0.0163 | 0.054811 | drawn blocks extracted |
+| ff_cold | nominal | -0.0854 | 0.046423 | drawn blocks extracted |
+| tt_rc_high | nominal | 0.1592 | 0.084854 | drawn blocks extracted |
+| tt_rc_low | nominal | 0.1702 | 0.058958 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | -0.1173 | 0.039373 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | -0.0037 | 0.07602 | drawn blocks extracted |
+
+## recal_abort
+
+| Corner | Condition | abort_recovery (us), at most 1 | Netlist |
+|---|---|---|---|
+| ss_hot | nominal | 0.14088 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 0.148 | drawn blocks extracted |
+| ff_cold | nominal | 0.04147 | drawn blocks extracted |
+| tt_rc_high | nominal | 0.080327 | drawn blocks extracted |
+| tt_rc_low | nominal | 0.056099 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 0.047577 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | 0.19055 | drawn blocks extracted |
+
+## recal_drift
+
+| Corner | Condition | offset_drift (mV/C), no limit, stretch | Netlist |
+|---|---|---|---|
+| ss_hot | nominal | 0.0020745 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 0.0056276 | drawn blocks extracted |
+| ff_cold | nominal | 0.0055112 | drawn blocks extracted |
+| tt_rc_high | nominal | 0.0029684 | drawn blocks extracted |
+| tt_rc_low | nominal | 0.0032296 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 0.0023316 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | 0.0053143 | drawn blocks extracted |
+
 ## bias_start_slow
 
 | Corner | Condition | bias_startup_slow_ramp (us), at most 10 | bias_startup_slow_ramp_from_start (us), no limit, stretch | Netlist |
@@ -357,6 +393,10 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 | trim_step | trim_dac | Largest trim step of the 127, input-referred |
 | function_typical | calibrate | Offset after trim, nominal typical run |
 | supply_current | calibrate | Supply current including the load current |
+| recal_offset | recal | Offset after a re-calibration from the searched code + 2 |
+| recal_settling | recal | Settling into 0.5 mV after a re-calibration, from the cal fall of its last decision |
+| abort_recovery | recal_abort | Settling into 0.5 mV after an abort, from the edge that ends the first fall-back decision at its strobe |
+| offset_drift | recal_drift | Offset drift with the code that the search finds at 27 C held, the larger slope to -40 and to 125 C |
 | bias_startup_slow_ramp | bias_start_slow | Bias start-up from a 1 ms supply ramp, counted from the supply reaching 1.62 V |
 | bias_startup_slow_ramp_from_start | bias_start_slow | Bias start-up from a 1 ms supply ramp, counted from the start of the ramp |
 | bias_startup_from_zero | bias_start_zero | Bias start-up from pbias at vdd, nbias and every other node at 0 V, with the supply up |
