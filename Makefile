@@ -14,7 +14,10 @@ REDUCED := $(DRAWN:%=build/extracted/%_reduced.spice)
 
 all: build calibrate
 
-build: build/ninob_cal_cosim.so layout $(REDUCED) faults $(BLOCK_COPIES) flow
+# what the benches simulate; the controller's flow is built beside the drawn blocks' sign-off
+ANALOG := build/ninob_cal_cosim.so layout $(REDUCED) faults $(BLOCK_COPIES)
+
+build: $(ANALOG) flow
 
 faults: $(FAULT_COPIES)
 
@@ -39,20 +42,20 @@ calibrate: build
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn blocks alone, then the whole circuit. the three small blocks each run one
-# simulation on one core, so they run side by side, each log printed whole when it ends
-BLOCK_CONFIGS := ninob_switch ninob_latch ninob_bias
+# the drawn blocks alone and the controller's flow side by side, then the whole circuit.
+# the three small blocks each run one simulation on one core and the flow takes two, so
+# they fit beside the amplifier's configuration. each log is printed whole when it ends.
+BLOCK_CONFIGS := ninob_amp ninob_switch ninob_latch ninob_bias
 
-signoff: build
-	$(SIGNOFF) run signoff/ninob_amp.toml
-	$(MAKE) --no-print-directory -j $(words $(BLOCK_CONFIGS)) --output-sync=target $(BLOCK_CONFIGS:%=signoff-%)
+signoff: $(ANALOG)
+	$(MAKE) --no-print-directory -j $(words flow $(BLOCK_CONFIGS)) --output-sync=target flow $(BLOCK_CONFIGS:%=signoff-%)
 	$(SIGNOFF) run $(CONFIG)
 
 .PHONY: $(BLOCK_CONFIGS:%=signoff-%)
 $(BLOCK_CONFIGS:%=signoff-%): signoff-%:
 	$(SIGNOFF) run signoff/$*.toml
 
-check: build test signoff
+check: test signoff
 
 clean:
 	rm -rf build
