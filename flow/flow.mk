@@ -7,7 +7,8 @@ FLOW_KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 # ORFS runs inside its work folder, because extraction leaves a file in the current folder.
 # Yosys's abc can hang under a long TMPDIR, so it gets a short one.
-FLOW_ORFS = TMPDIR=/tmp $(MAKE) --no-print-directory -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile \
+# ORFS's own rules race under a parallel make, so it runs with -j1 even inside make check's -j.
+FLOW_ORFS = TMPDIR=/tmp $(MAKE) --no-print-directory -j1 -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) \
 	OPENROAD_EXE=$(shell command -v openroad) YOSYS_EXE=$(shell command -v yosys)
 
