@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any circuit was designed: once for ordinary operation, limits, mode changes and budgets, and once more on the plan and the specification alone. Each finding is a failing case worked through the plan. The table gives the fix that the circuit or benches carry, the test or run that covers it, and its current result. Results of the first two reviews are schematic figures from `signoff run signoff/ninob.toml` in CI on commit b627557 unless the entry names another run. The third review's results are from CI on commit 8ed3abd, where the amplifier is extracted, and the fourth review's from CI on caba58d, which also gives the results of entries 2, 5, 7, 18 and 20 now.
+The plan was reviewed twice by reading and hand calculation, before any circuit was designed: once for ordinary operation, limits, mode changes and budgets, and once more on the plan and the specification alone. Later reviews of changes to the architecture are kept below in the same form. Each finding is a failing case worked through the plan. The table gives the fix that the circuit or benches carry, the test or run that covers it, and its current result. Results of the first two reviews are schematic figures from `signoff run signoff/ninob.toml` in CI on commit b627557 unless the entry names another run. The third review's results are from CI on commit 8ed3abd, where the amplifier is extracted, and the fourth review's from CI on caba58d, which also gives the results of entries 2, 5, 7, 18 and 20 now.
 
 Findings of the first review
 ----------------------------
@@ -324,6 +324,76 @@ The fifth review came with drawing the switch network, the latch and the bias, a
      - None yet: both move together to a fixed width (about l = 79.85 µm at w = 1.41 µm for the same 18.67 kΩ at tt) when the DAC is drawn, so that r_b stays one segment of r_d.
      - This entry; it is no row of the specification, so it is not in signoff/pending.
      - Open.
+
+Findings of the re-calibration review
+-------------------------------------
+
+The sixth review came with the re-calibration mode, before it was built. Its plan (doc/recalibration.md, then without the fixes below) was read with the specification alone, and each case was worked through it clock edge by clock edge: idle falling in each phase of a decision, reset during a re-calibration, codes at and near 0 and 127, load in every state, the timer, and the drift between two re-calibrations at the slowest period. Results are from CI on 281a228 unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 42
+     - idle sampled low at the edge that ends the strobe cycle of the first window decision: the plan raised done at that edge, while vout sat at a rail and needed up to 1.5 µs to come within 0.5 mV, so done reported a closed loop on an unusable rail.
+     - serious
+     - An abort lowers cal and restores the code at that edge, and done rises only after the 10 cycles of the settling count. idle must fall 1.1 µs before the link needs the rail. The abort row holds vout within 0.5 mV of its settled value within those 10 cycles.
+     - Logic bench, aborts at seven edges (done exactly 10 cycles after the abort edge, trim unchanged); abort_recovery on transistors at every corner; model_abort_recovery_us.
+     - Met: in the logic bench (failures 0) done rises exactly 10 cycles after each of the seven abort edges, with trim unchanged. abort_recovery is 0.067 to 0.145 µs at the three corners and 0.041 to 0.191 µs at the seven crossings (`make crossings` on 1b20bc1), inside the 1.0 µs before done rises. The model gives 0.228 to 0.265 µs.
+   * - 43
+     - Interval 12, idle windows of 100 cycles and a drift of 3 codes: the window ends at its edge, the fall-back is aborted in its fifth decision, the window's result is thrown away and every later attempt ends the same way.
+     - serious
+     - The edge code becomes code before the fall-back starts, because the comparator has shown that the best code lies at or beyond it. An aborted fall-back keeps it, so the next attempt's window starts 3 or 4 codes nearer. Idle windows shorter than a window (4.9 µs) never complete one, and the timer keeps the attempts to one per period.
+     - Logic bench, abort in the first fall-back decision (code equals the start less 4) and at the window's last edge (code unchanged).
+     - Met on the model: after an abort in the first fall-back decision code holds the start less 4, and after one at the window's last edge it holds the start (logic bench, failures 0).
+   * - 44
+     - idle sampled low at the edge that ends the last window decision: the plan did not say whether that decision counts. With code written from the result and trim from the old code on the same edge, the two could differ by 3 codes with done high.
+     - serious
+     - The edge that samples idle low discards the decision it ends, also the last of a window or of the fall-back. trim and code are written together, and the logic bench fails whenever trim differs from code with done high.
+     - Logic bench, aborts at the ends of decisions 2 and 3 and of the first fall-back decision, and the trim-equals-code check at every edge.
+     - Met: logic bench failures 0 with the check at every edge. The planted fault abort_keeps_trial gives 815 failures.
+   * - 45
+     - A settling row of 1.0 µs from the last decision's cal fall left no margin against the abort row's 1.4 µs for the same recovery, and the plan had the output settle in 0.5 µs while the fall-back's first trial lies up to 48 codes away.
+     - serious
+     - Both rows are measured from the edge where the loop closes until vout stays within 0.5 mV of its settled value, with the 1.0 µs of the settling count as their limit, so done rises on a settled rail. The block runs give 0.41 to 0.44 µs from the low rail to within 0.2 mV at the three corners (model_sweep in CI on 8423a00), so the settling count stays 10 cycles and the power-up sequence keeps its 203 cycles.
+     - recal_settling and abort_recovery at every corner; model_recal_settling_us.
+     - Met: recal_settling is 0.057 to 0.064 µs and abort_recovery 0.067 to 0.145 µs at the three corners, because the Miller capacitor's held charge brings vout back within about 30 ns of the loop closing (doc/curves/recalibration.png). The model, whose rail tail comes from settle.sp, gives 0.259 to 0.273 µs and 0.228 to 0.265 µs.
+   * - 46
+     - A start 5 codes off the best always ends at a window edge, so the planned benches tested only the fall-back, and the abort early in the second decision was not the worst case.
+     - minor
+     - recal loads the found code + 2, so the window alone runs. The model starts from 5 codes below to 5 above the best and from codes near both ends of the range. recal_abort drops idle at the strobe of the first fall-back decision, with vout at a rail, and times the recovery from the clock edge that samples idle.
+     - recal and recal_abort at every corner; model_recal_search.
+     - Met: recal took 4.90 µs at the three corners, so the window alone ran, and ended on the power-up code (65, 64 and 66). model_recal_search is 0 codes at the three corners. recal_abort's edge found vout at 0.09 to 0.29 V.
+   * - 47
+     - Base worked out in 7 bits before clamping wraps: code 2 gives 126, clamped to 120, and with the best at 2 every re-calibration falls back.
+     - minor
+     - base = min(max(code, 4), 124) − 4, taken from code, which holds still through a window.
+     - Model starts from codes 0 to 4 and 123 to 127 with the best at 2, at 125, and beyond each end (no fall-back where the window holds the end of the range).
+     - Met on the model: code distance 0 over the 33 starts at the three corners (model_sweep), and no fall-back where the window holds the end of the range (logic bench).
+   * - 48
+     - An equality compare on the timer misses when interval falls from 5 to 0 at a count of 1000, and the count wraps after 839 ms. The plan left open whether the start comes P or P + 1 cycles after done.
+     - minor
+     - A 23-bit timer that stops once it holds at least 2^(interval + 7), and a start exactly 2^(interval + 7) edges after the one that raises done.
+     - tb/ninob_cal_period_tb.sv, the period at all 16 settings and with interval falling and rising mid-count; the logic bench at intervals 0 to 2.
+     - Met: 18 periods checked with no failure.
+   * - 49
+     - Load on the edge where a re-calibration would start had no order, and a load in the synchroniser cycles after reset release was undefined.
+     - minor
+     - The order is reset, load, abort, start. A load is taken from the third edge after release, and a code meant for power-up is held on load through the wait.
+     - Logic bench, loads in the wait, in the power-up search, after done, held for five cycles, with idle falling on the same edge and on the edge where a re-calibration would start.
+     - Met: logic bench failures 0.
+   * - 50
+     - The window's reach of −3 to +2 codes was given in mV at 0.4 mV a step, while the specification allows 0.5 mV, and nothing tied the period to the drift it must follow.
+     - minor
+     - The reach is stated at 0.5 mV a step, and recal_drift measures the drift with the typical code held, from which the datasheet gives the temperature slew that the slowest period follows.
+     - recal_drift at every corner.
+     - Measured with nominal devices: 0.0021 to 0.0055 mV/°C at the three corners and 0.0021 to 0.0056 mV/°C at the seven crossings, so the window's reach of 2 codes upwards and 3 downwards (at least 0.78 mV at the smallest step of 0.389 mV) covers more than 140 °C between two re-calibrations. The drift over mismatch samples was not run.
 
 Architecture changes
 --------------------

@@ -46,7 +46,7 @@ The buffer is verified in three views. The transistors run in ngspice with the c
 The table holds every row of the five configurations as `signoff run` gave it in `.ci/run` on a clean clone: signoff/ninob.toml, then the four drawn blocks' own configurations. Source says what each figure was simulated on. The amplifier, the switch network, the latch and the bias are drawn, and every bench of signoff/ninob.toml simulates their netlists extracted from the layouts (capacitance only, fingers merged), with the DAC and the top level from their schematics with estimated wire loads. The fault benches hold copies of the extracted amplifier with the shift on the named devices' fingers. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with two transistor calibrations (the nominal circuit and a copy with 12 mV on one input device) and with amp_modes' excursion at the strobe. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The rows after the specification's are the project's own review rows, and the last four are the drawn blocks' own configurations, each with its one block extracted and the other blocks from their schematics.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 8423a00 (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
+Values from CI on commit 281a228 (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -74,9 +74,12 @@ Values from CI on commit 8423a00 (`.ci/run` on a clean clone, `signoff run` of s
 | Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0002 | 0.0003 | 0.0003 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
 | Failures of the self-checking controller bench | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
 | Unknown controller outputs after reset | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
-| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 77.55 | 77.55 | 77.55 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
-| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.139 | 0.139 | 0.139 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 70.63 | 70.63 | 70.63 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.1045 | 0.1045 | 0.1045 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Routing and DRC violations of the controller | ≤ 0 | 0 | 0 | 0 |  | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Offset after a re-calibration from the searched code + 2 | ≥ -1.5, ≤ 1.5 | -0.1259 | 0.1657 | 0.1657 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Settling into 0.5 mV after a re-calibration, from the cal fall of its last decision | ≤ 1 | 0.05697 | 0.05839 | 0.0638 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Settling into 0.5 mV after an abort, from the edge that ends the first fall-back decision at its strobe | ≤ 1 | 0.067 | 0.067 | 0.1449 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.47 | 2.478 | 2.572 | mS | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Smallest vds less vdsat of the amplifier's devices that are not diode-connected | ≥ 50 | 83.81 | 132.9 | 204.5 | mV | ff_hot, ss_cold, tt | schematic copy at the extracted amplifier's ports | met |
 | Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6718 | 0.8259 | 1.017 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
@@ -87,6 +90,8 @@ Values from CI on commit 8423a00 (`.ci/run` on a clean clone, `signoff run` of s
 | Searched code against the best of all 128, on the model from block runs alone | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
 | Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | -5.329 |  | -1.331 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2017 | 0.2097 | 0.2187 | mV | ff_hot, ss_cold, tt | model | met |
+| Offset drift with the code that the search finds at 27 C held, the larger slope to -40 and to 125 C | none | 0.002074 | 0.003065 | 0.005511 | mV/C | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Code after re-calibrations on the model from loaded codes 5 below to 5 above the best and near both ends, against the best | ≤ 1 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
 | Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 64.84 | 73.3 | 83.35 | deg | ff_hot, ss_cold, tt | amplifier extracted, other blocks schematic | met |
 | Offset after trim, nominal typical run, with the switch network extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | switch network extracted, other blocks schematic | met |
 | Offset after trim, nominal typical run, with the latch extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | latch extracted, other blocks schematic | met |
@@ -95,15 +100,15 @@ Values from CI on commit 8423a00 (`.ci/run` on a clean clone, `signoff run` of s
 
 At the typical corner the nominal calibration ends at code 65 and 20.20 µs after reset release, with +0.166 mV of offset after trim, and the model ends at the same code with the same offset within 0.3 µV. At ss_cold both end at code 64 (−0.126 mV) and at ff_hot at code 66 (−0.001 mV). The 20 mV threshold shift moves the untrimmed offset by −10.4 mV on one input device, by −20.5 mV on two in one branch and by −0.4 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.18 mV. Over the 15 mismatch samples of CI the offset after trim lies within −0.155 to +0.178 mV, on both sides of zero, because the DAC's centre unit holds the output half a step low during the search.
 
-The supply current row, 397.5 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 12.2 µA during a calibration and 10.7 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in CI on caba58d; the controller has not changed since). With it the typical supply current after done is 408 µA, against the specification's 600 µA.
+The supply current row, 397.5 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 34.1 µA during a calibration and 33.1 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in CI on 281a228). It was 12.2 µA and 10.7 µA before the re-calibration mode (CI on caba58d), which took it from 24 flip-flops to 67, almost all of the current being the clock tree and the flip-flops' clock pins. With it the typical supply current after done is 431 µA, against the specification's 600 µA.
 
 Every planted fault entry is caught in the same run, each on a patched copy. In signoff/ninob_amp.toml, crossed_gate_straps (the quad's gate straps crossed in the layout) fails LVS, and untied_quad_ring (the quad's guard ring tied to vss only through the substrate) fails the metal-only trace of `make layout`. In signoff/ninob.toml, short_msb_units (four units missing from the DAC's most significant bit) gives a code distance of 4 at every corner on model_sweep, the model from block runs alone, and short_closed_count (the closed phase of each decision one cycle short) gives 5730 failures in the controller bench. The hold gate's dummy driven from the wrong phase, now patched in the switch network's schematic and layout alike, fails cal_edge_charge at all six points (−18.4 to −40.0 mV at the strobe against −1.3 to −5.3 mV without it) as hold_dummy_phase_edge, and the decision margin as hold_dummy_phase (24.2 mV at ss_cold and 125 °C against the 40 mV bar), so that entry is no longer a listed miss.
 
 cal_edge runs the switch network at the cal edge with the amplifier, the DAC at code 64 and the loads, with the input on the latch's threshold. It prints the step that the hold gate's turn-off leaves across the Miller capacitor and the output error at the strobe that the edge alone leaves, which the row cal_edge_charge holds within ±10 mV. That bar is two thirds of the 15 mV that the worst crossing left above the 40 mV decision budget, and the derivation is in doc/design_review.rst.
 
-Each of the five configurations ended in SIGNOFF PASS, with the lock compared against ../shared beside the clone. `.ci/run` on a clean clone of 8423a00, timed with `/usr/bin/time -v` with nothing else running, took 22 min 47 s of wall time and 8,392 s of user time (140 core-minutes) on 8 cores, within the specification's aim of 30 minutes; the sign-off rows of signoff/ninob.toml took 951 s and its faults 166 s. Earlier runs of the same circuit gave the same values: 21 min 55 s and 8,165 s on 15b3bb0, with a /proc sampler running beside it for the bench costs below, and 24 min 00 s and 8,764 s on e3f969c (both without ../shared, so with no lock compared). The first run with four blocks extracted, on 6be0cf3, took 35 min 10 s and 11,465 s, because Magic extracts every finger as a device. signoff/ninob.toml now simulates the extractions with their fingers merged, and the three small blocks' configurations run side by side (doc/design_review.rst, finding 39). Every bench log of the 8423a00 run (399 files) was searched for ngspice's "redefinition of .subckt" warning and none holds it, because signoff leaves out a deck's include of a block that is a cell of the configuration and puts the extracted netlist in its place. The commit after 8423a00 changes only this text and the datasheet's.
+Each of the five configurations ended in SIGNOFF PASS, with the lock compared against ../shared beside the clone. `.ci/run` on a clean clone of 281a228, timed with `/usr/bin/time -v` with nothing else running, took 25 min 52 s of wall time and 10,022 s of user time (167 core-minutes) on 8 cores, within the specification's aim of 30 minutes; the sign-off rows of signoff/ninob.toml took 1,133 s and its faults 230 s. The re-calibration benches added about 1,600 s of core time. Their first run in CI, on 09ded36, took 32 min 50 s and 10,722 s, because signoff starts a configuration's runs in the order of its rows, so recal and recal_abort started 930 s into the 1,264 s of the whole circuit's rows, and the controller's flow ran alone before the drawn blocks' configurations. The re-calibration rows now come first among the project's rows, the model's fault first among the faults, and the flow runs beside the drawn blocks' configurations (design_notes.md). Before the mode, `.ci/run` on a clean clone of 8423a00 took 22 min 47 s and 8,392 s, and earlier runs of the same circuit 21 min 55 s and 8,165 s on 15b3bb0, with a /proc sampler running beside it for the bench costs below, and 24 min 00 s and 8,764 s on e3f969c (both without ../shared, so with no lock compared). Every row of the specification has the same value in the run on 281a228 as in the run on 8423a00. The first run with four blocks extracted, on 6be0cf3, took 35 min 10 s and 11,465 s, because Magic extracts every finger as a device. signoff/ninob.toml now simulates the extractions with their fingers merged, and the three small blocks' configurations run side by side (doc/design_review.rst, finding 39). Every log of the 281a228 run under build/signoff (255 run logs) was searched for ngspice's "redefinition of .subckt" warning and none holds it, because signoff leaves out a deck's include of a block that is a cell of the configuration and puts the extracted netlist in its place. The commit after 281a228 changes only the documents and the text of a pending row.
 
-Each bench's core time in the run on 15b3bb0 is the CPU time of its processes, read from /proc every half second while it ran: its ngspice runs and, for the command benches, the script, Verilator and the simulations that it starts.
+Each bench's core time in the run on 15b3bb0 is the CPU time of its processes, read from /proc every half second while it ran: its ngspice runs and, for the command benches, the script, Verilator and the simulations that it starts. The re-calibration benches came later, and their lines give the user time of one run at tt with nothing else running (`/usr/bin/time -v signoff sim ... --samples 0`, on the working tree before 6a914bf), times three corners; in the run on 281a228 their runs took 179 to 318 s each under full load.
 
 | Bench | ngspice runs | Core time (s) |
 |---|---|---|
@@ -118,7 +123,10 @@ Each bench's core time in the run on 15b3bb0 is the CPU time of its processes, r
 | cal_edge | 6 | 56 |
 | amp_ac | 3 | 46 |
 | trim_ref, amp_psrr | 6 | 27 |
-| logic | 0 | 10 |
+| logic | 0 | 10 (34 s alone with the mode's checks, on the working tree before 234f7ef) |
+| recal (about 3 × 175) | 3 | 525 |
+| recal_abort (about 3 × 192) | 3 | 576 |
+| recal_drift (about 3 × 31) | 3 | 93 |
 | faults: short_msb_units (model_sweep) | 21 | 412 |
 | faults: hold_dummy_phase (amp_modes) | 6 | 107 |
 | faults: hold_dummy_phase_edge (cal_edge) | 6 | 60 |
@@ -131,11 +139,11 @@ Each bench's core time in the run on 15b3bb0 is the CPU time of its processes, r
 
 ### Model
 
-model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch network and the latch under the unchanged controller RTL. The model bench (model/bench.py) simulates the blocks at each corner (model/characterise.py: amp_ac and amp_modes for the loop and the two stages with cal high, trim_dac for the 128 codes, and the decks slew, clamps and settle in model/decks), writes the parameters, builds the model with Verilator and runs one calibration of the whole circuit on transistors. The model bench also runs a second transistor calibration, of a copy with 12 mV on one input device, and the model must end on the transistors' code in both (model_code_agreement). The model's latch holds its last decision below a resolving threshold measured on ninob_latch (model/decks/latch.sp), and the model's output excursion at ±0.1 LSB is held within 0.8 to 1.25 times amp_modes' at the same corner (model_decision_agreement). In CI on 15b3bb0 the model ends on the transistors' code in both calibrations at every corner (65 and 80 at tt), its settled offset after trim agrees within 0.3 µV, its excursion is 0.982 to 1.009 times the transistors', the searched code lies within one code of the best of all 128 for every one of 241 input offsets from −40 mV to +40 mV, and the largest residual within the trim range is 0.219 mV. The model settles from the low rail in 422 to 446 ns against 414 to 436 ns on transistors, and from the high rail in 62 to 90 ns against 76 to 106 ns. The bench took 1,819 s of core time over the three corners in that run, most of it in the two transistor calibrations. A second bench, model_sweep (model/bench.py --blocks), runs the block simulations and the model without the transistor calibrations, in 433 s of core time over the three corners, and its row model_sweep_search holds the searched code within one of the best as model_search does; the planted DAC fault is aimed at it, so that the faults stage runs no calibration. doc/datasheet.md describes the model's equations and parameters.
+model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch network and the latch under the unchanged controller RTL. The model bench (model/bench.py) simulates the blocks at each corner (model/characterise.py: amp_ac and amp_modes for the loop and the two stages with cal high, trim_dac for the 128 codes, and the decks slew, clamps and settle in model/decks), writes the parameters, builds the model with Verilator and runs one calibration of the whole circuit on transistors. The model bench also runs a second transistor calibration, of a copy with 12 mV on one input device, and the model must end on the transistors' code in both (model_code_agreement). The model's latch holds its last decision below a resolving threshold measured on ninob_latch (model/decks/latch.sp), and the model's output excursion at ±0.1 LSB is held within 0.8 to 1.25 times amp_modes' at the same corner (model_decision_agreement). In CI on 15b3bb0 the model ends on the transistors' code in both calibrations at every corner (65 and 80 at tt), its settled offset after trim agrees within 0.3 µV, its excursion is 0.982 to 1.009 times the transistors', the searched code lies within one code of the best of all 128 for every one of 241 input offsets from −40 mV to +40 mV, and the largest residual within the trim range is 0.219 mV. The model settles from the low rail in 422 to 446 ns against 414 to 436 ns on transistors, and from the high rail in 62 to 90 ns against 76 to 106 ns. The bench took 1,819 s of core time over the three corners in that run, most of it in the two transistor calibrations. A second bench, model_sweep (model/bench.py --blocks), runs the block simulations and the model without the transistor calibrations, in 433 s of core time over the three corners, and its row model_sweep_search holds the searched code within one of the best as model_search does; the planted DAC fault is aimed at it, so that the faults stage runs no calibration. The model bench also runs the re-calibration mode at each corner, with 33 re-calibrations from loaded codes and an abort in each phase (doc/datasheet.md). doc/datasheet.md describes the model's equations and parameters.
 
 ### Controller
 
-tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 203 cycles after reset release, that every decision keeps 5 closed cycles, 8 with cal high and the strobe in the last, that the code moves only at the end of a decision or the start of a re-calibration, that nothing moves after done while idle is low, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. It then runs the re-calibration mode: 33 re-calibrations from loaded codes (5 below to 5 above the best, and codes 0 to 4 and 123 to 127 with the best at 2, at 125 and beyond each end of the range), each starting exactly 2^(interval + 7) cycles after done at intervals 0 to 2 and taking 49 cycles with 3 decisions or 140 with 10, with no fall-back where the window holds the end of the range; aborts at seven edges (closed phase, cal high, the end of a decision, the window's last edge, the first fall-back decision's strobe, the settling cycles), each restoring code at that edge and raising done exactly 10 cycles later, then a start postponed by idle low and a reset inside that re-calibration, which must clear every output at once; and loads in the wait, in the power-up search, after done, held for five cycles, on an edge where idle falls and on the edge where a re-calibration would start. At every edge trim must equal code while done is high, and limit must follow code. tb/ninob_cal_period_tb.sv runs the bare controller through the period at all 16 settings and with interval falling and rising mid-count (839 ms of simulated time in about 3 s). tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, two asynchronous resets in the power-up search, one inside a re-calibration, a load and an abort, and counts the outputs (trim, code, limit, cal, strobe and done) that are ever unknown at a clock edge after release. The planted fault tests/faults/abort_keeps_trial.patch leaves the trial code on trim at an abort, and the logic bench fails on it. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 78.0 ns of setup slack (the 20 ns port budgets set it), 0.13 ns of hold slack, and no routing or DRC violation.
+tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 203 cycles after reset release, that every decision keeps 5 closed cycles, 8 with cal high and the strobe in the last, that the code moves only at the end of a decision or the start of a re-calibration, that nothing moves after done while idle is low, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. It then runs the re-calibration mode: 33 re-calibrations from loaded codes (5 below to 5 above the best, and codes 0 to 4 and 123 to 127 with the best at 2, at 125 and beyond each end of the range), each starting exactly 2^(interval + 7) cycles after done at intervals 0 to 2 and taking 49 cycles with 3 decisions or 140 with 10, with no fall-back where the window holds the end of the range; aborts at seven edges (closed phase, cal high, the end of a decision, the window's last edge, the first fall-back decision's strobe, the settling cycles), each restoring code at that edge and raising done exactly 10 cycles later, then a start postponed by idle low and a reset inside that re-calibration, which must clear every output at once; and loads in the wait, in the power-up search, after done, held for five cycles, on an edge where idle falls and on the edge where a re-calibration would start. At every edge trim must equal code while done is high, and limit must follow code. tb/ninob_cal_period_tb.sv runs the bare controller through the period at all 16 settings and with interval falling and rising mid-count (839 ms of simulated time in about 3 s). tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, two asynchronous resets in the power-up search, one inside a re-calibration, a load and an abort, and counts the outputs (trim, code, limit, cal, strobe and done) that are ever unknown at a clock edge after release. The planted fault tests/faults/abort_keeps_trial.patch leaves the trial code on trim at an abort, and the logic bench fails on it. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 70.6 ns of setup slack (the 20 ns port budgets set it), 0.10 ns of hold slack, and no routing or DRC violation (CI on 281a228).
 
 ### Layout
 
@@ -186,7 +194,7 @@ crossings:cal_edge_charge   outside CI the cal edge's share of the decision exce
 
 `make` builds the controller library, the four drawn blocks' layouts, the fault copies and the controller's OpenROAD flow from source, then runs the typical calibration of the whole circuit and prints its figures.
 
-`make check` is the test command. It builds everything, runs the tests of the project's scripts (pytest), then `signoff run` on the four drawn blocks alone (signoff/ninob_amp.toml, ninob_switch.toml, ninob_latch.toml and ninob_bias.toml) and on signoff/ninob.toml (every row of the buffer, with the model, logic and flow benches). `.ci/run` installs what is missing, runs `make check` with an empty HOME, prints the pending list, and passes only when each of the five configurations ends in SIGNOFF PASS or SIGNOFF OPEN.
+`make check` is the test command. It runs the tests of the project's scripts (pytest), builds what the benches simulate, then runs the controller's flow beside `signoff run` on the four drawn blocks alone (signoff/ninob_amp.toml, ninob_switch.toml, ninob_latch.toml and ninob_bias.toml), and last `signoff run` on signoff/ninob.toml (every row of the buffer, with the model, logic and flow benches). `.ci/run` installs what is missing, runs `make check` with an empty HOME, prints the pending list, and passes only when each of the five configurations ends in SIGNOFF PASS or SIGNOFF OPEN.
 
 `make model` runs the real-number model alone, in a few seconds, at the typical parameters in tests/cases/model_tt: one calibration of the nominal circuit (its waveform goes to build/model/calibration_model.txt), the settling from each rail, and the search at 241 input offsets against the best of all 128 codes. `MODEL_PARAMETERS=DIR` points it at another pair of parameter files, such as those that the model bench leaves in its run folder at any corner. `make model-parameters` rewrites tests/cases/model_tt from the model bench at tt.
 
@@ -196,7 +204,7 @@ crossings:cal_edge_charge   outside CI the cal edge's share of the decision exce
 
 `make crossings` and `make sweeps` run outside CI. The first runs each block's shortest bench at the crossings of the specification's ranges that the three sign-off corners leave out, the bias start-up variants and amp_ac at codes 0 and 127 at every corner, and amp_ac, amp_modes and cal_edge at all 40 combinations of the extremes of process, supply, temperature and passives. The second runs trim_dac with 30 mismatch samples at ff_hot and ss_cold and calibrate with 30 samples at every corner. Both take `JOBS=N` (default 8) and write doc/crossings.md and doc/sweeps.md through crossings/write_tables.py.
 
-`make curves` redraws the datasheet's plots in doc/curves from amp_ac, trim_dac, amp_noise and the model bench at the sign-off corners and from the runs of `make sweeps`, which it reads and does not rerun. `python3 scripts/write_datasheet.py --run "..."` rewrites the table of results in doc/datasheet.md and in this file from the values that `signoff run` leaves in build/signoff.
+`make curves` redraws the datasheet's plots in doc/curves from amp_ac, trim_dac, amp_noise and the model bench at the sign-off corners, from recal and recal_abort at tt, and from the runs of `make sweeps`, which it reads and does not rerun. `make curves-recalibration` redraws the re-calibration plot alone. `python3 scripts/write_datasheet.py --run "..."` rewrites the table of results in doc/datasheet.md and in this file from the values that `signoff run` leaves in build/signoff.
 
 ## Tools
 
@@ -254,7 +262,9 @@ code always holds the last good code (the result of the last complete search, th
 | code[6:0] | output | last good code |
 | limit | output | code is 0 or 127 |
 
-doc/recalibration.md gives the mode's sequence and rows, and doc/curves/recalibration.png shows one re-calibration and one abort on transistors.
+On transistors with the four drawn blocks extracted (recal, recal_abort and recal_drift in CI on 281a228), a re-calibration from the power-up code + 2 ends on the power-up code at each corner in 4.9 µs, with −0.126 to +0.166 mV of offset after it, and vout is within 0.5 mV of its settled value 0.057 to 0.064 µs after the last decision. An abort at the strobe of the first fall-back decision, with vout near the low rail, recovers within 0.5 mV in 0.067 to 0.145 µs, inside the 1.0 µs before done rises. With the code found at 27 °C held, the offset drifts by 0.0021 to 0.0055 mV/°C with nominal devices. On the model every one of 33 re-calibrations at each corner ends on the best code (model_sweep). doc/recalibration.md gives the mode's sequence and rows, and the plot below, drawn by `make curves-recalibration`, shows one re-calibration and one abort at tt.
+
+![one re-calibration and one abort on transistors](doc/curves/recalibration.png)
 
 The controller, rtl/ninob_cal.sv, is synthesisable SystemVerilog. In the benches it runs in ngspice through d_cosim as a Verilator library built by `ngspice vlnggen` (rtl/ninob_cal_cosim.sv gives it one input and one output vector).
 
@@ -266,11 +276,11 @@ The controller, rtl/ninob_cal.sv, is synthesisable SystemVerilog. In the benches
 | layout/ | one Magic script per drawn block, the drawing procedures that they share (procs.tcl), the metal-only trace of taps and dummies, the make rules and the plot script |
 | rtl/ | the search controller, its d_cosim wrapper and the make rules that build the library |
 | model/ | the real-number model, the model bench with its block simulations (characterise.py and three decks) and the make rules of `make model` |
-| tb/ | the controller's self-checking bench around the model, its reset test and the script that runs both |
+| tb/ | the controller's self-checking bench around the model, the bare controller's period bench, its reset test and the script that runs them |
 | flow/ | the OpenROAD-flow-scripts configuration, SDC and power run of the controller, and the report script of the flow bench |
 | benches/ | plain ngspice testbenches, one per figure group, and the post script benches/trim_steps.py |
 | scripts/ | write_dac.py (the DAC's unit array and its loop bench), write_faults.py (the threshold-fault copies of the extracted amplifier, written into build/faults at build time), plot_curves.py and write_datasheet.py |
 | signoff/ | the locked limits, the five configurations that add cells, layouts, benches, faults and the project's own rows, and the pending list |
 | crossings/ | the configuration of the crossing corners, two start-up benches, the make rules of `make crossings` and `make sweeps`, and the table generator |
-| doc/ | the datasheet, design_review.rst, design_notes.md, the generated tables crossings.md and sweeps.md, the plots in doc/curves with their make rules, and the four layout plots |
+| doc/ | the datasheet, recalibration.md (the re-calibration mode's design), design_review.rst, design_notes.md, the generated tables crossings.md and sweeps.md, the plots in doc/curves with their make rules, and the four layout plots |
 | tests/ | tests of the project's scripts with their inputs in tests/cases (including the model's typical parameters), and the planted faults in tests/faults |

@@ -96,7 +96,27 @@ A re-calibration searches the eight codes from base = min(max(code, 4), 124) −
 
 When idle is sampled low during a re-calibration, that edge lowers cal and strobe, discards the decision in progress and puts code back on trim, and done rises 10 cycles later. idle must therefore fall at least 1.1 µs before the link needs the rail. An aborted re-calibration is tried again one period after done rises. Reset takes priority over load, load over an abort, and an abort over the start of a re-calibration. trim equals code whenever done is high, and limit is high while code is 0 or 127.
 
-RECAL_FIGURES
+Figures of recal, recal_abort and recal_drift in CI on commit 281a228, with the amplifier, switch network, latch and bias extracted. recal loads the power-up code + 2 after the power-up search, and recal_abort loads code 76 through the power-up wait and drops idle so that the edge ending the first fall-back decision's strobe cycle samples it.
+
+| Corner | Codes: power-up, loaded, after | Offset after a re-calibration (mV) | Re-calibration time (µs) | Settling after the last decision (µs) | Abort: code kept, vout at the abort edge (V), recovery (µs) | Offset at −40 / 27 / 125 °C with code 65 held (mV) | Drift (mV/°C) |
+|---|---|---|---|---|---|---|---|
+| tt | 65, 67, 65 | +0.166 | 4.90 | 0.058 | 72, 0.156, 0.067 | +0.276 / +0.166 / −0.135 | 0.0031 |
+| ss_cold | 64, 66, 64 | −0.126 | 4.90 | 0.064 | 72, 0.294, 0.069 | +0.247 / +0.149 / −0.054 | 0.0021 |
+| ff_hot | 66, 68, 66 | −0.001 | 4.90 | 0.057 | 72, 0.089, 0.145 | +0.288 / +0.155 / −0.385 | 0.0055 |
+
+The abort keeps code 72, the window edge that the comparator reached before the fall-back, so the output settles 2.3 to 2.9 mV above the reference until the next re-calibration, which starts from 72. The held Miller charge brings vout back from the low rail within about 30 ns of the loop closing, and the rest is a small overshoot. The drift comes from the drift bench's own search at 27 °C, which reproduces the controller's half-step rule without the controller and finds code 65 at each corner, and it uses nominal devices, so the drift that mismatch adds was not simulated. At 0.0055 mV/°C the window's reach of 2 codes upwards (0.78 mV at the smallest step) covers more than 140 °C between two re-calibrations, so even the slowest period follows any realistic temperature slew while re-calibrations complete.
+
+The model bench runs the same RTL through 33 re-calibrations at each corner (model_sweep in CI on 281a228):
+
+| Corner | Best code | Code after a re-calibration from 5 below / 5 above the best | Largest code distance over the 33 starts | Longest re-calibration (cycles) | Settling after the last decision (µs) | Recovery after an abort in the first fall-back decision (µs) |
+|---|---|---|---|---|---|---|
+| tt | 65 | 65 / 65 | 0 | 140 | 0.270 | 0.265 |
+| ss_cold | 64 | 64 / 64 | 0 | 140 | 0.273 | 0.228 |
+| ff_hot | 66 | 66 / 66 | 0 | 140 | 0.259 | 0.259 |
+
+The model settles more slowly than the transistors after a re-calibration's last decision and after an abort. Its tail after a rail is fitted from model/decks/settle.sp, where the code steps from 0 or 127 back to 64 and the tail decays with about 0.14 µs, while after a re-calibration's decision the transistors' tail has gone within about 0.1 µs. The cause of the difference was not looked into further, and the model lies on the slow side of both rows.
+
+The plot below is drawn by `make curves-recalibration` (doc/curves.mk and scripts/plot_curves.py) from recal and recal_abort at tt, run on commit 281a228 with the drawn blocks extracted.
 
 ![one re-calibration and one abort on transistors](curves/recalibration.png)
 
@@ -105,7 +125,7 @@ RECAL_FIGURES
 Every row of the specification, over the three sign-off corners. Typ is the nominal run at tt, and Min and Max cover every corner, temperature and mismatch sample of the row. Source says what was simulated: the model, the blocks extracted from their layouts (capacitance only) with the others from their schematics, RTL, or the routed controller. The fault rows run on copies of the extracted amplifier with the shift on the named devices' fingers. The last four rows are the drawn blocks' own configurations.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 8423a00 (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
+Values from CI on commit 281a228 (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -133,9 +153,12 @@ Values from CI on commit 8423a00 (`.ci/run` on a clean clone, `signoff run` of s
 | Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0002 | 0.0003 | 0.0003 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
 | Failures of the self-checking controller bench | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
 | Unknown controller outputs after reset | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
-| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 77.55 | 77.55 | 77.55 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
-| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.139 | 0.139 | 0.139 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 70.63 | 70.63 | 70.63 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.1045 | 0.1045 | 0.1045 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Routing and DRC violations of the controller | ≤ 0 | 0 | 0 | 0 |  | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Offset after a re-calibration from the searched code + 2 | ≥ -1.5, ≤ 1.5 | -0.1259 | 0.1657 | 0.1657 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Settling into 0.5 mV after a re-calibration, from the cal fall of its last decision | ≤ 1 | 0.05697 | 0.05839 | 0.0638 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Settling into 0.5 mV after an abort, from the edge that ends the first fall-back decision at its strobe | ≤ 1 | 0.067 | 0.067 | 0.1449 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.47 | 2.478 | 2.572 | mS | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Smallest vds less vdsat of the amplifier's devices that are not diode-connected | ≥ 50 | 83.81 | 132.9 | 204.5 | mV | ff_hot, ss_cold, tt | schematic copy at the extracted amplifier's ports | met |
 | Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6718 | 0.8259 | 1.017 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
@@ -146,6 +169,8 @@ Values from CI on commit 8423a00 (`.ci/run` on a clean clone, `signoff run` of s
 | Searched code against the best of all 128, on the model from block runs alone | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
 | Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | -5.329 |  | -1.331 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2017 | 0.2097 | 0.2187 | mV | ff_hot, ss_cold, tt | model | met |
+| Offset drift with the code that the search finds at 27 C held, the larger slope to -40 and to 125 C | none | 0.002074 | 0.003065 | 0.005511 | mV/C | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Code after re-calibrations on the model from loaded codes 5 below to 5 above the best and near both ends, against the best | ≤ 1 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
 | Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 64.84 | 73.3 | 83.35 | deg | ff_hot, ss_cold, tt | amplifier extracted, other blocks schematic | met |
 | Offset after trim, nominal typical run, with the switch network extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | switch network extracted, other blocks schematic | met |
 | Offset after trim, nominal typical run, with the latch extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | latch extracted, other blocks schematic | met |
@@ -154,7 +179,7 @@ Values from CI on commit 8423a00 (`.ci/run` on a clean clone, `signoff run` of s
 
 ## Supply current
 
-The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 12.2 µA during a calibration and 10.7 µA after done, almost all of it the clock tree, which keeps running (flow bench, flow/report.py, in CI on commit caba58d). With the controller the typical supply current is 408 µA after done (397.5 µA of analog blocks and load in CI on 15b3bb0), against the specification's 600 µA. The nominal calibration draws 560 µA at ff_hot and 537 µA at ff, 1.62 V, 125 °C, the most of any corner run (make sweeps and make crossings on f0a7abf), mostly in the 51-finger second-stage sink. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
+The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 34.1 µA during a calibration and 33.1 µA after done with idle low, almost all of it the clock tree and the flip-flops' clock pins, which keep running (flow bench, flow/report.py, in CI on commit 281a228). The re-calibration mode took the controller from 24 flip-flops to 67 and its current from 12.2 and 10.7 µA (CI on caba58d). With the controller the typical supply current is 431 µA after done (397.5 µA of analog blocks and load in CI on 281a228), against the specification's 600 µA. The nominal calibration draws 560 µA at ff_hot and 537 µA at ff, 1.62 V, 125 °C, the most of any corner run (make sweeps and make crossings on f0a7abf), mostly in the 51-finger second-stage sink. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
 
 ## Offset before and after trim
 
@@ -187,7 +212,7 @@ Values from CI on commit 15b3bb0, with the amplifier, switch network, latch and 
 
 ## Crossings
 
-Outside CI each block's shortest bench and one nominal calibration run at the seven crossings of the specification's ranges that the sign-off corners leave out, and amp_ac, amp_modes and cal_edge at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high) (doc/crossings.md, `make crossings JOBS=8` on commit d01448c, with the amplifier, switch network, latch and bias extracted). Every row of the specification holds there. The worst cases are 66.3 dB of gain and 48.4 mV of decision margin (fs, 1.62 V, 125 °C with high passives), 63.5° of phase margin, 11.4 MHz of bandwidth, 70.6 mV of headroom, 23.3 mV of trim range, a 0.405 mV trim step, a bias start of 4.37 µs from the 5 µs ramp, and a nominal calibration within −0.12 to +0.17 mV drawing up to 533 µA.
+Outside CI each block's shortest bench, one nominal calibration, one re-calibration, one abort and the drift bench run at the seven crossings of the specification's ranges that the sign-off corners leave out, and amp_ac, amp_modes and cal_edge at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high) (doc/crossings.md, `make crossings JOBS=8` on commit 1b20bc1, 230 runs in 20 min 49 s of wall time, with the amplifier, switch network, latch and bias extracted). Every row of the specification holds there. The worst cases are 66.3 dB of gain and 48.4 mV of decision margin (fs, 1.62 V, 125 °C with high passives), 63.5° of phase margin, 11.4 MHz of bandwidth, 70.6 mV of headroom, 23.3 mV of trim range, a 0.405 mV trim step, a bias start of 4.37 µs from the 5 µs ramp, and a nominal calibration within −0.12 to +0.17 mV drawing up to 533 µA. At the seven crossings a re-calibration from the found code + 2 leaves −0.117 to +0.170 mV and settles in 0.039 to 0.085 µs after its last decision, an abort in the fall-back recovers in 0.041 to 0.191 µs (the slowest at ff_hot with high passives), and the drift with the code held is 0.0021 to 0.0056 mV/°C.
 
 ## Noise
 

@@ -44,7 +44,7 @@ At a rising edge where load is high, trim and code take load_code, cal and strob
 
 ## The rail
 
-Outside a re-calibration nothing changes. While done is low the DAC's centre unit lowers the output by half a step (about 0.2 mV), as at power-up. In each decision's 5 closed cycles the output settles to the trial code's offset, which lies within 4 codes of the good one inside the window and up to the whole range away in the fall-back, whose first trial is 64. With cal high the loop is open and the output departs from vref by the open-loop gain times the remaining offset, so even a tenth of a step takes it to a rail. After the last decision, and after an abort, the output recovers from wherever the decision left it, by the closed loop's slewing and settling and the recovery tail of the second stage's sink (about 4.5 mV with 0.14 µs in the typical model). The block runs give about 0.44 µs from the low rail to within 0.2 mV at all three corners, against the 1.0 µs of the settling count.
+Outside a re-calibration nothing changes. While done is low the DAC's centre unit lowers the output by half a step (about 0.2 mV), as at power-up. In each decision's 5 closed cycles the output settles to the trial code's offset, which lies within 4 codes of the good one inside the window and up to the whole range away in the fall-back, whose first trial is 64. With cal high the loop is open and the output departs from vref by the open-loop gain times the remaining offset, so even a tenth of a step takes it to a rail. After the last decision, and after an abort, the output recovers from wherever the decision left it, by the closed loop's slewing and settling and the recovery tail of the second stage's sink (about 4.5 mV with 0.14 µs in the typical model). The block runs give about 0.44 µs from the low rail to within 0.2 mV at all three corners after a code step of 64 codes, against the 1.0 µs of the settling count. After a re-calibration's last decision and after an abort, where the code moves by a few codes, the transistors settle within 0.5 mV in 0.057 to 0.145 µs at the three corners (recal and recal_abort in CI on 281a228), because the Miller capacitor's held charge brings vout back within about 30 ns of the loop closing.
 
 ## Rows and benches
 
@@ -56,6 +56,7 @@ The specification's rows and limits do not change. Rows of the project's own in 
 | settling after a re-calibration, from the last decision's cal fall until vout stays within 0.5 mV of its settled value | at most 1.0 µs, the settling count, so vout is settled when done rises | recal |
 | recovery after an abort, from the edge that samples idle low until vout stays within 0.5 mV of its settled value | at most 1.0 µs, so vout is settled when done rises | recal_abort |
 | searched code on the model after re-calibrations from codes 5 below to 5 above the best, and from codes 0 to 4 and 123 to 127 | within 1 code of the best | model_sweep |
+| offset drift with the code that the search finds at 27 °C held, the larger slope to −40 °C and to 125 °C | none, printed as a stretch row | recal_drift |
 
 recal runs the whole circuit with the controller in d_cosim: the power-up search, a load of the found code + 2, idle high with interval 0, and one re-calibration, which stays within the window. It prints the offset after it, the re-calibration time and the settling time. recal_abort loads code 76 through the power-up wait, at least 9 codes above the best at every corner, raises idle with interval 0, and lets the window end at its edge. idle then falls so that the edge sampling it ends the strobe cycle of the first fall-back decision, the worst case, with the output at a rail. It prints the recovery and the code restored. A drift bench prints the offset at −40 °C and 125 °C, and the drift in mV/°C, with the code held that the typical search finds at 27 °C. The model bench prints, at each corner, the code after a re-calibration from a loaded code 5 off the best, and the recovery after a re-calibration and after an abort.
 
