@@ -38,9 +38,17 @@ def require(path, hint):
     return path
 
 
-def read_columns(path, count):
+# header, when given, is the list of names that the first line must hold (ngspice's wrdata writes it bare)
+def read_columns(path, count, header=None):
+    lines = path.read_text().splitlines()
+    first = 0
+    if header is not None:
+        names = lines[0].split() if lines else []
+        if names != header:
+            raise InputError(f"{path}: header names {' '.join(names)}, expected {' '.join(header)}")
+        first = 1
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(lines[first:], start=first + 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
@@ -326,22 +334,7 @@ def plot_calibration(model_run, output):
 
 
 def read_timing(path):
-    lines = path.read_text().splitlines()
-    header = lines[0].split() if lines else []
-    if header != TIMING_COLUMNS:
-        raise InputError(f"{path}: header names {' '.join(header)}, expected {' '.join(TIMING_COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise InputError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-        if len(values) != len(TIMING_COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise InputError(f"{path}:{number}: expected {len(TIMING_COLUMNS)} numbers, got '{line.strip()}'")
-        rows.append(values)
-    if not rows:
-        raise InputError(f"{path} holds no data")
-    return dict(zip(TIMING_COLUMNS, (list(column) for column in zip(*rows))))
+    return dict(zip(TIMING_COLUMNS, read_columns(path, len(TIMING_COLUMNS), header=TIMING_COLUMNS)))
 
 
 # time from the fall of done that starts the re-calibration
