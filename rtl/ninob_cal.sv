@@ -63,6 +63,8 @@ module ninob_cal (
     assign window_base = code < WINDOW_BELOW ? 7'd0 : (code > WINDOW_TOP + WINDOW_BELOW ? WINDOW_TOP : code - WINDOW_BELOW);
     assign base = window ? window_base : 7'd0;
 
+    assign limit = code == 7'd0 || code == 7'd127;
+
     assign expired = (timer >> ({1'b0, interval} + 5'd7)) != 23'd0;
 
     // search sequence
@@ -75,7 +77,6 @@ module ninob_cal (
             approximation <= RESET_CODE;
             trim          <= RESET_CODE;
             code          <= RESET_CODE;
-            limit         <= 1'b0;
             window        <= 1'b0;
             recalibrating <= 1'b0;
             loaded        <= 1'b0;
@@ -93,7 +94,6 @@ module ninob_cal (
             if (load) begin
                 trim          <= load_code;
                 code          <= load_code;
-                limit         <= load_code == 7'd0 || load_code == 7'd127;
                 cal           <= 1'b0;
                 strobe        <= 1'b0;
                 done          <= 1'b0;
@@ -143,7 +143,6 @@ module ninob_cal (
                             end else if (window && window_edge) begin
                                 // the best code lies at or beyond the edge, so the edge code is kept and the full search follows
                                 code          <= result;
-                                limit         <= result == 7'd0 || result == 7'd127;
                                 window        <= 1'b0;
                                 position      <= 3'd6;
                                 approximation <= RESET_CODE;
@@ -153,7 +152,6 @@ module ninob_cal (
                                 window <= 1'b0;
                                 trim   <= result;
                                 code   <= result;
-                                limit  <= result == 7'd0 || result == 7'd127;
                             end
                         end
                     end
