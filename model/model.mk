@@ -10,10 +10,18 @@ model: $(MODEL_WORK)/Vninob_search_tb
 	cd $(MODEL_WORK) && ./Vninob_search_tb +model_params=$(CURDIR)/$(MODEL_PARAMETERS)/model_params.txt \
 		+dac_offsets=$(CURDIR)/$(MODEL_PARAMETERS)/dac_offsets.txt +wave=calibration_model.txt
 
+VERILATE = verilator --binary --timing -O3 -Wno-fatal -Wno-lint -Wno-style
+
 $(MODEL_WORK)/Vninob_search_tb: $(MODEL_SOURCES)
 	mkdir -p $(MODEL_WORK)
-	verilator --binary --timing -O3 -Wno-fatal -Wno-lint -Wno-style --top-module ninob_search_tb \
-		-Mdir $(MODEL_WORK) $(MODEL_SOURCES)
+	$(VERILATE) --top-module ninob_search_tb -Mdir $(MODEL_WORK) $(MODEL_SOURCES)
+
+# the bare controller's period bench, for make logic
+PERIOD_SOURCES := tb/ninob_cal_period_tb.sv rtl/ninob_cal.sv
+
+$(MODEL_WORK)/Vninob_cal_period_tb: $(PERIOD_SOURCES)
+	mkdir -p $(MODEL_WORK)
+	$(VERILATE) --top-module ninob_cal_period_tb -Mdir $(MODEL_WORK) $(PERIOD_SOURCES)
 
 logic:
 	sh tb/run_logic.sh

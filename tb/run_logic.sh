@@ -13,8 +13,8 @@ env -u MAKEFLAGS -u MAKELEVEL make --no-print-directory -f model/model.mk MODEL_
 "$out/search/Vninob_search_tb" +model_params=$parameters/model_params.txt \
     +dac_offsets=$parameters/dac_offsets.txt > "$out/search.log"
 
-verilator --binary --timing -O3 -Wno-fatal -Wno-lint -Wno-style --top-module ninob_cal_period_tb \
-    -Mdir "$out/period" tb/ninob_cal_period_tb.sv rtl/ninob_cal.sv > "$out/verilator_period.log" 2>&1 \
+env -u MAKEFLAGS -u MAKELEVEL make --no-print-directory -f model/model.mk MODEL_WORK="$out/period" \
+    "$out/period/Vninob_cal_period_tb" > "$out/verilator_period.log" 2>&1 \
     || { tail -20 "$out/verilator_period.log"; echo "error: verilator failed on the period bench"; exit 1; }
 "$out/period/Vninob_cal_period_tb" > "$out/period.log"
 
