@@ -69,12 +69,15 @@ if cal_last gt recal_done
   echo "error: a decision after done rose"
 end
 
+* offset and settling from the last cal fall
+let done_at = recal_done
+let settle_from = cal_last
+.include benches/recal_settling.spice
+let recal_offset_mv = offset_mv
+let recal_settling_us = settling_us
+
 * code on the pins before and after the re-calibration
 let loaded_at = recal_start - 100n
-let window_end = recal_done + 2u
-if window_end gt time[length(time) - 1]
-  echo "error: the run ends before the offset window"
-end
 let loaded_code = 0
 let recal_code = 0
 let weight = 64
@@ -89,30 +92,6 @@ if loaded_code ne target
   echo "error: code $&loaded_code on the pins after the load of $&target"
 end
 
-* offset over 1 us from 1 us after done
-let window_start = recal_done + 1u
-meas tran vout_after avg v(vout) from=$&window_start to=$&window_end
-let recal_offset_mv = (vout_after - 0.9) * 1e3
-
-* settling into 0.5 mv of the offset window's mean, from the last cal fall
-* the open decision leaves vout far outside the band, so a run in which it starts inside is void
-meas tran vout_open find v(vout) at=$&cal_last
-if abs(vout_open - vout_after) lt 0.5m
-  echo "error: vout at the last cal fall is within the settling band"
-end
-let outside = (abs(v(vout) - vout_after) ge 0.5m) * (time ge cal_last)
-let last_outside = vecmax(outside * time)
-let next_sample = vecmin(time + (time le last_outside))
-if next_sample gt time[length(time) - 1]
-  echo "error: vout ends outside the band"
-end
-meas tran vout_last find v(vout) at=$&last_outside
-meas tran vout_next find v(vout) at=$&next_sample
-let excess_last = abs(vout_last - vout_after) - 0.5m
-let excess_next = abs(vout_next - vout_after) - 0.5m
-let settled_at = last_outside + (next_sample - last_outside) * excess_last / (excess_last - excess_next)
-let recal_settling_us = (settled_at - cal_last) * 1e6
-
 echo "recal_offset_mv = $&recal_offset_mv"
 echo "recal_time_us = $&recal_time_us"
 echo "recal_settling_us = $&recal_settling_us"
@@ -120,33 +99,10 @@ echo "recal_code = $&recal_code"
 echo "powerup_code = $&powerup_code"
 echo "loaded_code = $&loaded_code"
 
-* timing diagram for the datasheet, on the 10 ns grid of the transient
 let plot_start = recal_start - 0.3u
 let plot_end = recal_done + 1.2u
-set measured = $curplot
-linearize v(vout) v(cal) v(strobe) v(done) v(idle)
-let first = floor(mean(time lt {$measured}.plot_start) * length(time) + 0.5)
-let final = floor(mean(time le {$measured}.plot_end) * length(time) + 0.5) - 1
-let time_s = time[first, final]
-let vout_v = v(vout)[first, final]
-let cal_v = v(cal)[first, final]
-let strobe_v = v(strobe)[first, final]
-let done_v = v(done)[first, final]
-let idle_v = v(idle)[first, final]
-set source = $curplot
-setplot new
-let time_s = {$source}.time_s
-let vout_v = {$source}.vout_v
-let cal_v = {$source}.cal_v
-let strobe_v = {$source}.strobe_v
-let done_v = {$source}.done_v
-let idle_v = {$source}.idle_v
-setscale time_s
-set numdgt=5
-set wr_singlescale
-set wr_vecnames
-wrdata recal_wave.txt vout_v cal_v strobe_v done_v idle_v
-
+set wave = recal_wave.txt
+.include benches/recal_wave.spice
 .endc
 
 .include benches/calibrate_rig.spice
