@@ -12,6 +12,7 @@ CURVES_PLOT := $(PYTHON) scripts/plot_curves.py --runs $(CURVES_OUT) --sweeps $(
 
 .PHONY: curves curves-blocks curves-calibration curves-recalibration curves-python
 
+# every run simulates the drawn blocks' reduced extractions, which $(ANALOG) builds
 curves: curves-blocks curves-calibration curves-recalibration
 
 curves-python:
@@ -19,18 +20,18 @@ curves-python:
 
 # the sweeps take about an hour on 8 cores, so they are read from make sweeps and never rerun here.
 # --samples 0 keeps trim_dac at its nominal devices; its mismatch row would add 15 runs that no curve uses.
-curves-blocks: layout $(BLOCK_COPIES) curves-python
+curves-blocks: $(ANALOG) curves-python
 	@test -d $(CURVES_SWEEPS) || { echo "curves: $(CURVES_SWEEPS) is missing, run make sweeps first" >&2; exit 1; }
 	for bench in $(CURVES_BENCHES); do \
 	  $(SIGNOFF) sim $(CURVES_CONFIG) $$bench --corner $(CURVES_CORNERS) --samples 0 -j $(JOBS) --out $(CURVES_OUT)/$$bench || exit 1; \
 	done
 	$(CURVES_PLOT) loop_gain trim_codes offset_samples noise
 
-curves-calibration: build/ninob_cal_cosim.so faults layout curves-python
+curves-calibration: $(ANALOG) curves-python
 	$(SIGNOFF) sim $(CURVES_CONFIG) model --corner tt --out $(CURVES_OUT)/model
 	$(CURVES_PLOT) calibration
 
-curves-recalibration: build/ninob_cal_cosim.so layout curves-python
+curves-recalibration: $(ANALOG) curves-python
 	$(SIGNOFF) sim $(CURVES_CONFIG) recal --corner tt --out $(CURVES_OUT)/recal
 	$(SIGNOFF) sim $(CURVES_CONFIG) recal_abort --corner tt --out $(CURVES_OUT)/recal_abort
 	$(CURVES_PLOT) recalibration
