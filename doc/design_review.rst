@@ -328,7 +328,7 @@ The fifth review came with drawing the switch network, the latch and the bias, a
 Findings of the re-calibration review
 -------------------------------------
 
-The sixth review came with the re-calibration mode, before it was built. Its plan (doc/recalibration.md, then without the fixes below) was read with the specification alone, and each case was worked through it clock edge by clock edge: idle falling in each phase of a decision, reset during a re-calibration, codes at and near 0 and 127, load in every state, the timer, and the drift between two re-calibrations at the slowest period. Results are from CI on 281a228 unless the entry names another run.
+The sixth review came with the re-calibration mode, before it was built. Its plan (doc/recalibration.md, then without the fixes below) was read with the specification alone, and each case was worked through it clock edge by clock edge: idle falling in each phase of a decision, reset during a re-calibration, codes at and near 0 and 127, load in every state, the timer, and the drift between two re-calibrations at the slowest period. Results are from CI on 998e65d, the same as on 281a228, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1

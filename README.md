@@ -46,7 +46,7 @@ The buffer is verified in three views. The transistors run in ngspice with the c
 The table holds every row of the five configurations as `signoff run` gave it in `.ci/run` on a clean clone: signoff/ninob.toml, then the four drawn blocks' own configurations. Source says what each figure was simulated on. The amplifier, the switch network, the latch and the bias are drawn, and every bench of signoff/ninob.toml simulates their netlists extracted from the layouts (capacitance only, fingers merged), with the DAC and the top level from their schematics with estimated wire loads. The fault benches hold copies of the extracted amplifier with the shift on the named devices' fingers. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with two transistor calibrations (the nominal circuit and a copy with 12 mV on one input device) and with amp_modes' excursion at the strobe. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The rows after the specification's are the project's own review rows, and the last four are the drawn blocks' own configurations, each with its one block extracted and the other blocks from their schematics.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 281a228 (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
+Values from CI on commit 998e65d (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -74,8 +74,8 @@ Values from CI on commit 281a228 (`.ci/run` on a clean clone, `signoff run` of s
 | Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0002 | 0.0003 | 0.0003 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
 | Failures of the self-checking controller bench | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
 | Unknown controller outputs after reset | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
-| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 70.63 | 70.63 | 70.63 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
-| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.1045 | 0.1045 | 0.1045 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 71.67 | 71.67 | 71.67 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.1204 | 0.1204 | 0.1204 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Routing and DRC violations of the controller | ≤ 0 | 0 | 0 | 0 |  | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Offset after a re-calibration from the searched code + 2 | ≥ -1.5, ≤ 1.5 | -0.1259 | 0.1657 | 0.1657 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Settling into 0.5 mV after a re-calibration, from the cal fall of its last decision | ≤ 1 | 0.05697 | 0.05839 | 0.0638 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
@@ -100,15 +100,15 @@ Values from CI on commit 281a228 (`.ci/run` on a clean clone, `signoff run` of s
 
 At the typical corner the nominal calibration ends at code 65 and 20.20 µs after reset release, with +0.166 mV of offset after trim, and the model ends at the same code with the same offset within 0.3 µV. At ss_cold both end at code 64 (−0.126 mV) and at ff_hot at code 66 (−0.001 mV). The 20 mV threshold shift moves the untrimmed offset by −10.4 mV on one input device, by −20.5 mV on two in one branch and by −0.4 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.18 mV. Over the 15 mismatch samples of CI the offset after trim lies within −0.155 to +0.178 mV, on both sides of zero, because the DAC's centre unit holds the output half a step low during the search.
 
-The supply current row, 397.5 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 34.1 µA during a calibration and 33.1 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in CI on 281a228). It was 12.2 µA and 10.7 µA before the re-calibration mode (CI on caba58d), which took it from 24 flip-flops to 67, almost all of the current being the clock tree and the flip-flops' clock pins. With it the typical supply current after done is 431 µA, against the specification's 600 µA.
+The supply current row, 397.5 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 35.5 µA during a calibration and 34.5 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in CI on 998e65d). It was 12.2 µA and 10.7 µA before the re-calibration mode (CI on caba58d), which took it from 24 flip-flops to 66, almost all of the current being the clock tree and the flip-flops' clock pins. With it the typical supply current after done is 432 µA, against the specification's 600 µA.
 
 Every planted fault entry is caught in the same run, each on a patched copy. In signoff/ninob_amp.toml, crossed_gate_straps (the quad's gate straps crossed in the layout) fails LVS, and untied_quad_ring (the quad's guard ring tied to vss only through the substrate) fails the metal-only trace of `make layout`. In signoff/ninob.toml, short_msb_units (four units missing from the DAC's most significant bit) gives a code distance of 4 at every corner on model_sweep, the model from block runs alone, and short_closed_count (the closed phase of each decision one cycle short) gives 5730 failures in the controller bench. The hold gate's dummy driven from the wrong phase, now patched in the switch network's schematic and layout alike, fails cal_edge_charge at all six points (−18.4 to −40.0 mV at the strobe against −1.3 to −5.3 mV without it) as hold_dummy_phase_edge, and the decision margin as hold_dummy_phase (24.2 mV at ss_cold and 125 °C against the 40 mV bar), so that entry is no longer a listed miss.
 
 cal_edge runs the switch network at the cal edge with the amplifier, the DAC at code 64 and the loads, with the input on the latch's threshold. It prints the step that the hold gate's turn-off leaves across the Miller capacitor and the output error at the strobe that the edge alone leaves, which the row cal_edge_charge holds within ±10 mV. That bar is two thirds of the 15 mV that the worst crossing left above the 40 mV decision budget, and the derivation is in doc/design_review.rst.
 
-Each of the five configurations ended in SIGNOFF PASS, with the lock compared against ../shared beside the clone. `.ci/run` on a clean clone of 281a228, timed with `/usr/bin/time -v` with nothing else running, took 25 min 52 s of wall time and 10,022 s of user time (167 core-minutes) on 8 cores, within the specification's aim of 30 minutes; the sign-off rows of signoff/ninob.toml took 1,133 s and its faults 230 s. The re-calibration benches added about 1,600 s of core time. Their first run in CI, on 09ded36, took 32 min 50 s and 10,722 s, because signoff starts a configuration's runs in the order of its rows, so recal and recal_abort started 930 s into the 1,264 s of the whole circuit's rows, and the controller's flow ran alone before the drawn blocks' configurations. The re-calibration rows now come first among the project's rows, the model's fault first among the faults, and the flow runs beside the drawn blocks' configurations (design_notes.md). Before the mode, `.ci/run` on a clean clone of 8423a00 took 22 min 47 s and 8,392 s, and earlier runs of the same circuit 21 min 55 s and 8,165 s on 15b3bb0, with a /proc sampler running beside it for the bench costs below, and 24 min 00 s and 8,764 s on e3f969c (both without ../shared, so with no lock compared). Every row of the specification has the same value in the run on 281a228 as in the run on 8423a00. The first run with four blocks extracted, on 6be0cf3, took 35 min 10 s and 11,465 s, because Magic extracts every finger as a device. signoff/ninob.toml now simulates the extractions with their fingers merged, and the three small blocks' configurations run side by side (doc/design_review.rst, finding 39). Every log of the 281a228 run under build/signoff (255 run logs) was searched for ngspice's "redefinition of .subckt" warning and none holds it, because signoff leaves out a deck's include of a block that is a cell of the configuration and puts the extracted netlist in its place. The commit after 281a228 changes only the documents and the text of a pending row.
+Each of the five configurations ended in SIGNOFF PASS, with the lock compared against ../shared beside the clone. `.ci/run` on a clean clone of 998e65d, the last run, timed with `/usr/bin/time -v` with nothing else running, took 30 min 41 s of wall time and 11,281 s of user time (188 core-minutes) on 8 cores, 41 s over the specification's aim of 30 minutes, so ci:time stands in signoff/pending; the sign-off rows of signoff/ninob.toml took 1,271 s and its faults 348 s. The run before it, on 281a228, whose benches and figures are the same, took 25 min 52 s and 10,022 s (1,133 s and 230 s). The whole circuit's rows keep all 8 cores busy (their runs add up to 9,885 s of the 1,271 s on 8 cores in the run on 998e65d), and the re-calibration runs took 252 to 461 s there against 179 to 318 s on 281a228, so the two runs differ in how long the same runs took rather than in their order; the cause of that spread was not looked into. The re-calibration benches added about 1,600 s of core time. Their first run in CI, on 09ded36, took 32 min 50 s and 10,722 s, because signoff starts a configuration's runs in the order of its rows, so recal and recal_abort started 930 s into the 1,264 s of the whole circuit's rows, and the controller's flow ran alone before the drawn blocks' configurations. The re-calibration rows now come first among the project's rows, the model's fault first among the faults, and the flow runs beside the drawn blocks' configurations (design_notes.md). Before the mode, `.ci/run` on a clean clone of 8423a00 took 22 min 47 s and 8,392 s, and earlier runs of the same circuit 21 min 55 s and 8,165 s on 15b3bb0, with a /proc sampler running beside it for the bench costs below, and 24 min 00 s and 8,764 s on e3f969c (both without ../shared, so with no lock compared). Every row of the specification has the same value in the runs on 281a228 and 998e65d as in the run on 8423a00. The first run with four blocks extracted, on 6be0cf3, took 35 min 10 s and 11,465 s, because Magic extracts every finger as a device. signoff/ninob.toml now simulates the extractions with their fingers merged, and the three small blocks' configurations run side by side (doc/design_review.rst, finding 39). Every log of the 998e65d run under build/signoff (255 run logs) was searched for ngspice's "redefinition of .subckt" warning and none holds it, because signoff leaves out a deck's include of a block that is a cell of the configuration and puts the extracted netlist in its place. The commit after 998e65d changes only the documents and the pending list.
 
-Each bench's core time in the run on 15b3bb0 is the CPU time of its processes, read from /proc every half second while it ran: its ngspice runs and, for the command benches, the script, Verilator and the simulations that it starts. The re-calibration benches came later, and their lines give the user time of one run at tt with nothing else running (`/usr/bin/time -v signoff sim ... --samples 0`, on the working tree before 6a914bf), times three corners; in the run on 281a228 their runs took 179 to 318 s each under full load.
+Each bench's core time in the run on 15b3bb0 is the CPU time of its processes, read from /proc every half second while it ran: its ngspice runs and, for the command benches, the script, Verilator and the simulations that it starts. The re-calibration benches came later, and their lines give the user time of one run at tt with nothing else running (`/usr/bin/time -v signoff sim ... --samples 0`, on the working tree before 6a914bf), times three corners; in the runs on 281a228 and 998e65d their runs took 179 to 318 s and 252 to 461 s each under full load.
 
 | Bench | ngspice runs | Core time (s) |
 |---|---|---|
@@ -143,7 +143,7 @@ model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch n
 
 ### Controller
 
-tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 203 cycles after reset release, that every decision keeps 5 closed cycles, 8 with cal high and the strobe in the last, that the code moves only at the end of a decision or the start of a re-calibration, that nothing moves after done while idle is low, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. It then runs the re-calibration mode: 33 re-calibrations from loaded codes (5 below to 5 above the best, and codes 0 to 4 and 123 to 127 with the best at 2, at 125 and beyond each end of the range), each starting exactly 2^(interval + 7) cycles after done at intervals 0 to 2 and taking 49 cycles with 3 decisions or 140 with 10, with no fall-back where the window holds the end of the range; aborts at seven edges (closed phase, cal high, the end of a decision, the window's last edge, the first fall-back decision's strobe, the settling cycles), each restoring code at that edge and raising done exactly 10 cycles later, then a start postponed by idle low and a reset inside that re-calibration, which must clear every output at once; and loads in the wait, in the power-up search, after done, held for five cycles, on an edge where idle falls and on the edge where a re-calibration would start. At every edge trim must equal code while done is high, and limit must follow code. tb/ninob_cal_period_tb.sv runs the bare controller through the period at all 16 settings and with interval falling and rising mid-count (839 ms of simulated time in about 3 s). tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, two asynchronous resets in the power-up search, one inside a re-calibration, a load and an abort, and counts the outputs (trim, code, limit, cal, strobe and done) that are ever unknown at a clock edge after release. The planted fault tests/faults/abort_keeps_trial.patch leaves the trial code on trim at an abort, and the logic bench fails on it. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 70.6 ns of setup slack (the 20 ns port budgets set it), 0.10 ns of hold slack, and no routing or DRC violation (CI on 281a228).
+tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 203 cycles after reset release, that every decision keeps 5 closed cycles, 8 with cal high and the strobe in the last, that the code moves only at the end of a decision or the start of a re-calibration, that nothing moves after done while idle is low, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. It then runs the re-calibration mode: 33 re-calibrations from loaded codes (5 below to 5 above the best, and codes 0 to 4 and 123 to 127 with the best at 2, at 125 and beyond each end of the range), each starting exactly 2^(interval + 7) cycles after done at intervals 0 to 2 and taking 49 cycles with 3 decisions or 140 with 10, with no fall-back where the window holds the end of the range; aborts at seven edges (closed phase, cal high, the end of a decision, the window's last edge, the first fall-back decision's strobe, the settling cycles), each restoring code at that edge and raising done exactly 10 cycles later, then a start postponed by idle low and a reset inside that re-calibration, which must clear every output at once; and loads in the wait, in the power-up search, after done, held for five cycles, on an edge where idle falls and on the edge where a re-calibration would start. At every edge trim must equal code while done is high, and limit must follow code. tb/ninob_cal_period_tb.sv runs the bare controller through the period at all 16 settings and with interval falling and rising mid-count (839 ms of simulated time in about 3 s). tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, two asynchronous resets in the power-up search, one inside a re-calibration, a load and an abort, and counts the outputs (trim, code, limit, cal, strobe and done) that are ever unknown at a clock edge after release. The planted fault tests/faults/abort_keeps_trial.patch leaves the trial code on trim at an abort, and the logic bench fails on it. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 71.7 ns of setup slack (the 20 ns port budgets set it), 0.12 ns of hold slack, and no routing or DRC violation (CI on 998e65d).
 
 ### Layout
 
@@ -262,7 +262,7 @@ code always holds the last good code (the result of the last complete search, th
 | code[6:0] | output | last good code |
 | limit | output | code is 0 or 127 |
 
-On transistors with the four drawn blocks extracted (recal, recal_abort and recal_drift in CI on 281a228), a re-calibration from the power-up code + 2 ends on the power-up code at each corner in 4.9 µs, with −0.126 to +0.166 mV of offset after it, and vout is within 0.5 mV of its settled value 0.057 to 0.064 µs after the last decision. An abort at the strobe of the first fall-back decision, with vout near the low rail, recovers within 0.5 mV in 0.067 to 0.145 µs, inside the 1.0 µs before done rises. With the code found at 27 °C held, the offset drifts by 0.0021 to 0.0055 mV/°C with nominal devices. On the model every one of 33 re-calibrations at each corner ends on the best code (model_sweep). doc/recalibration.md gives the mode's sequence and rows, and the plot below, drawn by `make curves-recalibration`, shows one re-calibration and one abort at tt.
+On transistors with the four drawn blocks extracted (recal, recal_abort and recal_drift in CI on 998e65d, the same figures as on 281a228), a re-calibration from the power-up code + 2 ends on the power-up code at each corner in 4.9 µs, with −0.126 to +0.166 mV of offset after it, and vout is within 0.5 mV of its settled value 0.057 to 0.064 µs after the last decision. An abort at the strobe of the first fall-back decision, with vout near the low rail, recovers within 0.5 mV in 0.067 to 0.145 µs, inside the 1.0 µs before done rises. With the code found at 27 °C held, the offset drifts by 0.0021 to 0.0055 mV/°C with nominal devices. On the model every one of 33 re-calibrations at each corner ends on the best code (model_sweep). doc/recalibration.md gives the mode's sequence and rows, and the plot below, drawn by `make curves-recalibration`, shows one re-calibration and one abort at tt.
 
 ![one re-calibration and one abort on transistors](doc/curves/recalibration.png)
 

@@ -96,7 +96,7 @@ A re-calibration searches the eight codes from base = min(max(code, 4), 124) −
 
 When idle is sampled low during a re-calibration, that edge lowers cal and strobe, discards the decision in progress and puts code back on trim, and done rises 10 cycles later. idle must therefore fall at least 1.1 µs before the link needs the rail. An aborted re-calibration is tried again one period after done rises. Reset takes priority over load, load over an abort, and an abort over the start of a re-calibration. trim equals code whenever done is high, and limit is high while code is 0 or 127.
 
-Figures of recal, recal_abort and recal_drift in CI on commit 281a228, with the amplifier, switch network, latch and bias extracted. recal loads the power-up code + 2 after the power-up search, and recal_abort loads code 76 through the power-up wait and drops idle so that the edge ending the first fall-back decision's strobe cycle samples it.
+Figures of recal, recal_abort and recal_drift in CI on commit 998e65d (the same as on 281a228), with the amplifier, switch network, latch and bias extracted. recal loads the power-up code + 2 after the power-up search, and recal_abort loads code 76 through the power-up wait and drops idle so that the edge ending the first fall-back decision's strobe cycle samples it.
 
 | Corner | Codes: power-up, loaded, after | Offset after a re-calibration (mV) | Re-calibration time (µs) | Settling after the last decision (µs) | Abort: code kept, vout at the abort edge (V), recovery (µs) | Offset at −40 / 27 / 125 °C with code 65 held (mV) | Drift (mV/°C) |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ Figures of recal, recal_abort and recal_drift in CI on commit 281a228, with the 
 
 The abort keeps code 72, the window edge that the comparator reached before the fall-back, so the output settles 2.3 to 2.9 mV above the reference until the next re-calibration, which starts from 72. The held Miller charge brings vout back from the low rail within about 30 ns of the loop closing, and the rest is a small overshoot. The drift comes from the drift bench's own search at 27 °C, which reproduces the controller's half-step rule without the controller and finds code 65 at each corner, and it uses nominal devices, so the drift that mismatch adds was not simulated. At 0.0055 mV/°C the window's reach of 2 codes upwards (0.78 mV at the smallest step) covers more than 140 °C between two re-calibrations, so even the slowest period follows any realistic temperature slew while re-calibrations complete.
 
-The model bench runs the same RTL through 33 re-calibrations at each corner (model_sweep in CI on 281a228):
+The model bench runs the same RTL through 33 re-calibrations at each corner (model_sweep in CI on 998e65d, the same as on 281a228):
 
 | Corner | Best code | Code after a re-calibration from 5 below / 5 above the best | Largest code distance over the 33 starts | Longest re-calibration (cycles) | Settling after the last decision (µs) | Recovery after an abort in the first fall-back decision (µs) |
 |---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The plot below is drawn by `make curves-recalibration` (doc/curves.mk and script
 Every row of the specification, over the three sign-off corners. Typ is the nominal run at tt, and Min and Max cover every corner, temperature and mismatch sample of the row. Source says what was simulated: the model, the blocks extracted from their layouts (capacitance only) with the others from their schematics, RTL, or the routed controller. The fault rows run on copies of the extracted amplifier with the shift on the named devices' fingers. The last four rows are the drawn blocks' own configurations.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 281a228 (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
+Values from CI on commit 998e65d (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -153,8 +153,8 @@ Values from CI on commit 281a228 (`.ci/run` on a clean clone, `signoff run` of s
 | Settled offset after trim, model less transistors | ≥ -0.6, ≤ 0.6 | -0.0002 | 0.0003 | 0.0003 | mV | ff_hot, ss_cold, tt | model against one transistor calibration (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
 | Failures of the self-checking controller bench | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
 | Unknown controller outputs after reset | ≤ 0 | 0 | 0 | 0 |  | one run, RTL | RTL, Verilator and Icarus | met |
-| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 70.63 | 70.63 | 70.63 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
-| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.1045 | 0.1045 | 0.1045 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst setup slack of the routed controller, slow and fast | ≥ 0 | 71.67 | 71.67 | 71.67 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
+| Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.1204 | 0.1204 | 0.1204 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Routing and DRC violations of the controller | ≤ 0 | 0 | 0 | 0 |  | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Offset after a re-calibration from the searched code + 2 | ≥ -1.5, ≤ 1.5 | -0.1259 | 0.1657 | 0.1657 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Settling into 0.5 mV after a re-calibration, from the cal fall of its last decision | ≤ 1 | 0.05697 | 0.05839 | 0.0638 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
@@ -179,7 +179,7 @@ Values from CI on commit 281a228 (`.ci/run` on a clean clone, `signoff run` of s
 
 ## Supply current
 
-The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 34.1 µA during a calibration and 33.1 µA after done with idle low, almost all of it the clock tree and the flip-flops' clock pins, which keep running (flow bench, flow/report.py, in CI on commit 281a228). The re-calibration mode took the controller from 24 flip-flops to 67 and its current from 12.2 and 10.7 µA (CI on caba58d). With the controller the typical supply current is 431 µA after done (397.5 µA of analog blocks and load in CI on 281a228), against the specification's 600 µA. The nominal calibration draws 560 µA at ff_hot and 537 µA at ff, 1.62 V, 125 °C, the most of any corner run (make sweeps and make crossings on f0a7abf), mostly in the 51-finger second-stage sink. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
+The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 35.5 µA during a calibration and 34.5 µA after done with idle low, almost all of it the clock tree and the flip-flops' clock pins, which keep running (flow bench, flow/report.py, in CI on commit 998e65d). The re-calibration mode took the controller from 24 flip-flops to 66 and its current from 12.2 and 10.7 µA (CI on caba58d). With the controller the typical supply current is 432 µA after done (397.5 µA of analog blocks and load in CI on 998e65d), against the specification's 600 µA. The nominal calibration draws 560 µA at ff_hot and 537 µA at ff, 1.62 V, 125 °C, the most of any corner run (make sweeps and make crossings on f0a7abf), mostly in the 51-finger second-stage sink. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
 
 ## Offset before and after trim
 
