@@ -19,10 +19,16 @@ xm2 gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.
 xm3 oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm4 gate oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm5 tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.25 ua, low gm for the loop
-* dominant pole at the pass gate, split between the rails so that the gate starts near its
-* working point after a supply ramp instead of slewing from either rail
+* dominant pole at the pass gate, all of it to vdd, so that above the loop's bandwidth the gate
+* follows the supply and the pass device and its copy carry no supply ripple into the units
 xc1 gate vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc2 gate vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xc2 gate vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* start-up pull-down, because the capacitors hold the pass gate at vdd through a supply ramp.
+* kick rises with the bias and falls again once fb passes the threshold of xm17, below vref.
+xm15 gate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm16 kick pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 0.18 ua
+xm17 kick fb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * pass device into r_d, four equal parts, and a fifth part as the copy into the reference units
 * the copy keeps the unit gates out of this loop. seventeen reference units rather than 68 keep
@@ -72,6 +78,7 @@ WIRES = """\
 cw_diode diode vss 150f
 cw_sum sum vss 100f
 cw_gate gate vss 10f
+cw_kick kick vss 5f
 cw_trim_up trim_up vss 60f
 cw_trim_down trim_down vss 60f
 """
