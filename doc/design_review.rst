@@ -123,7 +123,7 @@ Findings of the second review
    * - 16
      - amp_ac omits the bias block and the trim DAC, whose capacitance on both first-stage nodes costs about 4° of margin, and a fixed nbias hides the real bias current's spread.
      - serious
-     - ninob_bias and ninob_dac at code 64 with their estimated wire loads are in amp_ac, amp_psrr and amp_offset.
+     - ninob_bias and ninob_dac with their estimated wire loads are in amp_ac and amp_offset at code 64, and in amp_psrr at codes 0, 64, 91, 117 and 127.
      - amp_ac phase_margin_deg at every corner, and amp_ac at codes 0 and 127 at every locked and crossing corner (doc/crossings.md).
      - Met at code 64: 66.1° worst (extracted amplifier, CI on 8ed3abd). At codes 0 and 127: 66.1° worst (make crossings on 7c2b0c6).
    * - 17
@@ -394,6 +394,26 @@ The sixth review came with the re-calibration mode, before it was built. Its pla
      - The reach is stated at 0.5 mV a step, and recal_drift measures the drift with the typical code held, from which the datasheet gives the temperature slew that the slowest period follows.
      - recal_drift at every corner.
      - Measured with nominal devices: 0.0021 to 0.0055 mV/°C at the three corners and 0.0021 to 0.0056 mV/°C at the seven crossings, so the window's reach of 2 codes upwards and 3 downwards (at least 0.78 mV at the smallest step of 0.389 mV) covers more than 140 °C between two re-calibrations. The drift over mismatch samples was not run.
+
+Findings after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 51
+     - amp_psrr held the DAC at code 64, where its ripple cancels. Code 127 gave 36.4 dB at ss_cold.
+     - minor
+     - Pass-gate capacitor wholly to vdd, with a start-up pull-down.
+     - supply_rejection over five codes.
+     - Met: 40.37 dB at worst (signoff sim on ad31915).
 
 Architecture changes
 --------------------

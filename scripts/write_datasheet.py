@@ -57,6 +57,12 @@ CONDITIONS = {
     "flow": "one run, slow and fast Liberty with 5% derate",
 }
 
+# rows whose bench sweeps a setting within each run and prints the worst, with the figure
+# that it prints for each setting
+SWEEPS = {
+    "supply_rejection": ("trim code", re.compile(r"(?m)^psrr_db_code(\d+) = (\S+)$")),
+}
+
 
 def read_config(path):
     config = tomllib.loads((ROOT / path).read_text())
@@ -131,11 +137,42 @@ def limit(row):
     return ", ".join(parts) or "none"
 
 
-def status(row, values):
-    met = all(row.get("min", value) <= value <= row.get("max", value) for value in values)
-    word = "met" if met else "missed"
+def within(row, value):
+    return row.get("min", value) <= value <= row.get("max", value)
+
+
+def sweep(row, bench, folder):
+    """Each corner's figure for each setting of the row's sweep, from the bench's run logs."""
+    _, pattern = SWEEPS[row]
+    logs = sorted((folder / "spec" / bench).glob("*/run.log"))
+    if not logs:
+        sys.exit(f"write_datasheet: no run log of bench {bench} under {folder}")
+    figures = {}
+    for log in logs:
+        found = pattern.findall(log.read_text())
+        if not found:
+            sys.exit(f"write_datasheet: {log} holds no figure of the {SWEEPS[row][0]} sweep")
+        figures[log.parent.name] = {int(setting): float(value) for setting, value in found}
+    return figures
+
+
+def status(row, found, swept=None):
     if "min" not in row and "max" not in row:
         word = "measured"
+    elif all(within(row, value) for value in found.values()):
+        word = "met"
+    else:
+        corners = sorted({where.split()[0] for where, value in found.items() if not within(row, value)})
+        places = []
+        for corner in corners:
+            settings = [str(setting) for setting, value in sorted((swept or {}).get(corner, {}).items())
+                        if not within(row, value)]
+            if settings:
+                noun = SWEEPS[row["name"]][0] + ("s" if len(settings) > 1 else "")
+                places.append(f"{corner} at {noun} {listed(settings)}")
+            else:
+                places.append(corner)
+        word = "missed at " + listed(places)
     return word + " (stretch)" if row.get("stretch") else word
 
 
@@ -161,10 +198,14 @@ def table(signoff_folder):
                 conditions += f", {samples} mismatch samples"
             if "at" in row:
                 conditions += ", " + ", ".join(f"{key} {value}" for key, value in row["at"].items())
+            swept = sweep(row["name"], bench, folder) if row["name"] in SWEEPS else None
+            if swept:
+                settings = sorted({setting for figures in swept.values() for setting in figures})
+                conditions += f", {SWEEPS[row['name']][0]}s " + listed([str(setting) for setting in settings])
             lines.append("| {} | {} | {} | {} | {} | {} | {} | {} | {} |".format(
                 row.get("about", row["name"]), limit(row), number(min(found.values())),
                 number(nominal[0]) if nominal else "", number(max(found.values())), row.get("unit", ""),
-                conditions, source(row["name"], bench, folder), status(row, found.values())))
+                conditions, source(row["name"], bench, folder), status(row, found, swept)))
     return "\n".join(lines)
 
 

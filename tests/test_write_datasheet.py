@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).parent.parent / "scripts"))
 import write_datasheet  # noqa: E402
 
@@ -34,8 +36,29 @@ def signoff_folder(tmp_path, monkeypatch, value=None):
             # a block's own configuration takes the other blocks from its deck, not from cells.spice
             dac = "* ninob_dac\n.subckt ninob_dac vdd\n.ends\n" if name == "ninob" else ""
             (run / "cells.spice").write_text(cells + dac)
+            if row["name"] in write_datasheet.SWEEPS:
+                (run / "run.log").write_text(f"psrr_db_code0 = {figure}\npsrr_db_code64 = {figure}\n")
         (folder / "values.csv").write_text("\n".join(lines) + "\n")
     return tmp_path
+
+
+# the supply rejection bench at each corner, each code's figure in its run log and the worst in values.csv
+def sweep_runs(folder, figures):
+    spec = folder / "ninob" / "spec"
+    kept = [line for line in (spec / "values.csv").read_text().splitlines() if not line.startswith("supply_rejection,")]
+    for corner, codes in figures.items():
+        run = spec / "amp_psrr" / corner
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "cells.spice").write_text((spec / "amp_psrr" / "tt" / "cells.spice").read_text())
+        (run / "run.log").write_text("".join(f"psrr_db_code{code} = {value}\n" for code, value in codes.items())
+                                     + f"psrr_db = {min(codes.values())}\n")
+        kept.append(f"supply_rejection,{corner},{min(codes.values())},dB,schematic")
+    (spec / "values.csv").write_text("\n".join(kept) + "\n")
+
+
+def rejection_line(folder):
+    lines = write_datasheet.table(folder).splitlines()[2:]
+    return next(line for line in lines if line.startswith("| Supply rejection"))
 
 
 def test_every_row_has_a_line_with_its_source(tmp_path, monkeypatch):
@@ -57,4 +80,40 @@ def test_every_row_has_a_line_with_its_source(tmp_path, monkeypatch):
 def test_a_missed_limit_is_marked(tmp_path, monkeypatch):
     lines = write_datasheet.table(signoff_folder(tmp_path, monkeypatch, value=-1000.0)).splitlines()[2:]
     gain = next(line for line in lines if line.startswith("| Open-loop DC gain"))
-    assert gain.endswith("| missed |")
+    assert gain.endswith("| missed at tt |")
+
+
+def test_swept_codes_are_conditions_and_a_missed_code_is_named(tmp_path, monkeypatch):
+    folder = signoff_folder(tmp_path, monkeypatch)
+    sweep_runs(folder, {"tt": {0: 46.4, 64: 44.0, 127: 40.2},
+                        "ss_cold": {0: 48.2, 64: 42.2, 127: 36.4},
+                        "ff_hot": {0: 39.5, 64: 45.9, 127: 44.7}})
+    cells = rejection_line(folder).split(" | ")
+    assert cells[2] == "36.4" and cells[3] == "40.2" and cells[4] == "40.2"
+    assert cells[6] == "ff_hot, ss_cold, tt, trim codes 0, 64 and 127"
+    assert cells[8] == "missed at ff_hot at trim code 0 and ss_cold at trim code 127 (stretch) |"
+
+
+def test_every_code_met_is_met(tmp_path, monkeypatch):
+    folder = signoff_folder(tmp_path, monkeypatch)
+    sweep_runs(folder, {"tt": {127: 40.2, 0: 46.4}, "ss_cold": {0: 40.4, 127: 43.4}})
+    line = rejection_line(folder)
+    assert line.endswith("| met (stretch) |")
+    assert "| ss_cold, tt, trim codes 0 and 127 |" in line
+
+
+def test_codes_missed_in_either_order_are_all_named(tmp_path, monkeypatch):
+    folder = signoff_folder(tmp_path, monkeypatch)
+    sweep_runs(folder, {"ss_cold": {127: 36.4, 91: 39.5, 0: 48.2, 64: 42.2}})
+    assert rejection_line(folder).endswith("| missed at ss_cold at trim codes 91 and 127 (stretch) |")
+
+
+def test_a_missing_or_garbled_sweep_log_fails(tmp_path, monkeypatch):
+    folder = signoff_folder(tmp_path, monkeypatch)
+    log = folder / "ninob" / "spec" / "amp_psrr" / "tt" / "run.log"
+    log.write_text("psrr_db = 44.0\npsrr_db_code64 44.0\n")
+    with pytest.raises(SystemExit, match="holds no figure"):
+        write_datasheet.table(folder)
+    log.unlink()
+    with pytest.raises(SystemExit, match="no run log of bench amp_psrr"):
+        write_datasheet.table(folder)

@@ -176,18 +176,20 @@ The bias places the NMOS diode in the middle of its eight degenerated copies bet
 
 ### Crossings and sweeps
 
-doc/crossings.md holds `make crossings JOBS=8` on commit d01448c, 209 signoff sim runs in 11 min of wall time on 8 cores, with the amplifier, switch network, latch and bias extracted (fingers merged) and the DAC from its schematic. Every row of the specification is met at the seven crossing corners (ss at 1.62 V and 125 °C, ff at 1.62 V and 125 °C, ff at 1.98 V and −40 °C, tt with high and with low passives, ss_cold with low passives and ff_hot with high passives) and, for amp_ac, amp_modes and cal_edge, at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high). The worst figures are 66.3 dB of gain, 48.4 mV of decision margin and 1.98 mS of gm2 (all at fs, 1.62 V, 125 °C with high passives), 63.5° of phase margin (fs, 1.98 V, 125 °C with low passives), 11.4 MHz of bandwidth (ss hot, code 0), 70.6 mV of headroom (ss_cold, code 0), 64.7° in the trim reference loop and a 0.405 mV step (ss_cold with low passives), 23.3 mV of trim range (ff_hot with high passives), a bias start of 4.37 µs from the 5 µs ramp and 0.99 µs from pbias at vdd and nbias at 0, a start already settled when a 1 ms ramp reaches 1.62 V, and a nominal calibration within −0.12 to +0.17 mV drawing up to 533 µA (ff at 1.62 V, 125 °C). The one miss is the project's row cal_edge_charge at three cold combinations (below, and in signoff/pending). The decision margin at the worst crossing fell from 55.0 mV (schematic switch network and latch, DAC unit I_ref / 64, on f0a7abf) to 48.4 mV, partly because 0.1 LSB is now a 7% smaller input.
+doc/crossings.md holds `make crossings JOBS=8` on commit ad31915, 230 signoff sim runs in 34 min 48 s of wall time on 8 cores, which include the controller's flow and, for the first minutes, four runs of another bench beside it, with the amplifier, switch network, latch and bias extracted (fingers merged) and the DAC from its schematic. Every row of the specification is met at the seven crossing corners (ss at 1.62 V and 125 °C, ff at 1.62 V and 125 °C, ff at 1.98 V and −40 °C, tt with high and with low passives, ss_cold with low passives and ff_hot with high passives) and, for amp_ac, amp_modes and cal_edge, at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high). The worst figures are 66.3 dB of gain, 48.4 mV of decision margin and 1.98 mS of gm2 (all at fs, 1.62 V, 125 °C with high passives), 63.5° of phase margin (fs, 1.98 V, 125 °C with low passives), 11.4 MHz of bandwidth (ss hot, code 0), 70.6 mV of headroom (ss_cold, code 0), 64.6° in the trim reference loop and a 0.405 mV step (ss_cold with low passives), 23.3 mV of trim range (ff_hot with high passives), a bias start of 4.36 µs from the 5 µs ramp and 1.01 µs from pbias at vdd and nbias at 0, a start already settled when a 1 ms ramp reaches 1.62 V, and a nominal calibration within −0.12 to +0.17 mV drawing up to 533 µA (ff at 1.62 V, 125 °C). The one miss is the project's row cal_edge_charge at three cold combinations (below, and in signoff/pending). The stretch row supply_rejection is not in make crossings. amp_psrr run by hand at the 40 combinations (signoff sim crossings/grid.toml on ad31915) misses 40 dB at code 0 at 11 of them, all with high passives at 125 °C or 1.98 V, down to 39.08 dB at ff, 1.98 V, 125 °C, where ideal current sources in place of the DAC give 39.50 dB, so the miss is the amplifier's own (doc/design_notes.md and signoff/pending). The decision margin at the worst crossing fell from 55.0 mV (schematic switch network and latch, DAC unit I_ref / 64, on f0a7abf) to 48.4 mV, partly because 0.1 LSB is now a 7% smaller input.
 
 doc/sweeps.md holds `make sweeps JOBS=4` on commit f0a7abf, before the switch network, latch and bias were drawn and before the DAC's unit became I_ref / 68; it was not run again. It took 150 min of wall time on 4 cores, with `make crossings JOBS=4` (60 min) beside it for its first hour. Every row was met over 30 mismatch samples. The largest trim step was 0.475 mV at ss_cold and 0.443 mV at ff_hot, with at least 22.1 mV of trim range either way. With the DAC's centre unit the offset after trim lay within −0.242 to +0.188 mV over the 90 calibrations at tt, ss_cold and ff_hot, about half of the worst before it (−0.459 mV, all below zero, make sweeps on 038cfaf); its spread at each corner, 0.36 to 0.40 mV, is still one trim step, as the search's resolution sets it. Every calibration is done within 20.2 µs.
 
 ### Pending
 
-signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met in CI and at the crossings. The list holds the project's row cal_edge_charge at the three cold combinations of the extremes where the edge's share of the decision is over its bar. The high-po resistor width of r_b and r_d, which is to move to one of the kit's fixed widths when the DAC is drawn, is no row of the specification and stands open in doc/design_review.rst (finding 41). The three small blocks' entries went when their layouts and configurations came, and the fault entry hold_dummy_phase went when the drawn switch network made the decision margin catch it.
+signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met in CI. The list holds the project's row cal_edge_charge at the three cold combinations of the extremes where the edge's share of the decision is over its bar, the stretch row supply_rejection at the 11 combinations where the amplifier's own rejection at code 0 is below 40 dB, and the time of CI, 41 s over its aim in the last full run. The high-po resistor width of r_b and r_d, which is to move to one of the kit's fixed widths when the DAC is drawn, is no row of the specification and stands open in doc/design_review.rst (finding 41). The three small blocks' entries went when their layouts and configurations came, and the fault entry hold_dummy_phase went when the drawn switch network made the decision margin catch it.
 
 The list as it stands:
 
 ```
-crossings:cal_edge_charge   outside CI the cal edge's share of the decision exceeds the row's 10 mV at 3 of the 40 combinations of the extremes, all at -40 C with low passives and sf or ss devices: -36.2 mV at sf, 1.98 V, -20.6 mV at ss, 1.98 V and -17.1 mV at sf, 1.62 V (make crossings on d01448c, four blocks extracted); amp_modes leaves 68.1 to 84.6 mV of decision margin there, so the decision holds, but the budget that the row takes from the worst crossing, which is hot and slow, does not
+crossings:cal_edge_charge   outside CI the cal edge's share of the decision exceeds the row's 10 mV at 3 of the 40 combinations of the extremes, all at -40 C with low passives and sf or ss devices: -36.1 mV at sf, 1.98 V, -20.5 mV at ss, 1.98 V and -17.1 mV at sf, 1.62 V (make crossings on ad31915, four blocks extracted); amp_modes leaves 68.1 to 84.7 mV of decision margin there, so the decision holds, but the budget that the row takes from the worst crossing, which is hot and slow, does not
+ci:time   .ci/run on a clean clone of 998e65d took 30 min 41 s of wall time (11,281 s of user time) on 8 cores, 41 s over the 30 minute aim; the run on 281a228, with the same benches and figures, took 25 min 52 s. The whole circuit's rows keep all 8 cores busy (9,885 s of runs in 1,271 s), so reordering is spent and the re-calibration benches' core time (recal and recal_abort, 250 to 460 s a run under load) must come down
+crossings:supply_rejection   outside CI the stretch row supply_rejection misses 40 dB at code 0 at 11 of the 40 combinations of the extremes, all with high passives at 125 C or 1.98 V: 39.08 dB at ff, 1.98 V, 125 C, and 39.96 dB at best of the 11 (signoff sim crossings/grid.toml amp_psrr at each combination on ad31915, amplifier, switch network and bias extracted, DAC schematic); ideal current sources in place of the DAC give 39.50 dB at the worst, so the miss is the amplifier's own rejection with its loads unbalanced, not the DAC's
 ```
 
 ## Commands

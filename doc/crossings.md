@@ -4,7 +4,7 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 
 | Run | |
 |---|---|
-| Commit | 1b20bc1 |
+| Commit | ad31915 |
 | Command | `make crossings JOBS=8` |
 | Netlists | configured netlists; drawn blocks extracted (the Netlist column names those of each line) |
 | signoff sim runs | 230 |
@@ -66,27 +66,27 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 
 ## Misses and failures
 
-- cal_edge at ss_1v98_cold_rc_low temp=-40.0, row cal_edge_charge: -20.625 mV against at least -10, at most 10, missed.
-- cal_edge at sf_1v62_cold_rc_low temp=-40.0, row cal_edge_charge: -17.057 mV against at least -10, at most 10, missed.
-- cal_edge at sf_1v98_cold_rc_low temp=-40.0, row cal_edge_charge: -36.157 mV against at least -10, at most 10, missed.
+- cal_edge at ss_1v98_cold_rc_low temp=-40.0, row cal_edge_charge: -20.547 mV against at least -10, at most 10, missed.
+- cal_edge at sf_1v62_cold_rc_low temp=-40.0, row cal_edge_charge: -17.054 mV against at least -10, at most 10, missed.
+- cal_edge at sf_1v98_cold_rc_low temp=-40.0, row cal_edge_charge: -36.124 mV against at least -10, at most 10, missed.
 
 ## bias_start
 
 | Corner | Condition | bias_startup (us), at most 10 | bias_start_from_zero_current (us), at most 10 | Netlist |
 |---|---|---|---|---|
-| ss_hot | nominal | 4.1979 | 0.9979 | drawn blocks extracted |
-| ff_hot_low_supply | nominal | 4.0858 | 0.66581 | drawn blocks extracted |
-| ff_cold | nominal | 3.5686 | 0.65725 | drawn blocks extracted |
-| tt_rc_high | nominal | 3.6562 | 0.94359 | drawn blocks extracted |
-| tt_rc_low | nominal | 3.9968 | 0.7157 | drawn blocks extracted |
-| ss_cold_rc_low | nominal | 4.3678 | 0.80395 | drawn blocks extracted |
-| ff_hot_rc_high | nominal | 3.4977 | 0.9377 | drawn blocks extracted |
+| ss_hot | nominal | 4.1854 | 0.99239 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 4.0998 | 0.65979 | drawn blocks extracted |
+| ff_cold | nominal | 3.5566 | 0.65832 | drawn blocks extracted |
+| tt_rc_high | nominal | 3.6358 | 0.94747 | drawn blocks extracted |
+| tt_rc_low | nominal | 3.9861 | 0.71642 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 4.3643 | 0.81486 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | 3.4848 | 0.92483 | drawn blocks extracted |
 
 ## amp_ac
 
 | Corner | Condition | dc_gain (dB), at least 60 | phase_margin (deg), at least 55 | unity_gain_bandwidth (MHz), at least 10, stretch | second_stage_transconductance (mS), at least 1.6 | amplifier_headroom (mV), at least 50 | Netlist |
 |---|---|---|---|---|---|---|---|
-| tt | code=0 | 72.811 | 73.512 | 14.547 | 2.4714 | 118.75 | drawn blocks extracted |
+| tt | code=0 | 72.811 | 73.511 | 14.547 | 2.4714 | 118.75 | drawn blocks extracted |
 | tt | code=127 | 72.917 | 73.788 | 14.87 | 2.4837 | 119.24 | drawn blocks extracted |
 | ss_cold | code=0 | 72.005 | 83.935 | 12.551 | 2.5631 | 70.59 | drawn blocks extracted |
 | ss_cold | code=127 | 72.191 | 83.826 | 12.795 | 2.5801 | 70.867 | drawn blocks extracted |
@@ -142,7 +142,7 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 | sf_1v62_hot_rc_low | nominal | 72.24 | 67.806 | 17.503 | 2.576 | 134.7 | drawn blocks extracted |
 | sf_1v62_hot_rc_high | nominal | 71.461 | 79.127 | 11.617 | 2.1473 | 147.99 | drawn blocks extracted |
 | sf_1v98_cold_rc_low | nominal | 74.012 | 71.944 | 20.614 | 3.179 | 117.94 | drawn blocks extracted |
-| sf_1v98_cold_rc_high | nominal | 72.872 | 83.285 | 13.443 | 2.674 | 102.58 | drawn blocks extracted |
+| sf_1v98_cold_rc_high | nominal | 72.872 | 83.284 | 13.443 | 2.674 | 102.58 | drawn blocks extracted |
 | sf_1v98_hot_rc_low | nominal | 73.187 | 67.861 | 17.865 | 2.6466 | 200.93 | drawn blocks extracted |
 | sf_1v98_hot_rc_high | nominal | 72.202 | 79.222 | 11.932 | 2.2085 | 168.88 | drawn blocks extracted |
 | fs_1v62_cold_rc_low | nominal | 73.819 | 65.739 | 19.288 | 2.7471 | 105.35 | drawn blocks extracted |
@@ -158,131 +158,131 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 
 | Corner | Condition | calibration_decision (mV), at least 40 | Netlist |
 |---|---|---|---|
-| ss_hot | temp=-40 | 70.472 | drawn blocks extracted |
-| ss_hot | temp=125 | 57.941 | drawn blocks extracted |
-| ff_hot_low_supply | temp=-40 | 89.59 | drawn blocks extracted |
+| ss_hot | temp=-40 | 70.879 | drawn blocks extracted |
+| ss_hot | temp=125 | 57.987 | drawn blocks extracted |
+| ff_hot_low_supply | temp=-40 | 89.589 | drawn blocks extracted |
 | ff_hot_low_supply | temp=125 | 66.333 | drawn blocks extracted |
-| ff_cold | temp=-40 | 99.166 | drawn blocks extracted |
-| ff_cold | temp=125 | 74.558 | drawn blocks extracted |
-| tt_rc_high | temp=-40 | 76.048 | drawn blocks extracted |
+| ff_cold | temp=-40 | 99.168 | drawn blocks extracted |
+| ff_cold | temp=125 | 74.557 | drawn blocks extracted |
+| tt_rc_high | temp=-40 | 77.999 | drawn blocks extracted |
 | tt_rc_high | temp=125 | 60.776 | drawn blocks extracted |
-| tt_rc_low | temp=-40 | 97.469 | drawn blocks extracted |
+| tt_rc_low | temp=-40 | 96.567 | drawn blocks extracted |
 | tt_rc_low | temp=125 | 77.719 | drawn blocks extracted |
-| ss_cold_rc_low | temp=-40 | 91.668 | drawn blocks extracted |
-| ss_cold_rc_low | temp=125 | 73.538 | drawn blocks extracted |
+| ss_cold_rc_low | temp=-40 | 88.774 | drawn blocks extracted |
+| ss_cold_rc_low | temp=125 | 73.539 | drawn blocks extracted |
 | ff_hot_rc_high | temp=-40 | 77.949 | drawn blocks extracted |
 | ff_hot_rc_high | temp=125 | 59.369 | drawn blocks extracted |
-| ss_1v62_cold_rc_low | temp=-40 | 91.668 | drawn blocks extracted |
-| ss_1v62_cold_rc_high | temp=-40 | 70.472 | drawn blocks extracted |
-| ss_1v62_hot_rc_low | temp=125 | 73.538 | drawn blocks extracted |
-| ss_1v62_hot_rc_high | temp=125 | 57.941 | drawn blocks extracted |
-| ss_1v98_cold_rc_low | temp=-40 | 84.641 | drawn blocks extracted |
+| ss_1v62_cold_rc_low | temp=-40 | 88.774 | drawn blocks extracted |
+| ss_1v62_cold_rc_high | temp=-40 | 70.879 | drawn blocks extracted |
+| ss_1v62_hot_rc_low | temp=125 | 73.539 | drawn blocks extracted |
+| ss_1v62_hot_rc_high | temp=125 | 57.987 | drawn blocks extracted |
+| ss_1v98_cold_rc_low | temp=-40 | 84.666 | drawn blocks extracted |
 | ss_1v98_cold_rc_high | temp=-40 | 81.195 | drawn blocks extracted |
-| ss_1v98_hot_rc_low | temp=125 | 81.785 | drawn blocks extracted |
-| ss_1v98_hot_rc_high | temp=125 | 65.684 | drawn blocks extracted |
+| ss_1v98_hot_rc_low | temp=125 | 81.786 | drawn blocks extracted |
+| ss_1v98_hot_rc_high | temp=125 | 65.678 | drawn blocks extracted |
 | tt_1v62_cold_rc_low | temp=-40 | 90.52 | drawn blocks extracted |
 | tt_1v62_cold_rc_high | temp=-40 | 70.573 | drawn blocks extracted |
-| tt_1v62_hot_rc_low | temp=125 | 71.506 | drawn blocks extracted |
+| tt_1v62_hot_rc_low | temp=125 | 71.522 | drawn blocks extracted |
 | tt_1v62_hot_rc_high | temp=125 | 57.045 | drawn blocks extracted |
-| tt_1v98_cold_rc_low | temp=-40 | 98.379 | drawn blocks extracted |
-| tt_1v98_cold_rc_high | temp=-40 | 79.964 | drawn blocks extracted |
+| tt_1v98_cold_rc_low | temp=-40 | 99.545 | drawn blocks extracted |
+| tt_1v98_cold_rc_high | temp=-40 | 79.996 | drawn blocks extracted |
 | tt_1v98_hot_rc_low | temp=125 | 80.35 | drawn blocks extracted |
-| tt_1v98_hot_rc_high | temp=125 | 63.535 | drawn blocks extracted |
-| ff_1v62_cold_rc_low | temp=-40 | 89.59 | drawn blocks extracted |
-| ff_1v62_cold_rc_high | temp=-40 | 70.478 | drawn blocks extracted |
+| tt_1v98_hot_rc_high | temp=125 | 63.522 | drawn blocks extracted |
+| ff_1v62_cold_rc_low | temp=-40 | 89.589 | drawn blocks extracted |
+| ff_1v62_cold_rc_high | temp=-40 | 70.477 | drawn blocks extracted |
 | ff_1v62_hot_rc_low | temp=125 | 66.333 | drawn blocks extracted |
-| ff_1v62_hot_rc_high | temp=125 | 53.801 | drawn blocks extracted |
-| ff_1v98_cold_rc_low | temp=-40 | 99.166 | drawn blocks extracted |
+| ff_1v62_hot_rc_high | temp=125 | 53.799 | drawn blocks extracted |
+| ff_1v98_cold_rc_low | temp=-40 | 99.168 | drawn blocks extracted |
 | ff_1v98_cold_rc_high | temp=-40 | 77.949 | drawn blocks extracted |
-| ff_1v98_hot_rc_low | temp=125 | 74.558 | drawn blocks extracted |
+| ff_1v98_hot_rc_low | temp=125 | 74.557 | drawn blocks extracted |
 | ff_1v98_hot_rc_high | temp=125 | 59.369 | drawn blocks extracted |
-| sf_1v62_cold_rc_low | temp=-40 | 76.716 | drawn blocks extracted |
-| sf_1v62_cold_rc_high | temp=-40 | 74.724 | drawn blocks extracted |
+| sf_1v62_cold_rc_low | temp=-40 | 76.708 | drawn blocks extracted |
+| sf_1v62_cold_rc_high | temp=-40 | 74.731 | drawn blocks extracted |
 | sf_1v62_hot_rc_low | temp=125 | 74.314 | drawn blocks extracted |
 | sf_1v62_hot_rc_high | temp=125 | 60.087 | drawn blocks extracted |
-| sf_1v98_cold_rc_low | temp=-40 | 68.072 | drawn blocks extracted |
-| sf_1v98_cold_rc_high | temp=-40 | 75.046 | drawn blocks extracted |
-| sf_1v98_hot_rc_low | temp=125 | 78.258 | drawn blocks extracted |
+| sf_1v98_cold_rc_low | temp=-40 | 68.071 | drawn blocks extracted |
+| sf_1v98_cold_rc_high | temp=-40 | 75.466 | drawn blocks extracted |
+| sf_1v98_hot_rc_low | temp=125 | 78.257 | drawn blocks extracted |
 | sf_1v98_hot_rc_high | temp=125 | 67.819 | drawn blocks extracted |
-| fs_1v62_cold_rc_low | temp=-40 | 86.861 | drawn blocks extracted |
+| fs_1v62_cold_rc_low | temp=-40 | 86.93 | drawn blocks extracted |
 | fs_1v62_cold_rc_high | temp=-40 | 69.382 | drawn blocks extracted |
-| fs_1v62_hot_rc_low | temp=125 | 58.722 | drawn blocks extracted |
+| fs_1v62_hot_rc_low | temp=125 | 59.475 | drawn blocks extracted |
 | fs_1v62_hot_rc_high | temp=125 | 48.376 | drawn blocks extracted |
-| fs_1v98_cold_rc_low | temp=-40 | 98.438 | drawn blocks extracted |
-| fs_1v98_cold_rc_high | temp=-40 | 76.242 | drawn blocks extracted |
-| fs_1v98_hot_rc_low | temp=125 | 67.444 | drawn blocks extracted |
-| fs_1v98_hot_rc_high | temp=125 | 53.032 | drawn blocks extracted |
+| fs_1v98_cold_rc_low | temp=-40 | 98.427 | drawn blocks extracted |
+| fs_1v98_cold_rc_high | temp=-40 | 76.261 | drawn blocks extracted |
+| fs_1v98_hot_rc_low | temp=125 | 67.488 | drawn blocks extracted |
+| fs_1v98_hot_rc_high | temp=125 | 53.009 | drawn blocks extracted |
 
 ## cal_edge
 
 | Corner | Condition | cal_edge_charge (mV), at least -10, at most 10 | Netlist |
 |---|---|---|---|
 | ss_hot | temp=-40 | -4.6851 | drawn blocks extracted |
-| ss_hot | temp=125 | -5.3286 | drawn blocks extracted |
-| ff_hot_low_supply | temp=-40 | -3.9543 | drawn blocks extracted |
+| ss_hot | temp=125 | -5.3276 | drawn blocks extracted |
+| ff_hot_low_supply | temp=-40 | -3.9559 | drawn blocks extracted |
 | ff_hot_low_supply | temp=125 | -2.2865 | drawn blocks extracted |
-| ff_cold | temp=-40 | -2.5567 | drawn blocks extracted |
-| ff_cold | temp=125 | -1.3314 | drawn blocks extracted |
-| tt_rc_high | temp=-40 | -2.7101 | drawn blocks extracted |
-| tt_rc_high | temp=125 | -2.9877 | drawn blocks extracted |
-| tt_rc_low | temp=-40 | -3.6928 | drawn blocks extracted |
-| tt_rc_low | temp=125 | -2.5598 | drawn blocks extracted |
-| ss_cold_rc_low | temp=-40 | -5.811 | drawn blocks extracted |
-| ss_cold_rc_low | temp=125 | -5.0357 | drawn blocks extracted |
-| ff_hot_rc_high | temp=-40 | -1.9662 | drawn blocks extracted |
-| ff_hot_rc_high | temp=125 | -1.0317 | drawn blocks extracted |
-| ss_1v62_cold_rc_low | temp=-40 | -5.811 | drawn blocks extracted |
+| ff_cold | temp=-40 | -2.613 | drawn blocks extracted |
+| ff_cold | temp=125 | -1.3616 | drawn blocks extracted |
+| tt_rc_high | temp=-40 | -2.8092 | drawn blocks extracted |
+| tt_rc_high | temp=125 | -2.9875 | drawn blocks extracted |
+| tt_rc_low | temp=-40 | -3.6936 | drawn blocks extracted |
+| tt_rc_low | temp=125 | -2.6064 | drawn blocks extracted |
+| ss_cold_rc_low | temp=-40 | -5.2801 | drawn blocks extracted |
+| ss_cold_rc_low | temp=125 | -5.0371 | drawn blocks extracted |
+| ff_hot_rc_high | temp=-40 | -1.971 | drawn blocks extracted |
+| ff_hot_rc_high | temp=125 | -1.0195 | drawn blocks extracted |
+| ss_1v62_cold_rc_low | temp=-40 | -5.2801 | drawn blocks extracted |
 | ss_1v62_cold_rc_high | temp=-40 | -4.6851 | drawn blocks extracted |
-| ss_1v62_hot_rc_low | temp=125 | -5.0357 | drawn blocks extracted |
-| ss_1v62_hot_rc_high | temp=125 | -5.3286 | drawn blocks extracted |
-| ss_1v98_cold_rc_low | temp=-40 | **-20.625, missed** | drawn blocks extracted |
-| ss_1v98_cold_rc_high | temp=-40 | 1.8867 | drawn blocks extracted |
-| ss_1v98_hot_rc_low | temp=125 | -5.2497 | drawn blocks extracted |
-| ss_1v98_hot_rc_high | temp=125 | -3.1536 | drawn blocks extracted |
-| tt_1v62_cold_rc_low | temp=-40 | -4.444 | drawn blocks extracted |
-| tt_1v62_cold_rc_high | temp=-40 | -4.3955 | drawn blocks extracted |
-| tt_1v62_hot_rc_low | temp=125 | -3.6614 | drawn blocks extracted |
+| ss_1v62_hot_rc_low | temp=125 | -5.0371 | drawn blocks extracted |
+| ss_1v62_hot_rc_high | temp=125 | -5.3276 | drawn blocks extracted |
+| ss_1v98_cold_rc_low | temp=-40 | **-20.547, missed** | drawn blocks extracted |
+| ss_1v98_cold_rc_high | temp=-40 | 1.8727 | drawn blocks extracted |
+| ss_1v98_hot_rc_low | temp=125 | -5.2565 | drawn blocks extracted |
+| ss_1v98_hot_rc_high | temp=125 | -3.1556 | drawn blocks extracted |
+| tt_1v62_cold_rc_low | temp=-40 | -4.4775 | drawn blocks extracted |
+| tt_1v62_cold_rc_high | temp=-40 | -4.3956 | drawn blocks extracted |
+| tt_1v62_hot_rc_low | temp=125 | -3.6617 | drawn blocks extracted |
 | tt_1v62_hot_rc_high | temp=125 | -3.5374 | drawn blocks extracted |
-| tt_1v98_cold_rc_low | temp=-40 | -5.5368 | drawn blocks extracted |
-| tt_1v98_cold_rc_high | temp=-40 | -1.7556 | drawn blocks extracted |
-| tt_1v98_hot_rc_low | temp=125 | -2.7833 | drawn blocks extracted |
-| tt_1v98_hot_rc_high | temp=125 | -2.364 | drawn blocks extracted |
-| ff_1v62_cold_rc_low | temp=-40 | -3.9543 | drawn blocks extracted |
-| ff_1v62_cold_rc_high | temp=-40 | -3.2043 | drawn blocks extracted |
+| tt_1v98_cold_rc_low | temp=-40 | -2.1528 | drawn blocks extracted |
+| tt_1v98_cold_rc_high | temp=-40 | -1.7695 | drawn blocks extracted |
+| tt_1v98_hot_rc_low | temp=125 | -2.7834 | drawn blocks extracted |
+| tt_1v98_hot_rc_high | temp=125 | -2.3641 | drawn blocks extracted |
+| ff_1v62_cold_rc_low | temp=-40 | -3.9559 | drawn blocks extracted |
+| ff_1v62_cold_rc_high | temp=-40 | -3.2055 | drawn blocks extracted |
 | ff_1v62_hot_rc_low | temp=125 | -2.2865 | drawn blocks extracted |
-| ff_1v62_hot_rc_high | temp=125 | -1.683 | drawn blocks extracted |
-| ff_1v98_cold_rc_low | temp=-40 | -2.5567 | drawn blocks extracted |
-| ff_1v98_cold_rc_high | temp=-40 | -1.9662 | drawn blocks extracted |
-| ff_1v98_hot_rc_low | temp=125 | -1.3314 | drawn blocks extracted |
-| ff_1v98_hot_rc_high | temp=125 | -1.0317 | drawn blocks extracted |
-| sf_1v62_cold_rc_low | temp=-40 | **-17.057, missed** | drawn blocks extracted |
-| sf_1v62_cold_rc_high | temp=-40 | -1.1639 | drawn blocks extracted |
-| sf_1v62_hot_rc_low | temp=125 | -4.8181 | drawn blocks extracted |
-| sf_1v62_hot_rc_high | temp=125 | -3.8836 | drawn blocks extracted |
-| sf_1v98_cold_rc_low | temp=-40 | **-36.157, missed** | drawn blocks extracted |
-| sf_1v98_cold_rc_high | temp=-40 | -9.3096 | drawn blocks extracted |
-| sf_1v98_hot_rc_low | temp=125 | -9.5074 | drawn blocks extracted |
-| sf_1v98_hot_rc_high | temp=125 | -1.8269 | drawn blocks extracted |
-| fs_1v62_cold_rc_low | temp=-40 | -5.5472 | drawn blocks extracted |
-| fs_1v62_cold_rc_high | temp=-40 | -3.1946 | drawn blocks extracted |
-| fs_1v62_hot_rc_low | temp=125 | -1.0612 | drawn blocks extracted |
-| fs_1v62_hot_rc_high | temp=125 | -1.5195 | drawn blocks extracted |
-| fs_1v98_cold_rc_low | temp=-40 | -2.2112 | drawn blocks extracted |
-| fs_1v98_cold_rc_high | temp=-40 | -2.4165 | drawn blocks extracted |
-| fs_1v98_hot_rc_low | temp=125 | -1.1668 | drawn blocks extracted |
-| fs_1v98_hot_rc_high | temp=125 | -1.1734 | drawn blocks extracted |
+| ff_1v62_hot_rc_high | temp=125 | -1.6844 | drawn blocks extracted |
+| ff_1v98_cold_rc_low | temp=-40 | -2.613 | drawn blocks extracted |
+| ff_1v98_cold_rc_high | temp=-40 | -1.971 | drawn blocks extracted |
+| ff_1v98_hot_rc_low | temp=125 | -1.3616 | drawn blocks extracted |
+| ff_1v98_hot_rc_high | temp=125 | -1.0195 | drawn blocks extracted |
+| sf_1v62_cold_rc_low | temp=-40 | **-17.054, missed** | drawn blocks extracted |
+| sf_1v62_cold_rc_high | temp=-40 | -1.2632 | drawn blocks extracted |
+| sf_1v62_hot_rc_low | temp=125 | -4.818 | drawn blocks extracted |
+| sf_1v62_hot_rc_high | temp=125 | -3.8837 | drawn blocks extracted |
+| sf_1v98_cold_rc_low | temp=-40 | **-36.124, missed** | drawn blocks extracted |
+| sf_1v98_cold_rc_high | temp=-40 | -6.4641 | drawn blocks extracted |
+| sf_1v98_hot_rc_low | temp=125 | -9.5093 | drawn blocks extracted |
+| sf_1v98_hot_rc_high | temp=125 | -1.8268 | drawn blocks extracted |
+| fs_1v62_cold_rc_low | temp=-40 | -5.5475 | drawn blocks extracted |
+| fs_1v62_cold_rc_high | temp=-40 | -3.1736 | drawn blocks extracted |
+| fs_1v62_hot_rc_low | temp=125 | -3.0557 | drawn blocks extracted |
+| fs_1v62_hot_rc_high | temp=125 | -1.5194 | drawn blocks extracted |
+| fs_1v98_cold_rc_low | temp=-40 | -2.2241 | drawn blocks extracted |
+| fs_1v98_cold_rc_high | temp=-40 | -2.4416 | drawn blocks extracted |
+| fs_1v98_hot_rc_low | temp=125 | -1.1289 | drawn blocks extracted |
+| fs_1v98_hot_rc_high | temp=125 | -1.1884 | drawn blocks extracted |
 
 ## trim_ref
 
 | Corner | Condition | trim_reference_stability (deg), at least 55 | Netlist |
 |---|---|---|---|
-| ss_hot | nominal | 73.916 | configured netlists |
-| ff_hot_low_supply | nominal | 71.158 | configured netlists |
-| ff_cold | nominal | 69.201 | configured netlists |
-| tt_rc_high | nominal | 72.702 | configured netlists |
-| tt_rc_low | nominal | 70.724 | configured netlists |
+| ss_hot | nominal | 73.38 | configured netlists |
+| ff_hot_low_supply | nominal | 70.567 | configured netlists |
+| ff_cold | nominal | 68.475 | configured netlists |
+| tt_rc_high | nominal | 72.098 | configured netlists |
+| tt_rc_low | nominal | 70.076 | configured netlists |
 | ss_cold_rc_low | nominal | 64.646 | configured netlists |
-| ff_hot_rc_high | nominal | 72.192 | configured netlists |
+| ff_hot_rc_high | nominal | 71.594 | configured netlists |
 
 ## trim_dac
 
@@ -300,79 +300,79 @@ The locked corners (tt, ss_cold and ff_hot) pair slow transistors with the low s
 
 | Corner | Condition | function_typical (mV), at least -1.5, at most 1.5 | supply_current (uA), at most 600 | Netlist |
 |---|---|---|---|---|
-| ss_hot | nominal | -0.0572 | 393.21 | drawn blocks extracted |
-| ff_hot_low_supply | nominal | -0.0163 | 533.13 | drawn blocks extracted |
-| ff_cold | nominal | -0.0854 | 422.31 | drawn blocks extracted |
-| tt_rc_high | nominal | 0.1592 | 348.92 | drawn blocks extracted |
-| tt_rc_low | nominal | 0.1703 | 469.79 | drawn blocks extracted |
-| ss_cold_rc_low | nominal | -0.1173 | 404.77 | drawn blocks extracted |
-| ff_hot_rc_high | nominal | -0.0037 | 416.09 | drawn blocks extracted |
+| ss_hot | nominal | -0.0572 | 393.38 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | -0.0163 | 533.38 | drawn blocks extracted |
+| ff_cold | nominal | -0.0854 | 422.51 | drawn blocks extracted |
+| tt_rc_high | nominal | 0.1592 | 349.08 | drawn blocks extracted |
+| tt_rc_low | nominal | 0.1703 | 470 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | -0.1173 | 404.94 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | -0.0037 | 416.27 | drawn blocks extracted |
 
 ## recal
 
 | Corner | Condition | recal_offset (mV), at least -1.5, at most 1.5 | recal_settling (us), at most 1 | Netlist |
 |---|---|---|---|---|
-| ss_hot | nominal | -0.0572 | 0.075218 | drawn blocks extracted |
-| ff_hot_low_supply | nominal | -0.0163 | 0.054811 | drawn blocks extracted |
-| ff_cold | nominal | -0.0854 | 0.046423 | drawn blocks extracted |
-| tt_rc_high | nominal | 0.1592 | 0.084854 | drawn blocks extracted |
-| tt_rc_low | nominal | 0.1702 | 0.058958 | drawn blocks extracted |
-| ss_cold_rc_low | nominal | -0.1173 | 0.039373 | drawn blocks extracted |
-| ff_hot_rc_high | nominal | -0.0037 | 0.07602 | drawn blocks extracted |
+| ss_hot | nominal | -0.0572 | 0.075219 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | -0.0163 | 0.054812 | drawn blocks extracted |
+| ff_cold | nominal | -0.0854 | 0.046409 | drawn blocks extracted |
+| tt_rc_high | nominal | 0.1592 | 0.084855 | drawn blocks extracted |
+| tt_rc_low | nominal | 0.1702 | 0.058959 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | -0.1173 | 0.03938 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | -0.0037 | 0.076018 | drawn blocks extracted |
 
 ## recal_abort
 
 | Corner | Condition | abort_recovery (us), at most 1 | Netlist |
 |---|---|---|---|
-| ss_hot | nominal | 0.14088 | drawn blocks extracted |
-| ff_hot_low_supply | nominal | 0.148 | drawn blocks extracted |
-| ff_cold | nominal | 0.04147 | drawn blocks extracted |
-| tt_rc_high | nominal | 0.080327 | drawn blocks extracted |
-| tt_rc_low | nominal | 0.056099 | drawn blocks extracted |
-| ss_cold_rc_low | nominal | 0.047577 | drawn blocks extracted |
-| ff_hot_rc_high | nominal | 0.19055 | drawn blocks extracted |
+| ss_hot | nominal | 0.13947 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 0.14658 | drawn blocks extracted |
+| ff_cold | nominal | 0.041631 | drawn blocks extracted |
+| tt_rc_high | nominal | 0.08038 | drawn blocks extracted |
+| tt_rc_low | nominal | 0.056853 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 0.047716 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | 0.1892 | drawn blocks extracted |
 
 ## recal_drift
 
 | Corner | Condition | offset_drift (mV/C), no limit, stretch | Netlist |
 |---|---|---|---|
-| ss_hot | nominal | 0.0020745 | drawn blocks extracted |
-| ff_hot_low_supply | nominal | 0.0056276 | drawn blocks extracted |
-| ff_cold | nominal | 0.0055112 | drawn blocks extracted |
-| tt_rc_high | nominal | 0.0029684 | drawn blocks extracted |
-| tt_rc_low | nominal | 0.0032296 | drawn blocks extracted |
-| ss_cold_rc_low | nominal | 0.0023316 | drawn blocks extracted |
-| ff_hot_rc_high | nominal | 0.0053143 | drawn blocks extracted |
+| ss_hot | nominal | 0.0020275 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 0.0056163 | drawn blocks extracted |
+| ff_cold | nominal | 0.005501 | drawn blocks extracted |
+| tt_rc_high | nominal | 0.0028867 | drawn blocks extracted |
+| tt_rc_low | nominal | 0.0032235 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 0.0023296 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | 0.0052112 | drawn blocks extracted |
 
 ## bias_start_slow
 
 | Corner | Condition | bias_startup_slow_ramp (us), at most 10 | bias_startup_slow_ramp_from_start (us), no limit, stretch | Netlist |
 |---|---|---|---|---|
-| tt | nominal | 0 | 621.11 | drawn blocks extracted |
-| ss_cold | nominal | 0 | 694.73 | drawn blocks extracted |
-| ff_hot | nominal | 0 | 562.28 | drawn blocks extracted |
-| ss_hot | nominal | 0 | 565.15 | drawn blocks extracted |
-| ff_hot_low_supply | nominal | 0 | 558.28 | drawn blocks extracted |
-| ff_cold | nominal | 0 | 681.26 | drawn blocks extracted |
-| tt_rc_high | nominal | 0 | 626.37 | drawn blocks extracted |
-| tt_rc_low | nominal | 0 | 616.05 | drawn blocks extracted |
-| ss_cold_rc_low | nominal | 0 | 687.28 | drawn blocks extracted |
+| tt | nominal | 0 | 620.73 | drawn blocks extracted |
+| ss_cold | nominal | 0 | 695.21 | drawn blocks extracted |
+| ff_hot | nominal | 0 | 562.32 | drawn blocks extracted |
+| ss_hot | nominal | 0 | 565.28 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 0 | 558.32 | drawn blocks extracted |
+| ff_cold | nominal | 0 | 681.48 | drawn blocks extracted |
+| tt_rc_high | nominal | 0 | 626.08 | drawn blocks extracted |
+| tt_rc_low | nominal | 0 | 616.18 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 0 | 687.55 | drawn blocks extracted |
 | ff_hot_rc_high | nominal | 0 | 598.28 | drawn blocks extracted |
 
 ## bias_start_zero
 
 | Corner | Condition | bias_startup_from_zero (us), at most 10 | Netlist |
 |---|---|---|---|
-| tt | nominal | 0.81606 | drawn blocks extracted |
-| ss_cold | nominal | 0.99211 | drawn blocks extracted |
-| ff_hot | nominal | 0.67152 | drawn blocks extracted |
-| ss_hot | nominal | 0.96912 | drawn blocks extracted |
-| ff_hot_low_supply | nominal | 0.63498 | drawn blocks extracted |
-| ff_cold | nominal | 0.65843 | drawn blocks extracted |
-| tt_rc_high | nominal | 0.92055 | drawn blocks extracted |
-| tt_rc_low | nominal | 0.68494 | drawn blocks extracted |
-| ss_cold_rc_low | nominal | 0.7931 | drawn blocks extracted |
-| ff_hot_rc_high | nominal | 0.91092 | drawn blocks extracted |
+| tt | nominal | 0.81714 | drawn blocks extracted |
+| ss_cold | nominal | 1.0133 | drawn blocks extracted |
+| ff_hot | nominal | 0.66757 | drawn blocks extracted |
+| ss_hot | nominal | 0.96829 | drawn blocks extracted |
+| ff_hot_low_supply | nominal | 0.6558 | drawn blocks extracted |
+| ff_cold | nominal | 0.65623 | drawn blocks extracted |
+| tt_rc_high | nominal | 0.91787 | drawn blocks extracted |
+| tt_rc_low | nominal | 0.68751 | drawn blocks extracted |
+| ss_cold_rc_low | nominal | 0.79343 | drawn blocks extracted |
+| ff_hot_rc_high | nominal | 0.92038 | drawn blocks extracted |
 
 ## Rows
 

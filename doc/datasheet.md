@@ -208,11 +208,11 @@ When cal rises the switch gates leave charge on inm and on the Miller capacitor'
 | ss_cold | −4.69 | −5.33 | +0.051 / −0.245 | 25.4 / 28.1 |
 | ff_hot | −2.56 | −1.33 | +0.186 / −0.122 | 13.5 / 14.6 |
 
-Values from CI on commit 15b3bb0, with the amplifier, switch network, latch and bias extracted. On the schematic switch network (CI on 9e05d91) the error was +0.18 to +3.07 mV at the same points, so the drawn network's wiring moves it by about −2 to −5 mV. With the hold gate's dummy driven from the wrong phase (the planted fault) the error is −18.4 to −40.0 mV at the same six points. Over the 40 combinations of the extremes, each at its own temperature, the error lies within −9.5 to +1.9 mV at 37 of them and reaches −17.1 to −36.2 mV at three cold ones with low passives and sf or ss devices, where the amplifier's gain is high and amp_modes still leaves 68.1 to 84.6 mV of decision margin (make crossings on d01448c).
+Values from CI on commit 15b3bb0, with the amplifier, switch network, latch and bias extracted. On the schematic switch network (CI on 9e05d91) the error was +0.18 to +3.07 mV at the same points, so the drawn network's wiring moves it by about −2 to −5 mV. With the hold gate's dummy driven from the wrong phase (the planted fault) the error is −18.4 to −40.0 mV at the same six points. Over the 40 combinations of the extremes, each at its own temperature, the error lies within −9.5 to +1.9 mV at 37 of them and reaches −17.1 to −36.1 mV at three cold ones with low passives and sf or ss devices, where the amplifier's gain is high and amp_modes still leaves 68.1 to 84.7 mV of decision margin (make crossings on ad31915).
 
 ## Crossings
 
-Outside CI each block's shortest bench, one nominal calibration, one re-calibration, one abort and the drift bench run at the seven crossings of the specification's ranges that the sign-off corners leave out, and amp_ac, amp_modes and cal_edge at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high) (doc/crossings.md, `make crossings JOBS=8` on commit 1b20bc1, 230 runs in 20 min 49 s of wall time, with the amplifier, switch network, latch and bias extracted). Every row of the specification holds there. The worst cases are 66.3 dB of gain and 48.4 mV of decision margin (fs, 1.62 V, 125 °C with high passives), 63.5° of phase margin, 11.4 MHz of bandwidth, 70.6 mV of headroom, 23.3 mV of trim range, a 0.405 mV trim step, a bias start of 4.37 µs from the 5 µs ramp, and a nominal calibration within −0.12 to +0.17 mV drawing up to 533 µA. At the seven crossings a re-calibration from the found code + 2 leaves −0.117 to +0.170 mV and settles in 0.039 to 0.085 µs after its last decision, an abort in the fall-back recovers in 0.041 to 0.191 µs (the slowest at ff_hot with high passives), and the drift with the code held is 0.0021 to 0.0056 mV/°C.
+Outside CI each block's shortest bench, one nominal calibration, one re-calibration, one abort and the drift bench run at the seven crossings of the specification's ranges that the sign-off corners leave out, and amp_ac, amp_modes and cal_edge at all 40 combinations of process (ss, tt, ff, sf, fs), supply (1.62 and 1.98 V), temperature (−40 and 125 °C) and passives (low and high) (doc/crossings.md, `make crossings JOBS=8` on commit ad31915, 230 runs in 34 min 48 s of wall time with the controller's flow, with the amplifier, switch network, latch and bias extracted). Every row of the specification holds there. The worst cases are 66.3 dB of gain and 48.4 mV of decision margin (fs, 1.62 V, 125 °C with high passives), 63.5° of phase margin, 11.4 MHz of bandwidth, 70.6 mV of headroom, 23.3 mV of trim range, a 0.405 mV trim step, a bias start of 4.36 µs from the 5 µs ramp, and a nominal calibration within −0.12 to +0.17 mV drawing up to 533 µA. At the seven crossings a re-calibration from the found code + 2 leaves −0.117 to +0.170 mV and settles in 0.039 to 0.085 µs after its last decision, an abort in the fall-back recovers in 0.042 to 0.189 µs (the slowest at ff_hot with high passives), and the drift with the code held is 0.0020 to 0.0056 mV/°C. amp_psrr, which make crossings does not run, gives 39.08 to 44.88 dB at 100 kHz over the 40 combinations, the worst of trim codes 0, 64, 91, 117 and 127, and is below 40 dB at code 0 at the 11 combinations with high passives at 125 °C or 1.98 V (signoff sim crossings/grid.toml on ad31915).
 
 ## Noise
 

@@ -34,7 +34,9 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 **Unit-current error from the driver's offset.** The diode-driver OTA's offset across the 70 kΩ pfet gave a unit-current error of about 1.2% (1σ). Larger OTA devices halved it.
 
-**Pass gate slewing from vdd at power-up.** With its compensation capacitor only to vdd, the pass gate started at vdd and delayed the reference by about 5 µs. The capacitor is split between the rails, so the gate starts near its working point.
+**Pass gate slewing from vdd at power-up.** With its compensation capacitor only to vdd, the pass gate started at vdd and delayed the reference by about 5 µs. The capacitor was first split between the rails, which let the supply ripple into the unit current (next entry). It is now wholly to vdd again, and a start-up pull-down (xm15) holds the pass gate down from the moment the bias is up until fb passes the threshold of xm17, below vref.
+
+**Supply rejection of 36.4 dB at code 127 (ss_cold).** With the capacitor split between vdd (625 µm²) and vss (2,025 µm²), the pass gate followed only a quarter of the supply above the reference loop's bandwidth (1 MHz), so the pass device and its copy xm7 took the rest as source-gate ripple and every unit current carried it. The ripple cancels as common mode at code 64, where amp_psrr held the DAC, and reads as an input offset towards either end. With the code swept, amp_psrr gave 48.15, 42.23, 39.46, 37.23 and 36.43 dB at codes 0, 64, 91, 117 and 127 at ss_cold (signoff sim on 571a3db, amplifier, switch network and bias extracted, DAC schematic). With both capacitors to vdd and the pull-down, the worst is 42.11, 40.37 and 42.76 dB at tt, ss_cold and ff_hot, all at code 0 (signoff sim on ad31915). Supplies split off from the DAC in a raw copy of the ss_cold deck put the DAC's own share at −83 dB through the pass gate and −59 dB through the unit-gate driver's loads, and ideal current sources of the same DC values in place of the DAC give 40.33 dB at code 0. What is left is the amplifier's own rejection with its first-stage loads unbalanced by the whole DAC current on one side. Over the 40 combinations of process, supply, temperature and passives (signoff sim crossings/grid.toml amp_psrr at each), 11 combinations with high passives at 125 °C or 1.98 V stay below 40 dB at code 0, at 39.08 to 39.96 dB, against 13 combinations down to 36.25 dB at sf, 1.62 V, −40 °C with the split capacitor. At ff, 1.98 V, 125 °C with high passives, ideal current sources give 39.50 dB, so that miss too is the amplifier's own (signoff/pending, crossings:supply_rejection). Without the split the reference no longer overshoots to about twice its current during the supply ramp, which had charged the unit gates early, so they now settle within 2 mV at 10.5, 9.8 and 10.8 µs of a 5 µs ramp at tt, ss_cold and ff_hot (9.9, 9.4 and 10.2 µs before), and at 13.7 µs (9.5 µs before) at ff_hot with high passives, where reset can be released from 4.1 µs and the 100-cycle wait ends at 14.3 µs. A boost device four times wider (xm13) gained only 0.3 µs there and was not kept.
 
 **Cold start time of 9.1 µs (ss_cold).** The supply ramp coupled the start-up sense node up, and the weak stack could not hold it low. A 0.2 pF capacitor on the sense node brought bias_start to 4.8 µs. The start from the zero-current state with the supply up is a DC path and needs no capacitor.
 
