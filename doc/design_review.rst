@@ -328,7 +328,7 @@ The fifth review came with drawing the switch network, the latch and the bias, a
 Findings of the re-calibration review
 -------------------------------------
 
-The sixth review came with the re-calibration mode, before it was built. Its plan (doc/recalibration.md, then without the fixes below) was read with the specification alone, and each case was worked through it clock edge by clock edge: idle falling in each phase of a decision, reset during a re-calibration, codes at and near 0 and 127, load in every state, the timer, and the drift between two re-calibrations at the slowest period. Results are from CI on 998e65d, the same as on 281a228, unless the entry names another run.
+The sixth review came with the re-calibration mode, before it was built. Its plan (doc/recalibration.md, then without the fixes below) was read with the specification alone, and each case was worked through it clock edge by clock edge: idle falling in each phase of a decision, reset during a re-calibration, codes at and near 0 and 127, load in every state, the timer, and the drift between two re-calibrations at the slowest period. Results are from CI on 3a4ed2c unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +345,7 @@ The sixth review came with the re-calibration mode, before it was built. Its pla
      - serious
      - An abort lowers cal and restores the code at that edge, and done rises only after the 10 cycles of the settling count. idle must fall 1.1 µs before the link needs the rail. The abort row holds vout within 0.5 mV of its settled value within those 10 cycles.
      - Logic bench, aborts at seven edges (done exactly 10 cycles after the abort edge, trim unchanged); abort_recovery on transistors at every corner; model_abort_recovery_us.
-     - Met: in the logic bench (failures 0) done rises exactly 10 cycles after each of the seven abort edges, with trim unchanged. abort_recovery is 0.067 to 0.145 µs at the three corners and 0.041 to 0.191 µs at the seven crossings (`make crossings` on 1b20bc1), inside the 1.0 µs before done rises. The model gives 0.228 to 0.265 µs.
+     - Met: in the logic bench (failures 0) done rises exactly 10 cycles after each of the seven abort edges, with trim unchanged. abort_recovery is 0.067 to 0.144 µs at the three corners and 0.042 to 0.189 µs at the seven crossings (`make crossings` on ad31915), inside the 1.0 µs before done rises. The model gives 0.227 to 0.265 µs.
    * - 43
      - Interval 12, idle windows of 100 cycles and a drift of 3 codes: the window ends at its edge, the fall-back is aborted in its fifth decision, the window's result is thrown away and every later attempt ends the same way.
      - serious
@@ -363,7 +363,7 @@ The sixth review came with the re-calibration mode, before it was built. Its pla
      - serious
      - Both rows are measured from the edge where the loop closes until vout stays within 0.5 mV of its settled value, with the 1.0 µs of the settling count as their limit, so done rises on a settled rail. The block runs give 0.41 to 0.44 µs from the low rail to within 0.2 mV at the three corners (model_sweep in CI on 8423a00), so the settling count stays 10 cycles and the power-up sequence keeps its 203 cycles.
      - recal_settling and abort_recovery at every corner; model_recal_settling_us.
-     - Met: recal_settling is 0.057 to 0.064 µs and abort_recovery 0.067 to 0.145 µs at the three corners, because the Miller capacitor's held charge brings vout back within about 30 ns of the loop closing (doc/curves/recalibration.png). The model, whose rail tail comes from settle.sp, gives 0.259 to 0.273 µs and 0.228 to 0.265 µs.
+     - Met: recal_settling is 0.057 to 0.064 µs and abort_recovery 0.067 to 0.144 µs at the three corners, because the Miller capacitor's held charge brings vout back within about 30 ns of the loop closing (doc/curves/recalibration.png). The model, whose rail tail comes from settle.sp, gives 0.259 to 0.272 µs and 0.227 to 0.265 µs.
    * - 46
      - A start 5 codes off the best always ends at a window edge, so the planned benches tested only the fall-back, and the abort early in the second decision was not the worst case.
      - minor
@@ -393,7 +393,7 @@ The sixth review came with the re-calibration mode, before it was built. Its pla
      - minor
      - The reach is stated at 0.5 mV a step, and recal_drift measures the drift with the typical code held, from which the datasheet gives the temperature slew that the slowest period follows.
      - recal_drift at every corner.
-     - Measured with nominal devices: 0.0021 to 0.0055 mV/°C at the three corners and 0.0021 to 0.0056 mV/°C at the seven crossings, so the window's reach of 2 codes upwards and 3 downwards (at least 0.78 mV at the smallest step of 0.389 mV) covers more than 140 °C between two re-calibrations. The drift over mismatch samples was not run.
+     - Measured with nominal devices: 0.0020 to 0.0055 mV/°C at the three corners and 0.0020 to 0.0056 mV/°C at the seven crossings, so the window's reach of 2 codes upwards and 3 downwards (at least 0.78 mV at the smallest step of 0.389 mV) covers more than 140 °C between two re-calibrations. The drift over mismatch samples was not run.
 
 Findings after the reviews
 --------------------------
@@ -413,7 +413,7 @@ Findings after the reviews
      - minor
      - Pass-gate capacitor wholly to vdd, with a start-up pull-down.
      - supply_rejection over five codes.
-     - Met: 40.37 dB at worst (signoff sim on ad31915).
+     - Met: 40.37 dB at worst (CI on 3a4ed2c).
 
 Architecture changes
 --------------------

@@ -46,28 +46,28 @@ The buffer is verified in three views. The transistors run in ngspice with the c
 The table holds every row of the five configurations as `signoff run` gave it in `.ci/run` on a clean clone: signoff/ninob.toml, then the four drawn blocks' own configurations. Source says what each figure was simulated on. The amplifier, the switch network, the latch and the bias are drawn, and every bench of signoff/ninob.toml simulates their netlists extracted from the layouts (capacitance only, fingers merged), with the DAC and the top level from their schematics with estimated wire loads. The fault benches hold copies of the extracted amplifier with the shift on the named devices' fingers. The model rows run the real-number model at each corner with parameters from that corner's block simulations, and compare it with two transistor calibrations (the nominal circuit and a copy with 12 mV on one input device) and with amp_modes' excursion at the strobe. Offset after trim is the closed-loop output's error from the reference, and offset before trim is input-referred at the reset code. The rows after the specification's are the project's own review rows, and the last four are the drawn blocks' own configurations, each with its one block extracted and the other blocks from their schematics.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 998e65d (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
+Values from CI on commit 3a4ed2c (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Open-loop DC gain into 5 pF and 20 kohm, extracted | ≥ 60 | 70.27 | 73.09 | 73.09 | dB | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Phase margin as a unity-gain buffer into the load, extracted | ≥ 55 | 64.74 | 73.32 | 83.54 | deg | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Unity-gain bandwidth into the load, extracted | ≥ 10 | 13.32 | 15.08 | 17.44 | MHz | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met (stretch) |
-| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 42.23 | 44.04 | 45.94 | dB | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met (stretch) |
-| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -3.155 |  | 2.385 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | amplifier, switch network and bias extracted, DAC schematic | met |
+| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 40.37 | 42.11 | 42.75 | dB | ff_hot, ss_cold, tt, trim codes 0, 64, 91, 117 and 127 | amplifier, switch network and bias extracted, DAC schematic | met (stretch) |
+| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -3.184 |  | 2.349 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | amplifier, switch network and bias extracted, DAC schematic | met |
 | Trim range below the reset code, input-referred | ≥ 20 | 24.33 | 24.36 | 24.77 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Trim range above the reset code, input-referred | ≥ 20 | 23.78 | 23.84 | 24.27 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Largest trim step of the 127, input-referred | ≤ 0.5 | 0.389 | 0.389 | 0.393 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Phase margin of the trim reference loop | ≥ 55 | 69.99 | 71.76 | 71.76 | deg | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, other blocks schematic | met |
-| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.629 | 3.876 | 4.519 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
+| Phase margin of the trim reference loop | ≥ 55 | 69.73 | 71.14 | 71.14 | deg | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, other blocks schematic | met |
+| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.618 | 3.85 | 4.542 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
 | Offset after trim, nominal typical run | ≥ -1.5, ≤ 1.5 | 0.1657 | 0.1657 | 0.1657 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.1551 |  | 0.1783 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.1517 |  | 0.1777 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Calibration done after reset release | ≤ 40 | 20.2 |  | 20.3 | us | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Supply current including the load current | ≤ 600 | 397.5 | 397.5 | 397.5 | uA | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Supply current including the load current | ≤ 600 | 397.7 | 397.7 | 397.7 | uA | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | 0.0235 | 0.0235 | 0.0235 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Offset before trim, 20 mV shift on one input device | none | -10.39 | -10.39 | -10.39 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Offset before trim, 20 mV shift on two devices of one branch | none | -20.5 | -20.5 | -20.5 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices of one branch | none | 0.1765 | 0.1765 | 0.1765 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices of one branch | none | 0.1766 | 0.1766 | 0.1766 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Offset before trim, 20 mV shift on two devices in opposite branches | none | -0.4064 | -0.4064 | -0.4064 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Offset after trim, 20 mV shift on two devices in opposite branches | none | 0.169 | 0.169 | 0.169 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Searched code against the best of all 128, on the model | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model | met |
@@ -78,37 +78,37 @@ Values from CI on commit 998e65d (`.ci/run` on a clean clone, `signoff run` of s
 | Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.1204 | 0.1204 | 0.1204 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Routing and DRC violations of the controller | ≤ 0 | 0 | 0 | 0 |  | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Offset after a re-calibration from the searched code + 2 | ≥ -1.5, ≤ 1.5 | -0.1259 | 0.1657 | 0.1657 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Settling into 0.5 mV after a re-calibration, from the cal fall of its last decision | ≤ 1 | 0.05697 | 0.05839 | 0.0638 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Settling into 0.5 mV after an abort, from the edge that ends the first fall-back decision at its strobe | ≤ 1 | 0.067 | 0.067 | 0.1449 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Settling into 0.5 mV after a re-calibration, from the cal fall of its last decision | ≤ 1 | 0.05697 | 0.05839 | 0.06379 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Settling into 0.5 mV after an abort, from the edge that ends the first fall-back decision at its strobe | ≤ 1 | 0.06711 | 0.06711 | 0.1437 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.47 | 2.478 | 2.572 | mS | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Smallest vds less vdsat of the amplifier's devices that are not diode-connected | ≥ 50 | 83.81 | 132.9 | 204.5 | mV | ff_hot, ss_cold, tt | schematic copy at the extracted amplifier's ports | met |
-| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6718 | 0.8259 | 1.017 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
-| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 57.94 |  | 99.17 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.354 |  | 0.432 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6785 | 0.8152 | 1.021 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
+| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 57.99 |  | 99.17 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.356 |  | 0.426 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Searched code on the model less on transistors, nominal and with 12 mV on one input device | ≤ 0 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model against two transistor calibrations (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
-| Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.982 | 0.982 | 1.009 |  | ff_hot, ss_cold, tt | model against amp_modes (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
+| Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.982 | 0.982 | 1.008 |  | ff_hot, ss_cold, tt | model against amp_modes (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
 | Searched code against the best of all 128, on the model from block runs alone | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
-| Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | -5.329 |  | -1.331 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | -5.328 |  | -1.362 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2017 | 0.2097 | 0.2187 | mV | ff_hot, ss_cold, tt | model | met |
-| Offset drift with the code that the search finds at 27 C held, the larger slope to -40 and to 125 C | none | 0.002074 | 0.003065 | 0.005511 | mV/C | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset drift with the code that the search finds at 27 C held, the larger slope to -40 and to 125 C | none | 0.002028 | 0.003036 | 0.005501 | mV/C | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Code after re-calibrations on the model from loaded codes 5 below to 5 above the best and near both ends, against the best | ≤ 1 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
 | Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 64.84 | 73.3 | 83.35 | deg | ff_hot, ss_cold, tt | amplifier extracted, other blocks schematic | met |
 | Offset after trim, nominal typical run, with the switch network extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | switch network extracted, other blocks schematic | met |
 | Offset after trim, nominal typical run, with the latch extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | latch extracted, other blocks schematic | met |
-| Start-up of the drawn bias block from a 5 us supply ramp, extracted | ≤ 10 | 3.586 | 3.86 | 4.484 | us | ff_hot, ss_cold, tt | bias extracted, other blocks schematic | met |
+| Start-up of the drawn bias block from a 5 us supply ramp, extracted | ≤ 10 | 3.591 | 3.84 | 4.49 | us | ff_hot, ss_cold, tt | bias extracted, other blocks schematic | met |
 <!-- end of the table of results -->
 
-At the typical corner the nominal calibration ends at code 65 and 20.20 µs after reset release, with +0.166 mV of offset after trim, and the model ends at the same code with the same offset within 0.3 µV. At ss_cold both end at code 64 (−0.126 mV) and at ff_hot at code 66 (−0.001 mV). The 20 mV threshold shift moves the untrimmed offset by −10.4 mV on one input device, by −20.5 mV on two in one branch and by −0.4 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.18 mV. Over the 15 mismatch samples of CI the offset after trim lies within −0.155 to +0.178 mV, on both sides of zero, because the DAC's centre unit holds the output half a step low during the search.
+At the typical corner the nominal calibration ends at code 65 and 20.20 µs after reset release, with +0.166 mV of offset after trim, and the model ends at the same code with the same offset within 0.3 µV. At ss_cold both end at code 64 (−0.126 mV) and at ff_hot at code 66 (−0.001 mV). The 20 mV threshold shift moves the untrimmed offset by −10.4 mV on one input device, by −20.5 mV on two in one branch and by −0.4 mV on two in opposite branches, as the duplicated input stage predicts, and every case trims to within 0.18 mV. Over the 15 mismatch samples of CI the offset after trim lies within −0.152 to +0.178 mV, on both sides of zero, because the DAC's centre unit holds the output half a step low during the search.
 
-The supply current row, 397.5 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 35.5 µA during a calibration and 34.5 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in CI on 998e65d). It was 12.2 µA and 10.7 µA before the re-calibration mode (CI on caba58d), which took it from 24 flip-flops to 66, almost all of the current being the clock tree and the flip-flops' clock pins. With it the typical supply current after done is 432 µA, against the specification's 600 µA.
+The supply current row, 397.7 µA at tt including the 45 µA into the load, leaves out the controller, which runs in d_cosim and draws nothing there. The routed controller draws 35.5 µA during a calibration and 34.5 µA after done, from OpenROAD's report_power at the typical Liberty corner with the flow's parasitics and switching activity from an Icarus simulation of the routed netlist (flow bench in CI on 3a4ed2c, the same as on 998e65d). It was 12.2 µA and 10.7 µA before the re-calibration mode (CI on caba58d), which took it from 24 flip-flops to 66, almost all of the current being the clock tree and the flip-flops' clock pins. With it the typical supply current after done is 432 µA, against the specification's 600 µA.
 
 Every planted fault entry is caught in the same run, each on a patched copy. In signoff/ninob_amp.toml, crossed_gate_straps (the quad's gate straps crossed in the layout) fails LVS, and untied_quad_ring (the quad's guard ring tied to vss only through the substrate) fails the metal-only trace of `make layout`. In signoff/ninob.toml, short_msb_units (four units missing from the DAC's most significant bit) gives a code distance of 4 at every corner on model_sweep, the model from block runs alone, and short_closed_count (the closed phase of each decision one cycle short) gives 5730 failures in the controller bench. The hold gate's dummy driven from the wrong phase, now patched in the switch network's schematic and layout alike, fails cal_edge_charge at all six points (−18.4 to −40.0 mV at the strobe against −1.3 to −5.3 mV without it) as hold_dummy_phase_edge, and the decision margin as hold_dummy_phase (24.2 mV at ss_cold and 125 °C against the 40 mV bar), so that entry is no longer a listed miss.
 
 cal_edge runs the switch network at the cal edge with the amplifier, the DAC at code 64 and the loads, with the input on the latch's threshold. It prints the step that the hold gate's turn-off leaves across the Miller capacitor and the output error at the strobe that the edge alone leaves, which the row cal_edge_charge holds within ±10 mV. That bar is two thirds of the 15 mV that the worst crossing left above the 40 mV decision budget, and the derivation is in doc/design_review.rst.
 
-Each of the five configurations ended in SIGNOFF PASS, with the lock compared against ../shared beside the clone. `.ci/run` on a clean clone of 998e65d, the last run, timed with `/usr/bin/time -v` with nothing else running, took 30 min 41 s of wall time and 11,281 s of user time (188 core-minutes) on 8 cores, 41 s over the specification's aim of 30 minutes, so ci:time stands in signoff/pending; the sign-off rows of signoff/ninob.toml took 1,271 s and its faults 348 s. The run before it, on 281a228, whose benches and figures are the same, took 25 min 52 s and 10,022 s (1,133 s and 230 s). The whole circuit's rows keep all 8 cores busy (their runs add up to 9,885 s of the 1,271 s on 8 cores in the run on 998e65d), and the re-calibration runs took 252 to 461 s there against 179 to 318 s on 281a228, so the two runs differ in how long the same runs took rather than in their order; the cause of that spread was not looked into. The re-calibration benches added about 1,600 s of core time. Their first run in CI, on 09ded36, took 32 min 50 s and 10,722 s, because signoff starts a configuration's runs in the order of its rows, so recal and recal_abort started 930 s into the 1,264 s of the whole circuit's rows, and the controller's flow ran alone before the drawn blocks' configurations. The re-calibration rows now come first among the project's rows, the model's fault first among the faults, and the flow runs beside the drawn blocks' configurations (design_notes.md). Before the mode, `.ci/run` on a clean clone of 8423a00 took 22 min 47 s and 8,392 s, and earlier runs of the same circuit 21 min 55 s and 8,165 s on 15b3bb0, with a /proc sampler running beside it for the bench costs below, and 24 min 00 s and 8,764 s on e3f969c (both without ../shared, so with no lock compared). Every row of the specification has the same value in the runs on 281a228 and 998e65d as in the run on 8423a00. The first run with four blocks extracted, on 6be0cf3, took 35 min 10 s and 11,465 s, because Magic extracts every finger as a device. signoff/ninob.toml now simulates the extractions with their fingers merged, and the three small blocks' configurations run side by side (doc/design_review.rst, finding 39). Every log of the 998e65d run under build/signoff (255 run logs) was searched for ngspice's "redefinition of .subckt" warning and none holds it, because signoff leaves out a deck's include of a block that is a cell of the configuration and puts the extracted netlist in its place. The commit after 998e65d changes only the documents and the pending list.
+Each of the five configurations ended in SIGNOFF PASS, with the lock compared against ../shared beside the clone. `.ci/run` on a clean clone of 3a4ed2c, the last run, timed with `/usr/bin/time -v` with nothing else running, took 46 min 45 s of wall time and 17,276 s of user time (288 core-minutes) on 8 cores, 16 min 45 s over the specification's aim of 30 minutes, so ci:time stands in signoff/pending. The sign-off rows of signoff/ninob.toml took 1,980 s, their runs adding up to 14,742 s, and its faults 535 s. Straight after it, `.ci/run` on a clean clone of a0bd2a0, the commit before the DAC's change and the five-code amp_psrr, took 46 min 13 s and 17,745 s (1,999 s and 472 s), so the two circuits cost the same and the machine ran the same work about half as long again as on the day of the run on 998e65d, which took 30 min 41 s and 11,281 s (1,271 s and 348 s, runs adding up to 9,885 s). Side by side on the same machine, with nothing else running, calibrate at tt took 262 s on the parent circuit and 275 s on the present one, and recal at tt 467 and 488 s. The cause of the machine's slowness was not looked into. Earlier runs took 25 min 52 s and 10,022 s on 281a228, 32 min 50 s on 09ded36, when recal and recal_abort started late among the whole circuit's rows (the re-calibration rows now come first among the project's rows, the model's fault first among the faults, and the flow runs beside the drawn blocks' configurations, design_notes.md), 22 min 47 s and 8,392 s on 8423a00 before the re-calibration mode, and 35 min 10 s on 6be0cf3, the first run with four blocks extracted, because Magic extracts every finger as a device (signoff/ninob.toml now simulates the extractions with their fingers merged, doc/design_review.rst, finding 39). Every log of the 3a4ed2c run under build/signoff (255 run logs) was searched for ngspice's "redefinition of .subckt" warning and none holds it, because signoff leaves out a deck's include of a block that is a cell of the configuration and puts the extracted netlist in its place. The commit after 3a4ed2c changes only the documents and the pending list.
 
-Each bench's core time in the run on 15b3bb0 is the CPU time of its processes, read from /proc every half second while it ran: its ngspice runs and, for the command benches, the script, Verilator and the simulations that it starts. The re-calibration benches came later, and their lines give the user time of one run at tt with nothing else running (`/usr/bin/time -v signoff sim ... --samples 0`, on the working tree before 6a914bf), times three corners; in the runs on 281a228 and 998e65d their runs took 179 to 318 s and 252 to 461 s each under full load.
+Each bench's core time in the run on 15b3bb0 is the CPU time of its processes, read from /proc every half second while it ran: its ngspice runs and, for the command benches, the script, Verilator and the simulations that it starts. The re-calibration benches came later, and their lines give the user time of one run at tt with nothing else running (`/usr/bin/time -v signoff sim ... --samples 0`, on the working tree before 6a914bf), times three corners; in the runs on 281a228 and 998e65d their runs took 179 to 318 s and 252 to 461 s each under full load. amp_psrr's share is from before it swept five trim codes, which take one run at ss_cold from 9 s to 18 s of user time alone (bash's time around signoff sim, on 571a3db and its parent).
 
 | Bench | ngspice runs | Core time (s) |
 |---|---|---|
@@ -143,7 +143,7 @@ model/ninob_model.sv is a real-number model of the buffer, the DAC, the switch n
 
 ### Controller
 
-tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 203 cycles after reset release, that every decision keeps 5 closed cycles, 8 with cal high and the strobe in the last, that the code moves only at the end of a decision or the start of a re-calibration, that nothing moves after done while idle is low, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. It then runs the re-calibration mode: 33 re-calibrations from loaded codes (5 below to 5 above the best, and codes 0 to 4 and 123 to 127 with the best at 2, at 125 and beyond each end of the range), each starting exactly 2^(interval + 7) cycles after done at intervals 0 to 2 and taking 49 cycles with 3 decisions or 140 with 10, with no fall-back where the window holds the end of the range; aborts at seven edges (closed phase, cal high, the end of a decision, the window's last edge, the first fall-back decision's strobe, the settling cycles), each restoring code at that edge and raising done exactly 10 cycles later, then a start postponed by idle low and a reset inside that re-calibration, which must clear every output at once; and loads in the wait, in the power-up search, after done, held for five cycles, on an edge where idle falls and on the edge where a re-calibration would start. At every edge trim must equal code while done is high, and limit must follow code. tb/ninob_cal_period_tb.sv runs the bare controller through the period at all 16 settings and with interval falling and rising mid-count (839 ms of simulated time in about 3 s). tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, two asynchronous resets in the power-up search, one inside a re-calibration, a load and an abort, and counts the outputs (trim, code, limit, cal, strobe and done) that are ever unknown at a clock edge after release. The planted fault tests/faults/abort_keeps_trial.patch leaves the trial code on trim at an abort, and the logic bench fails on it. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 71.7 ns of setup slack (the 20 ns port budgets set it), 0.12 ns of hold slack, and no routing or DRC violation (CI on 998e65d).
+tb/ninob_search_tb.sv runs rtl/ninob_cal.sv around the model at the typical parameters in tests/cases/model_tt and checks that done rises exactly 203 cycles after reset release, that every decision keeps 5 closed cycles, 8 with cal high and the strobe in the last, that the code moves only at the end of a decision or the start of a re-calibration, that nothing moves after done while idle is low, that the searched code is within one of the best, and that a reset during the search (24 cases) clears the outputs at once and restarts to the same code. It then runs the re-calibration mode: 33 re-calibrations from loaded codes (5 below to 5 above the best, and codes 0 to 4 and 123 to 127 with the best at 2, at 125 and beyond each end of the range), each starting exactly 2^(interval + 7) cycles after done at intervals 0 to 2 and taking 49 cycles with 3 decisions or 140 with 10, with no fall-back where the window holds the end of the range; aborts at seven edges (closed phase, cal high, the end of a decision, the window's last edge, the first fall-back decision's strobe, the settling cycles), each restoring code at that edge and raising done exactly 10 cycles later, then a start postponed by idle low and a reset inside that re-calibration, which must clear every output at once; and loads in the wait, in the power-up search, after done, held for five cycles, on an edge where idle falls and on the edge where a re-calibration would start. At every edge trim must equal code while done is high, and limit must follow code. tb/ninob_cal_period_tb.sv runs the bare controller through the period at all 16 settings and with interval falling and rising mid-count (839 ms of simulated time in about 3 s). tb/ninob_cal_reset_tb.sv runs the controller in Icarus with rst_n unknown at power-up, cmp unknown until the first strobe, two asynchronous resets in the power-up search, one inside a re-calibration, a load and an abort, and counts the outputs (trim, code, limit, cal, strobe and done) that are ever unknown at a clock edge after release. The planted fault tests/faults/abort_keeps_trial.patch leaves the trial code on trim at an abort, and the logic bench fails on it. flow/ runs the controller through OpenROAD-flow-scripts on sky130hd at 10 MHz, timed at ss 100 °C 1.60 V and ff −40 °C 1.95 V with a 5% derate: 71.7 ns of setup slack (the 20 ns port budgets set it), 0.12 ns of hold slack, and no routing or DRC violation (CI on 3a4ed2c, the same as on 998e65d).
 
 ### Layout
 
@@ -182,13 +182,13 @@ doc/sweeps.md holds `make sweeps JOBS=4` on commit f0a7abf, before the switch ne
 
 ### Pending
 
-signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met in CI. The list holds the project's row cal_edge_charge at the three cold combinations of the extremes where the edge's share of the decision is over its bar, the stretch row supply_rejection at the 11 combinations where the amplifier's own rejection at code 0 is below 40 dB, and the time of CI, 41 s over its aim in the last full run. The high-po resistor width of r_b and r_d, which is to move to one of the kit's fixed widths when the DAC is drawn, is no row of the specification and stands open in doc/design_review.rst (finding 41). The three small blocks' entries went when their layouts and configurations came, and the fault entry hold_dummy_phase went when the drawn switch network made the decision margin catch it.
+signoff/pending holds what is not met or not built yet, and CI prints it. Every row of the specification is built and met in CI. The list holds the project's row cal_edge_charge at the three cold combinations of the extremes where the edge's share of the decision is over its bar, the stretch row supply_rejection at the 11 combinations where the amplifier's own rejection at code 0 is below 40 dB, and the time of CI, 16 min 45 s over its aim in the last full run on a machine that ran the same work about half as long again as before. The high-po resistor width of r_b and r_d, which is to move to one of the kit's fixed widths when the DAC is drawn, is no row of the specification and stands open in doc/design_review.rst (finding 41). The three small blocks' entries went when their layouts and configurations came, and the fault entry hold_dummy_phase went when the drawn switch network made the decision margin catch it.
 
 The list as it stands:
 
 ```
 crossings:cal_edge_charge   outside CI the cal edge's share of the decision exceeds the row's 10 mV at 3 of the 40 combinations of the extremes, all at -40 C with low passives and sf or ss devices: -36.1 mV at sf, 1.98 V, -20.5 mV at ss, 1.98 V and -17.1 mV at sf, 1.62 V (make crossings on ad31915, four blocks extracted); amp_modes leaves 68.1 to 84.7 mV of decision margin there, so the decision holds, but the budget that the row takes from the worst crossing, which is hot and slow, does not
-ci:time   .ci/run on a clean clone of 998e65d took 30 min 41 s of wall time (11,281 s of user time) on 8 cores, 41 s over the 30 minute aim; the run on 281a228, with the same benches and figures, took 25 min 52 s. The whole circuit's rows keep all 8 cores busy (9,885 s of runs in 1,271 s), so reordering is spent and the re-calibration benches' core time (recal and recal_abort, 250 to 460 s a run under load) must come down
+ci:time   .ci/run on a clean clone of 3a4ed2c took 46 min 45 s of wall time (17,276 s of user time) on 8 cores, 16 min 45 s over the 30 minute aim, and a0bd2a0 before it on the same machine 46 min 13 s (17,745 s), against 30 min 41 s for 998e65d's run; the whole circuit's rows keep all 8 cores busy (14,742 s of runs in 1,980 s), so reordering is spent and the benches' core time must come down, most of it calibrate (4,799 s of runs), recal (1,820 s), trim_dac (1,787 s) and the model bench (1,608 s)
 crossings:supply_rejection   outside CI the stretch row supply_rejection misses 40 dB at code 0 at 11 of the 40 combinations of the extremes, all with high passives at 125 C or 1.98 V: 39.08 dB at ff, 1.98 V, 125 C, and 39.96 dB at best of the 11 (signoff sim crossings/grid.toml amp_psrr at each combination on ad31915, amplifier, switch network and bias extracted, DAC schematic); ideal current sources in place of the DAC give 39.50 dB at the worst, so the miss is the amplifier's own rejection with its loads unbalanced, not the DAC's
 ```
 
@@ -264,7 +264,7 @@ code always holds the last good code (the result of the last complete search, th
 | code[6:0] | output | last good code |
 | limit | output | code is 0 or 127 |
 
-On transistors with the four drawn blocks extracted (recal, recal_abort and recal_drift in CI on 998e65d, the same figures as on 281a228), a re-calibration from the power-up code + 2 ends on the power-up code at each corner in 4.9 µs, with −0.126 to +0.166 mV of offset after it, and vout is within 0.5 mV of its settled value 0.057 to 0.064 µs after the last decision. An abort at the strobe of the first fall-back decision, with vout near the low rail, recovers within 0.5 mV in 0.067 to 0.145 µs, inside the 1.0 µs before done rises. With the code found at 27 °C held, the offset drifts by 0.0021 to 0.0055 mV/°C with nominal devices. On the model every one of 33 re-calibrations at each corner ends on the best code (model_sweep). doc/recalibration.md gives the mode's sequence and rows, and the plot below, drawn by `make curves-recalibration`, shows one re-calibration and one abort at tt.
+On transistors with the four drawn blocks extracted (recal, recal_abort and recal_drift in CI on 3a4ed2c), a re-calibration from the power-up code + 2 ends on the power-up code at each corner in 4.9 µs, with −0.126 to +0.166 mV of offset after it, and vout is within 0.5 mV of its settled value 0.057 to 0.064 µs after the last decision. An abort at the strobe of the first fall-back decision, with vout near the low rail, recovers within 0.5 mV in 0.067 to 0.144 µs, inside the 1.0 µs before done rises. With the code found at 27 °C held, the offset drifts by 0.0020 to 0.0055 mV/°C with nominal devices. On the model every one of 33 re-calibrations at each corner ends on the best code (model_sweep). doc/recalibration.md gives the mode's sequence and rows, and the plot below, drawn by `make curves-recalibration`, shows one re-calibration and one abort at tt.
 
 ![one re-calibration and one abort on transistors](doc/curves/recalibration.png)
 

@@ -96,22 +96,22 @@ A re-calibration searches the eight codes from base = min(max(code, 4), 124) −
 
 When idle is sampled low during a re-calibration, that edge lowers cal and strobe, discards the decision in progress and puts code back on trim, and done rises 10 cycles later. idle must therefore fall at least 1.1 µs before the link needs the rail. An aborted re-calibration is tried again one period after done rises. Reset takes priority over load, load over an abort, and an abort over the start of a re-calibration. trim equals code whenever done is high, and limit is high while code is 0 or 127.
 
-Figures of recal, recal_abort and recal_drift in CI on commit 998e65d (the same as on 281a228), with the amplifier, switch network, latch and bias extracted. recal loads the power-up code + 2 after the power-up search, and recal_abort loads code 76 through the power-up wait and drops idle so that the edge ending the first fall-back decision's strobe cycle samples it.
+Figures of recal, recal_abort and recal_drift in CI on commit 3a4ed2c, with the amplifier, switch network, latch and bias extracted. recal loads the power-up code + 2 after the power-up search, and recal_abort loads code 76 through the power-up wait and drops idle so that the edge ending the first fall-back decision's strobe cycle samples it.
 
 | Corner | Codes: power-up, loaded, after | Offset after a re-calibration (mV) | Re-calibration time (µs) | Settling after the last decision (µs) | Abort: code kept, vout at the abort edge (V), recovery (µs) | Offset at −40 / 27 / 125 °C with code 65 held (mV) | Drift (mV/°C) |
 |---|---|---|---|---|---|---|---|
-| tt | 65, 67, 65 | +0.166 | 4.90 | 0.058 | 72, 0.156, 0.067 | +0.276 / +0.166 / −0.135 | 0.0031 |
-| ss_cold | 64, 66, 64 | −0.126 | 4.90 | 0.064 | 72, 0.294, 0.069 | +0.247 / +0.149 / −0.054 | 0.0021 |
-| ff_hot | 66, 68, 66 | −0.001 | 4.90 | 0.057 | 72, 0.089, 0.145 | +0.288 / +0.155 / −0.385 | 0.0055 |
+| tt | 65, 67, 65 | +0.166 | 4.90 | 0.058 | 72, 0.156, 0.067 | +0.276 / +0.166 / −0.132 | 0.0030 |
+| ss_cold | 64, 66, 64 | −0.126 | 4.90 | 0.064 | 72, 0.294, 0.069 | +0.247 / +0.149 / −0.050 | 0.0020 |
+| ff_hot | 66, 68, 66 | −0.001 | 4.90 | 0.057 | 72, 0.089, 0.144 | +0.288 / +0.155 / −0.384 | 0.0055 |
 
 The abort keeps code 72, the window edge that the comparator reached before the fall-back, so the output settles 2.3 to 2.9 mV above the reference until the next re-calibration, which starts from 72. The held Miller charge brings vout back from the low rail within about 30 ns of the loop closing, and the rest is a small overshoot. The drift comes from the drift bench's own search at 27 °C, which reproduces the controller's half-step rule without the controller and finds code 65 at each corner, and it uses nominal devices, so the drift that mismatch adds was not simulated. At 0.0055 mV/°C the window's reach of 2 codes upwards (0.78 mV at the smallest step) covers more than 140 °C between two re-calibrations, so even the slowest period follows any realistic temperature slew while re-calibrations complete.
 
-The model bench runs the same RTL through 33 re-calibrations at each corner (model_sweep in CI on 998e65d, the same as on 281a228):
+The model bench runs the same RTL through 33 re-calibrations at each corner (model_sweep in CI on 3a4ed2c):
 
 | Corner | Best code | Code after a re-calibration from 5 below / 5 above the best | Largest code distance over the 33 starts | Longest re-calibration (cycles) | Settling after the last decision (µs) | Recovery after an abort in the first fall-back decision (µs) |
 |---|---|---|---|---|---|---|
-| tt | 65 | 65 / 65 | 0 | 140 | 0.270 | 0.265 |
-| ss_cold | 64 | 64 / 64 | 0 | 140 | 0.273 | 0.228 |
+| tt | 65 | 65 / 65 | 0 | 140 | 0.269 | 0.265 |
+| ss_cold | 64 | 64 / 64 | 0 | 140 | 0.272 | 0.227 |
 | ff_hot | 66 | 66 / 66 | 0 | 140 | 0.259 | 0.259 |
 
 The model settles more slowly than the transistors after a re-calibration's last decision and after an abort. Its tail after a rail is fitted from model/decks/settle.sp, where the code steps from 0 or 127 back to 64 and the tail decays with about 0.14 µs, while after a re-calibration's decision the transistors' tail has gone within about 0.1 µs. The cause of the difference was not looked into further, and the model lies on the slow side of both rows.
@@ -125,28 +125,28 @@ The plot below is drawn by `make curves-recalibration` (doc/curves.mk and script
 Every row of the specification, over the three sign-off corners. Typ is the nominal run at tt, and Min and Max cover every corner, temperature and mismatch sample of the row. Source says what was simulated: the model, the blocks extracted from their layouts (capacitance only) with the others from their schematics, RTL, or the routed controller. The fault rows run on copies of the extracted amplifier with the shift on the named devices' fingers. The last four rows are the drawn blocks' own configurations.
 
 <!-- table of results: written by scripts/write_datasheet.py -->
-Values from CI on commit 998e65d (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
+Values from CI on commit 3a4ed2c (`.ci/run` on a clean clone, `signoff run` of signoff/ninob.toml and of the four drawn blocks' configurations).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Conditions | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Open-loop DC gain into 5 pF and 20 kohm, extracted | ≥ 60 | 70.27 | 73.09 | 73.09 | dB | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Phase margin as a unity-gain buffer into the load, extracted | ≥ 55 | 64.74 | 73.32 | 83.54 | deg | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Unity-gain bandwidth into the load, extracted | ≥ 10 | 13.32 | 15.08 | 17.44 | MHz | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met (stretch) |
-| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 42.23 | 44.04 | 45.94 | dB | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met (stretch) |
-| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -3.155 |  | 2.385 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | amplifier, switch network and bias extracted, DAC schematic | met |
+| Supply rejection of the buffer at 100 kHz, extracted | ≥ 40 | 40.37 | 42.11 | 42.75 | dB | ff_hot, ss_cold, tt, trim codes 0, 64, 91, 117 and 127 | amplifier, switch network and bias extracted, DAC schematic | met (stretch) |
+| Input-referred offset at the reset code, over mismatch | ≥ -15, ≤ 15 | -3.184 |  | 2.349 | mV | ff_hot, ss_cold, tt, 90 mismatch samples | amplifier, switch network and bias extracted, DAC schematic | met |
 | Trim range below the reset code, input-referred | ≥ 20 | 24.33 | 24.36 | 24.77 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Trim range above the reset code, input-referred | ≥ 20 | 23.78 | 23.84 | 24.27 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Largest trim step of the 127, input-referred | ≤ 0.5 | 0.389 | 0.389 | 0.393 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Phase margin of the trim reference loop | ≥ 55 | 69.99 | 71.76 | 71.76 | deg | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, other blocks schematic | met |
-| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.629 | 3.876 | 4.519 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
+| Phase margin of the trim reference loop | ≥ 55 | 69.73 | 71.14 | 71.14 | deg | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, other blocks schematic | met |
+| Bias start-up from a 5 us supply ramp | ≤ 10 | 3.618 | 3.85 | 4.542 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
 | Offset after trim, nominal typical run | ≥ -1.5, ≤ 1.5 | 0.1657 | 0.1657 | 0.1657 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.1551 |  | 0.1783 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Offset after trim, over mismatch | ≥ -1.5, ≤ 1.5 | -0.1517 |  | 0.1777 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Calibration done after reset release | ≤ 40 | 20.2 |  | 20.3 | us | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Supply current including the load current | ≤ 600 | 397.5 | 397.5 | 397.5 | uA | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Supply current including the load current | ≤ 600 | 397.7 | 397.7 | 397.7 | uA | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Offset after trim, 20 mV shift on one input device | ≥ -1.5, ≤ 1.5 | 0.0235 | 0.0235 | 0.0235 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Offset before trim, 20 mV shift on one input device | none | -10.39 | -10.39 | -10.39 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Offset before trim, 20 mV shift on two devices of one branch | none | -20.5 | -20.5 | -20.5 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
-| Offset after trim, 20 mV shift on two devices of one branch | none | 0.1765 | 0.1765 | 0.1765 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset after trim, 20 mV shift on two devices of one branch | none | 0.1766 | 0.1766 | 0.1766 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Offset before trim, 20 mV shift on two devices in opposite branches | none | -0.4064 | -0.4064 | -0.4064 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Offset after trim, 20 mV shift on two devices in opposite branches | none | 0.169 | 0.169 | 0.169 | mV | tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Searched code against the best of all 128, on the model | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model | met |
@@ -157,29 +157,29 @@ Values from CI on commit 998e65d (`.ci/run` on a clean clone, `signoff run` of s
 | Worst hold slack of the routed controller, slow and fast | ≥ 0 | 0.1204 | 0.1204 | 0.1204 | ns | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Routing and DRC violations of the controller | ≤ 0 | 0 | 0 | 0 |  | one run, slow and fast Liberty with 5% derate | routed controller, OpenROAD | met |
 | Offset after a re-calibration from the searched code + 2 | ≥ -1.5, ≤ 1.5 | -0.1259 | 0.1657 | 0.1657 | mV | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Settling into 0.5 mV after a re-calibration, from the cal fall of its last decision | ≤ 1 | 0.05697 | 0.05839 | 0.0638 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Settling into 0.5 mV after an abort, from the edge that ends the first fall-back decision at its strobe | ≤ 1 | 0.067 | 0.067 | 0.1449 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Settling into 0.5 mV after a re-calibration, from the cal fall of its last decision | ≤ 1 | 0.05697 | 0.05839 | 0.06379 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Settling into 0.5 mV after an abort, from the edge that ends the first fall-back decision at its strobe | ≤ 1 | 0.06711 | 0.06711 | 0.1437 | us | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Second-stage gm, whose lvt sink tracks the tails over corners | ≥ 1.6 | 2.47 | 2.478 | 2.572 | mS | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Smallest vds less vdsat of the amplifier's devices that are not diode-connected | ≥ 50 | 83.81 | 132.9 | 204.5 | mV | ff_hot, ss_cold, tt | schematic copy at the extracted amplifier's ports | met |
-| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6718 | 0.8259 | 1.017 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
-| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 57.94 |  | 99.17 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
-| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.354 |  | 0.432 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Bias start-up from pbias at vdd and nbias at 0 with the supply up | ≤ 10 | 0.6785 | 0.8152 | 1.021 | us | ff_hot, ss_cold, tt | amplifier, switch network and bias extracted, DAC schematic | met |
+| Smaller output excursion at the strobe for a remaining offset of 0.1 LSB either way | ≥ 40 | 57.99 |  | 99.17 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Largest trim step of the 127 over mismatch samples | ≤ 0.5 | 0.356 |  | 0.426 | mV | ff_hot, ss_cold, tt, 15 mismatch samples | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Searched code on the model less on transistors, nominal and with 12 mV on one input device | ≤ 0 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model against two transistor calibrations (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
-| Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.982 | 0.982 | 1.009 |  | ff_hot, ss_cold, tt | model against amp_modes (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
+| Smaller excursion at the strobe for 0.1 LSB either way, model over transistors | ≥ 0.8, ≤ 1.25 | 0.982 | 0.982 | 1.008 |  | ff_hot, ss_cold, tt | model against amp_modes (amplifier, switch network, latch and bias extracted, DAC schematic) | met |
 | Searched code against the best of all 128, on the model from block runs alone | ≤ 1 | 1 | 1 | 1 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
-| Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | -5.329 |  | -1.331 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
+| Output error at the strobe that the cal edge's charge alone leaves, input at the latch threshold | ≥ -10, ≤ 10 | -5.328 |  | -1.362 | mV | ff_hot, ss_cold, tt, temp [-40, 125] | amplifier, switch network, latch and bias extracted, DAC schematic | met |
 | Largest offset after trim that the search leaves on the model, over the offsets within the trim range | ≤ 1.5 | 0.2017 | 0.2097 | 0.2187 | mV | ff_hot, ss_cold, tt | model | met |
-| Offset drift with the code that the search finds at 27 C held, the larger slope to -40 and to 125 C | none | 0.002074 | 0.003065 | 0.005511 | mV/C | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
+| Offset drift with the code that the search finds at 27 C held, the larger slope to -40 and to 125 C | none | 0.002028 | 0.003036 | 0.005501 | mV/C | ff_hot, ss_cold, tt | amplifier, switch network, latch and bias extracted, DAC schematic | measured (stretch) |
 | Code after re-calibrations on the model from loaded codes 5 below to 5 above the best and near both ends, against the best | ≤ 1 | 0 | 0 | 0 | codes | ff_hot, ss_cold, tt | model, from block runs alone | met |
 | Phase margin of the drawn amplifier as a unity-gain buffer into 5 pF and 20 kohm, extracted | ≥ 55 | 64.84 | 73.3 | 83.35 | deg | ff_hot, ss_cold, tt | amplifier extracted, other blocks schematic | met |
 | Offset after trim, nominal typical run, with the switch network extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | switch network extracted, other blocks schematic | met |
 | Offset after trim, nominal typical run, with the latch extracted | ≥ -1.5, ≤ 1.5 | 0.1656 | 0.1656 | 0.1656 | mV | tt | latch extracted, other blocks schematic | met |
-| Start-up of the drawn bias block from a 5 us supply ramp, extracted | ≤ 10 | 3.586 | 3.86 | 4.484 | us | ff_hot, ss_cold, tt | bias extracted, other blocks schematic | met |
+| Start-up of the drawn bias block from a 5 us supply ramp, extracted | ≤ 10 | 3.591 | 3.84 | 4.49 | us | ff_hot, ss_cold, tt | bias extracted, other blocks schematic | met |
 <!-- end of the table of results -->
 
 ## Supply current
 
-The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 35.5 µA during a calibration and 34.5 µA after done with idle low, almost all of it the clock tree and the flip-flops' clock pins, which keep running (flow bench, flow/report.py, in CI on commit 998e65d). The re-calibration mode took the controller from 24 flip-flops to 66 and its current from 12.2 and 10.7 µA (CI on caba58d). With the controller the typical supply current is 432 µA after done (397.5 µA of analog blocks and load in CI on 998e65d), against the specification's 600 µA. The nominal calibration draws 560 µA at ff_hot and 537 µA at ff, 1.62 V, 125 °C, the most of any corner run (make sweeps and make crossings on f0a7abf), mostly in the 51-finger second-stage sink. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
+The supply current row counts the analog blocks and the 45 µA into the load. The controller runs in d_cosim, which draws nothing, so its current comes from the routed controller instead. OpenROAD's report_power at the typical Liberty corner (25 °C, 1.8 V) with the flow's parasitics and switching activity from an Icarus simulation of the routed gate netlist gives 35.5 µA during a calibration and 34.5 µA after done with idle low, almost all of it the clock tree and the flip-flops' clock pins, which keep running (flow bench, flow/report.py, in CI on commit 3a4ed2c, the same as on 998e65d). The re-calibration mode took the controller from 24 flip-flops to 66 and its current from 12.2 and 10.7 µA (CI on caba58d). With the controller the typical supply current is 432 µA after done (397.7 µA of analog blocks and load in CI on 3a4ed2c), against the specification's 600 µA. The nominal calibration draws 560 µA at ff_hot and 537 µA at ff, 1.62 V, 125 °C, the most of any corner run (make sweeps and make crossings on f0a7abf), mostly in the 51-finger second-stage sink. The gate-level simulation uses the kit's functional cell models with unit delay, so glitch power is not counted, and the parasitics are the flow's nominal extraction.
 
 ## Offset before and after trim
 

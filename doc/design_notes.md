@@ -138,7 +138,7 @@ Each bench whose settings changed was run with `signoff sim ... --samples 0` at 
 
 **Controller current nearly tripled by the re-calibration logic.** The period timer (23 bits), the good code, the window and the load path took the controller from 24 flip-flops to 74, and report_power at tt from 12.2 to 37.8 µA during a calibration, nearly all of it in the clock tree and the flip-flops' clock pins, which run whatever the state. The window's base was a register of 7 bits. Because code holds still through a window, base is now worked out from code, which left 67 flip-flops and 34.1 µA (flow bench in CI on 281a228; the 37.8 µA is from flow/report.py on the first version of the logic, which was never committed). limit is now worked out from code too, which leaves 66 flip-flops; the flow on that logic gave 35.5 µA (CI on 998e65d). Why one flip-flop fewer came out 1.4 µA higher was not looked into; the placement and clock tree differ between the two runs. A gated clock was not tried, because the kit's stock flow inserts no clock gates and the controller is kept free of kit cells.
 
-**CI over its 30 minutes with the re-calibration benches.** `.ci/run` on a clean clone of 09ded36 took 32 min 50 s. signoff starts a configuration's runs in the order of its rows, and the re-calibration rows came last, so recal and recal_abort (180 to 320 s a run) started 930 s into the whole circuit's 1,264 s and ran on few cores at the end. The model's fault, whose model_sweep runs characterise three corners, waited behind the others and took 331 s of the faults' 333 s, and the controller's flow ran alone, on two cores, before the drawn blocks' configurations. The re-calibration rows now come first among the project's rows and the model's fault first among the faults, and `make check` runs the flow beside the four drawn blocks' configurations. The next run, on 281a228, took 25 min 52 s, with 1,133 s for the whole circuit's rows and 230 s for its faults. The last, on 998e65d with the same benches, took 30 min 41 s (1,271 s and 348 s), with every core busy through the whole circuit's rows and the re-calibration runs a third slower than on 281a228, so the time still stands in signoff/pending. What is left is to cut core time, not to reorder.
+**CI over its 30 minutes with the re-calibration benches.** `.ci/run` on a clean clone of 09ded36 took 32 min 50 s. signoff starts a configuration's runs in the order of its rows, and the re-calibration rows came last, so recal and recal_abort (180 to 320 s a run) started 930 s into the whole circuit's 1,264 s and ran on few cores at the end. The model's fault, whose model_sweep runs characterise three corners, waited behind the others and took 331 s of the faults' 333 s, and the controller's flow ran alone, on two cores, before the drawn blocks' configurations. The re-calibration rows now come first among the project's rows and the model's fault first among the faults, and `make check` runs the flow beside the four drawn blocks' configurations. The next run, on 281a228, took 25 min 52 s, with 1,133 s for the whole circuit's rows and 230 s for its faults. The last, on 998e65d with the same benches, took 30 min 41 s (1,271 s and 348 s), with every core busy through the whole circuit's rows and the re-calibration runs a third slower than on 281a228, so the time still stands in signoff/pending. What is left is to cut core time, not to reorder. On 3a4ed2c, after the DAC's start-up pull-down, CI took 46 min 45 s, and a0bd2a0, the commit before that change, took 46 min 13 s in the run straight after it on the same machine, so the change costs nothing there and the machine ran every bench about half as long again as on 998e65d's day.
 
 **ORFS under a parallel make.** With the flow started beside the block configurations by `make -j`, ORFS inherited the job server and stopped with "No rule to make target .../2_1_floorplan.sdc" (`.ci/run` on 66b41c8), because its own rules are not written for a parallel make. flow/flow.mk now calls it with -j1, and the flow's own NUM_CORES still gives OpenROAD two threads.
 

@@ -44,7 +44,7 @@ At a rising edge where load is high, trim and code take load_code, cal and strob
 
 ## The rail
 
-Outside a re-calibration nothing changes. While done is low the DAC's centre unit lowers the output by half a step (about 0.2 mV), as at power-up. In each decision's 5 closed cycles the output settles to the trial code's offset, which lies within 4 codes of the good one inside the window and up to the whole range away in the fall-back, whose first trial is 64. With cal high the loop is open and the output departs from vref by the open-loop gain times the remaining offset, so even a tenth of a step takes it to a rail. After the last decision, and after an abort, the output recovers from wherever the decision left it, by the closed loop's slewing and settling and the recovery tail of the second stage's sink (about 4.5 mV with 0.14 µs in the typical model). The block runs give about 0.44 µs from the low rail to within 0.2 mV at all three corners after a code step of 64 codes, against the 1.0 µs of the settling count. After a re-calibration's last decision and after an abort, where the code moves by a few codes, the transistors settle within 0.5 mV in 0.057 to 0.145 µs at the three corners (recal and recal_abort in CI on 998e65d), because the Miller capacitor's held charge brings vout back within about 30 ns of the loop closing.
+Outside a re-calibration nothing changes. While done is low the DAC's centre unit lowers the output by half a step (about 0.2 mV), as at power-up. In each decision's 5 closed cycles the output settles to the trial code's offset, which lies within 4 codes of the good one inside the window and up to the whole range away in the fall-back, whose first trial is 64. With cal high the loop is open and the output departs from vref by the open-loop gain times the remaining offset, so even a tenth of a step takes it to a rail. After the last decision, and after an abort, the output recovers from wherever the decision left it, by the closed loop's slewing and settling and the recovery tail of the second stage's sink (about 4.5 mV with 0.14 µs in the typical model). The block runs give about 0.44 µs from the low rail to within 0.2 mV at all three corners after a code step of 64 codes, against the 1.0 µs of the settling count. After a re-calibration's last decision and after an abort, where the code moves by a few codes, the transistors settle within 0.5 mV in 0.057 to 0.144 µs at the three corners (recal and recal_abort in CI on 3a4ed2c), because the Miller capacitor's held charge brings vout back within about 30 ns of the loop closing.
 
 ## Rows and benches
 
