@@ -141,9 +141,9 @@ def within(row, value):
     return row.get("min", value) <= value <= row.get("max", value)
 
 
-def sweep(row, bench, folder):
+def sweep(name, bench, folder):
     """Each corner's figure for each setting of the row's sweep, from the bench's run logs."""
-    _, pattern = SWEEPS[row]
+    noun, pattern = SWEEPS[name]
     logs = sorted((folder / "spec" / bench).glob("*/run.log"))
     if not logs:
         sys.exit(f"write_datasheet: no run log of bench {bench} under {folder}")
@@ -151,7 +151,7 @@ def sweep(row, bench, folder):
     for log in logs:
         found = pattern.findall(log.read_text())
         if not found:
-            sys.exit(f"write_datasheet: {log} holds no figure of the {SWEEPS[row][0]} sweep")
+            sys.exit(f"write_datasheet: {log} holds no figure of the {noun} sweep")
         figures[log.parent.name] = {int(setting): float(value) for setting, value in found}
     return figures
 
